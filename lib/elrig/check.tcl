@@ -1,0 +1,340 @@
+# ------------------------------------------------------------------------------
+# check.tcl: written tables against fresh ngspice at unseen points
+# ------------------------------------------------------------------------------
+namespace eval elrig::check {
+    variable bound_percent 5.0
+    variable bound_ps      2.0
+    variable bins          {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+}
+
+# ==============================================================================
+# Unseen points
+# ==============================================================================
+
+# The spacing of a training point is the distance to its nearest neighbour
+# in the training set, in log slew and log load scaled to the box.
+proc elrig::check::spacing {box training point} {
+    set nearest Inf
+    foreach other $training {
+        if {$other eq $point} {
+            continue
+        }
+        set nearest [expr {min($nearest, [elrig::fit::log_distance $box $point $other])}]
+    }
+    return $nearest
+}
+
+# An unseen point is no training or refinement point and lies at least half
+# the local training spacing away from its nearest training point.
+proc elrig::check::unseen {box training refinement candidate} {
+    foreach other $refinement {
+        if {[elrig::fit::log_distance $box $candidate $other] < 1e-9} {
+            return 0
+        }
+    }
+    set nearest Inf
+    set nearestPoint {}
+    foreach point $training {
+        set distance [elrig::fit::log_distance $box $candidate $point]
+        if {$distance < $nearest} {
+            set nearest $distance
+            set nearestPoint $point
+        }
+    }
+    if {$nearestPoint eq ""} {
+        elrig::fail CHECK "unseen rule: no training points"
+    }
+    return [expr {$nearest >= 0.5 * [spacing $box $training $nearestPoint]}]
+}
+
+proc elrig::check::plan {box index1 index2 training refinement count seed} {
+    set allowed {}
+    foreach candidate [elrig::fit::midpoints $index1 $index2] {
+        lassign $candidate s c
+        if {![elrig::predict::inside $box $s $c]} {
+            continue
+        }
+        if {[unseen $box $training $refinement $candidate]} {
+            lappend allowed $candidate
+        }
+    }
+    if {[llength $allowed] < $count} {
+        elrig::fail CHECK "only [llength $allowed] off-grid points satisfy the unseen rule, $count asked for"
+    }
+    return [elrig::fit::spread $box $allowed {} $count $seed]
+}
+
+# ==============================================================================
+# Errors
+# ==============================================================================
+
+# The written value: formatted in library units and read back, then
+# interpolated as OpenSTA interpolates.
+proc elrig::check::written {header arc figure s c} {
+    set index1 [lmap value [dict get $arc index_1] {round_trip time $value $header}]
+    set index2 [lmap value [dict get $arc index_2] {round_trip capacitance $value $header}]
+    set values [lmap row [dict get $arc $figure] {lmap value $row {round_trip time $value $header}}]
+    return [elrig::predict::interpolate $index1 $index2 $values $s $c]
+}
+
+proc elrig::check::round_trip {kind value header} {
+    set text [elrig::liberty::number [elrig::liberty::to_library $kind $value $header]]
+    return [elrig::liberty::from_library $kind $text $header]
+}
+
+proc elrig::check::error_share {table actual} {
+    variable bound_percent
+    variable bound_ps
+    return [elrig::fit::share $table $actual $bound_percent $bound_ps]
+}
+
+# The largest magnitude with its item; ties keep the first.
+proc elrig::check::worst {items} {
+    set best {}
+    foreach item $items {
+        if {$best eq "" || abs([dict get $item share]) > abs([dict get $best share])} {
+            set best $item
+        }
+    }
+    return $best
+}
+
+proc elrig::check::median {values} {
+    set count [llength $values]
+    if {!$count} {
+        elrig::fail CHECK "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set half [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $half]
+    }
+    return [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
+}
+
+proc elrig::check::histogram {shares} {
+    variable bins
+    set counts [lrepeat [expr {[llength $bins] + 1}] 0]
+    foreach share $shares {
+        set magnitude [expr {abs($share)}]
+        set slot [llength $bins]
+        set index 0
+        foreach edge $bins {
+            if {$magnitude <= $edge} {
+                set slot $index
+                break
+            }
+            incr index
+        }
+        lset counts $slot [expr {[lindex $counts $slot] + 1}]
+    }
+    set most [tcl::mathfunc::max 1 {*}$counts]
+    set lines {}
+    set low 0.0
+    foreach edge [concat $bins over] count $counts {
+        if {$edge eq "over"} {
+            set label [format "  > %.1f   " $low]
+        } else {
+            set label [format "%4.1f-%3.1f  " $low $edge]
+            set low $edge
+        }
+        lappend lines [format "%s %4d %s" $label $count [string repeat # [expr {int(ceil(40.0 * $count / $most))}]]]
+    }
+    return $lines
+}
+
+# ==============================================================================
+# Command
+# ==============================================================================
+
+proc elrig::check {args} {
+    set options [options check {-cell REQUIRED -unseen 16 -corner tt_025C_1v80 -seed 1 -jobs auto -grid {}} $args]
+    set cell   [dict get $options -cell]
+    set corner [dict get $options -corner]
+    set count  [integer check -unseen [dict get $options -unseen] 1 200]
+    set seed   [integer check -seed [dict get $options -seed] 1 2147483647]
+    set grid   [dict get $options -grid]
+    if {$grid eq ""} {
+        set grid [elrig::kit::library $cell]
+    }
+    set result [elrig::check::run $cell $corner $grid $count $seed [dict get $options -jobs]]
+    elrig::write_text [file join [elrig::build check $cell] $corner.$grid.dict] $result
+    set text [elrig::check::report $result]
+    if {![dict get $result pass]} {
+        fail MISS "$text\n$cell misses the bound of 5 percent or 2 ps"
+    }
+    return $text
+}
+
+proc elrig::check::run {cell corner grid count seed jobs} {
+    set model  [elrig::predict::load_model $cell $corner]
+    set path   [file join $elrig::root build model $cell $corner.$grid.tables]
+    if {![file exists $path]} {
+        elrig::fail INPUT "$cell at $corner has no $grid tables: run 'elrig predict -cell $cell -grid $grid -corner $corner' first"
+    }
+    set tables [elrig::read_text $path]
+    set header [elrig::kit::header $grid $corner]
+
+    # Unseen points per arc and the branches that supply them
+    set points {}
+    set id 0
+    set plans {}
+    foreach arc [dict get $model arcs] {
+        set related [dict get $arc related]
+        set training {}
+        set refinement {}
+        set branches {}
+        foreach branch [dict get $model branches] {
+            if {[dict get $branch related] eq $related} {
+                lappend training {*}[dict get $branch training]
+                lappend refinement {*}[dict get $branch refinement]
+                lappend branches $branch
+                set box [dict get $branch box]
+            }
+        }
+        set training [lsort -unique $training]
+        set table [dict get $tables $related]
+        set unseen [plan $box [dict get $table index_1] [dict get $table index_2] $training $refinement $count $seed]
+        dict set plans $related $unseen
+        foreach branch $branches {
+            lappend points {*}[elrig::fit::points $branch $unseen id]
+        }
+    }
+    set results [elrig::ngspice::simulate $cell $corner $points $jobs]
+
+    # Actual value per arc, figure and point: the worst over the branches
+    set actual {}
+    foreach point $results {
+        set related [dict get $point related]
+        set key [list [dict get $point slew] [dict get $point load]]
+        foreach branch [dict get $model branches] {
+            if {[dict get $branch related] ne $related || [dict get $branch side] ne [dict get $point side]
+                || [dict get $branch follows] != [dict get $point follows]} {
+                continue
+            }
+            foreach figure [dict get $branch figures] {
+                set value [dict get $point $figure]
+                if {[dict exists $actual $related $figure $key]} {
+                    set value [expr {max($value, [dict get $actual $related $figure $key])}]
+                }
+                dict set actual $related $figure $key $value
+            }
+        }
+    }
+
+    set arcs {}
+    set pass 1
+    dict for {related figures} $actual {
+        set items {}
+        dict for {figure values} $figures {
+            dict for {key value} $values {
+                lassign $key s c
+                set table [written $header [dict get $tables $related] $figure $s $c]
+                lappend items [dict create figure $figure slew $s load $c table $table ngspice $value \
+                    share [error_share $table $value]]
+            }
+        }
+        set worst [worst $items]
+        set arcPass [expr {abs([dict get $worst share]) <= 1.0}]
+        set pass [expr {$pass && $arcPass}]
+        dict set arcs $related [dict create pass $arcPass worst $worst \
+            median [median [lmap item $items {expr {abs([dict get $item share])}}]] items $items]
+    }
+    return [dict create cell $cell corner $corner grid $grid unseen $count seed $seed pass $pass arcs $arcs \
+        runs [llength $points]]
+}
+
+proc elrig::check::report {result} {
+    set lines [list "[dict get $result cell] at [dict get $result corner], [dict get $result grid] grid: [dict get $result unseen] unseen points per arc, [dict get $result runs] runs"]
+    set shares {}
+    dict for {related arc} [dict get $result arcs] {
+        set worst [dict get $arc worst]
+        set error [expr {[dict get $worst table] - [dict get $worst ngspice]}]
+        lappend lines [format "  arc %-4s worst %5.2f of the bound (%s at %.1f ps, %.2f fF: table %.2f ps, ngspice %.2f ps, %+.2f ps, %+.2f%%), median %.2f  %s" \
+            $related [expr {abs([dict get $worst share])}] [dict get $worst figure] [dict get $worst slew] [dict get $worst load] \
+            [dict get $worst table] [dict get $worst ngspice] $error [expr {100.0 * $error / abs([dict get $worst ngspice])}] \
+            [dict get $arc median] [expr {[dict get $arc pass] ? "pass" : "MISS"}]]
+        lappend shares {*}[lmap item [dict get $arc items] {dict get $item share}]
+    }
+    lappend lines "  error as a share of max(5 percent, 2 ps), all arcs and figures:"
+    foreach line [histogram $shares] {
+        lappend lines "    $line"
+    }
+    return [join $lines \n]
+}
+
+# ==============================================================================
+# Pending list
+# ==============================================================================
+
+namespace eval elrig::check {
+    # Accuracy gates never stand on the pending list: signoff's comparison
+    # with the kit's tables (reference), the unseen points and the timed path.
+    variable gate_patterns {*:reference *:reference:* elrig:gate:* *unseen* *kit_median* *timed_path*}
+}
+
+# Rows of the pending list: {key reason} pairs. A row needs a key with a
+# check and a reason of three words or more.
+proc elrig::check::pending_rows {text} {
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set key [lindex [split $line] 0]
+        set reason [string trim [string range $line [string length $key] end]]
+        if {[llength [split $key :]] < 2 || [lindex [split $key :] 1] eq ""} {
+            elrig::fail CHECK "pending line $number: '$key' is not NAME:CHECK\[:ITEM\]"
+        }
+        if {[llength $reason] < 3} {
+            elrig::fail CHECK "pending line $number: $key needs a reason of three words or more"
+        }
+        if {[dict exists $rows $key]} {
+            elrig::fail CHECK "pending line $number: $key is listed twice"
+        }
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+proc elrig::check::gate_rows {rows} {
+    variable gate_patterns
+    set found {}
+    foreach key [dict keys $rows] {
+        foreach pattern $gate_patterns {
+            if {[string match $pattern $key]} {
+                lappend found $key
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Misses written by the library step ('CELL/ARC/CORNER: text' lines) must
+# each stand as elrig:arc:CELL/ARC/CORNER, and every such row must be a miss.
+proc elrig::check::miss_rows {rows misses} {
+    set problems {}
+    set wanted {}
+    foreach line $misses {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+/\S+/\S+): (.+)$} $line -> item text]} {
+            elrig::fail CHECK "unreadable miss line: $line"
+        }
+        dict set wanted elrig:arc:$item $text
+        if {![dict exists $rows elrig:arc:$item]} {
+            lappend problems "elrig:arc:$item misses ($text) and is not on the pending list"
+        }
+    }
+    foreach key [dict keys $rows elrig:arc:*] {
+        if {![dict exists $wanted $key]} {
+            lappend problems "$key stands on the pending list but the arc no longer misses"
+        }
+    }
+    return $problems
+}

@@ -1,0 +1,333 @@
+# ------------------------------------------------------------------------------
+# deck.tcl: SPICE deck rendering from templates
+# ------------------------------------------------------------------------------
+namespace eval elrig::deck {
+    # The hold after each edge is sized from this bound on a driver's
+    # resistance. The settle measures catch a bound that proves too small.
+    variable drive_bound_kohm 3.0
+    variable start_ps         20.0
+    variable max_step_ps      2.0
+}
+
+# ==============================================================================
+# Templates
+# ==============================================================================
+
+proc elrig::deck::template {name} {
+    return [elrig::read_text [file join $elrig::root templates $name]]
+}
+
+proc elrig::deck::render {name mapping} {
+    set pairs {}
+    dict for {key value} $mapping {
+        lappend pairs %$key% $value
+    }
+    set text [string map $pairs [template $name]]
+    if {[regexp {%[A-Z_]+%} $text left]} {
+        elrig::fail DECK "template $name: $left has no value"
+    }
+    return $text
+}
+
+# ==============================================================================
+# Times
+# ==============================================================================
+
+# Every PWL corner is rounded to 0.1 ps, because unrounded breakpoints can stop
+# ngspice with "Timestep too small".
+proc elrig::deck::round {ps} {
+    return [format %.1f $ps]
+}
+
+proc elrig::deck::seconds {ps} {
+    return [round $ps]p
+}
+
+# Full-swing ramp time whose slew-threshold crossings are slew times derate apart.
+proc elrig::deck::ramp {header slew_ps} {
+    set lower   [dict get $header slew_lower_threshold_pct_rise]
+    set upper   [dict get $header slew_upper_threshold_pct_rise]
+    set derate  [dict get $header slew_derate_from_library]
+    if {$slew_ps <= 0} {
+        elrig::fail DECK "input slew must be positive, got $slew_ps ps"
+    }
+    return [expr {$slew_ps * $derate * 100.0 / ($upper - $lower)}]
+}
+
+# Hold after each edge: ten Elmore sums plus five ramps, from the largest of each.
+proc elrig::deck::hold {elmore_ps ramp_ps} {
+    return [expr {10.0 * $elmore_ps + 5.0 * $ramp_ps}]
+}
+
+# The step is set a little off the 0.1 ps grid of the breakpoints. A step on
+# that grid can end a few ulps short of a breakpoint after a long hold and stop
+# ngspice with "Timestep too small" (seen with 0.6 ps and 2.0 ps).
+proc elrig::deck::max_step {fastest_ramp_ps} {
+    variable max_step_ps
+    set step [expr {min($max_step_ps, $fastest_ramp_ps / 20.0)}]
+    return [format %.9gp [expr {$step * 0.987654321}]]
+}
+
+# ==============================================================================
+# Instances
+# ==============================================================================
+
+# Ports of the kit's cells: supplies to their rails, signals to the point's nodes.
+proc elrig::deck::instance {name cell nodes} {
+    set words [list x$name]
+    foreach port [elrig::kit::ports $cell] {
+        switch -- $port {
+            VPWR - VPB { lappend words vpwr }
+            VGND - VNB { lappend words 0 }
+            default {
+                if {![dict exists $nodes $port]} {
+                    elrig::fail DECK "$cell: port $port has no node in point $name"
+                }
+                lappend words [dict get $nodes $port]
+            }
+        }
+    }
+    lappend words $cell
+    return [join $words]
+}
+
+proc elrig::deck::level {bit} {
+    if {$bit ni {0 1}} {
+        elrig::fail DECK "side input level must be 0 or 1, got '$bit'"
+    }
+    return [expr {$bit ? "vpwr" : "0"}]
+}
+
+# Rise, hold, fall: one input pulse gives both output edges.
+proc elrig::deck::pulse {source node start ramp hold} {
+    set t1 [round $start]
+    set t2 [round [expr {$t1 + $ramp}]]
+    set t3 [round [expr {$t2 + $hold}]]
+    set t4 [round [expr {$t3 + $ramp}]]
+    set line "v$source $node 0 pwl(0 0 ${t1}p 0 ${t2}p {vdd} ${t3}p {vdd} ${t4}p 0)"
+    return [list $line $t1 $t2 $t3 $t4]
+}
+
+# ==============================================================================
+# Arc deck
+# ==============================================================================
+
+# A point is a dict: id related output side follows slew load (ps, fF).
+# Returns {text measures stop}, measures mapping each point id to the measure
+# names of its figures and settle checks.
+proc elrig::deck::arc {cell corner points} {
+    variable drive_bound_kohm
+    variable start_ps
+
+    if {![llength $points]} {
+        elrig::fail DECK "$cell: a deck needs at least one point"
+    }
+    set library [elrig::kit::library $cell]
+    set header  [elrig::kit::header $library $corner]
+    set facts   [elrig::kit::corner $corner]
+    set vdd     [dict get $facts vdd]
+
+    set elmore 0.0
+    set longest 0.0
+    set fastest Inf
+    foreach point $points {
+        set ramp [ramp $header [dict get $point slew]]
+        set elmore  [expr {max($elmore, $drive_bound_kohm * [dict get $point load])}]
+        set longest [expr {max($longest, $ramp)}]
+        set fastest [expr {min($fastest, $ramp)}]
+    }
+    set hold [hold $elmore $longest]
+
+    set lines {}
+    set measures {}
+    set stop 0.0
+    foreach point $points {
+        set id      [dict get $point id]
+        set related [dict get $point related]
+        set output  [dict get $point output]
+        set ramp    [ramp $header [dict get $point slew]]
+        set load    [dict get $point load]
+        if {$load <= 0} {
+            elrig::fail DECK "$cell point $id: load must be positive, got $load fF"
+        }
+
+        set nodes [dict create $related a$id $output y$id]
+        dict for {pin bit} [dict get $point side] {
+            dict set nodes $pin [level $bit]
+        }
+        lassign [pulse $id a$id $start_ps $ramp $hold] source t1 t2 t3 t4
+        lappend lines "* point $id: $related to $output, side [dict get $point side]" \
+            [instance $id $cell $nodes] $source "c$id y$id 0 [format %.6g $load]f"
+        set end [expr {$t4 + $hold}]
+        set stop [expr {max($stop, $end)}]
+
+        lappend lines {*}[edge_measures $header $vdd $id [dict get $point follows]]
+        lappend lines ".measure tran p${id}_v0 find v(y$id) at=[seconds $t1]"
+        lappend lines ".measure tran p${id}_v1 find v(y$id) at=[seconds $t3]"
+        lappend lines ".measure tran p${id}_v2 find v(y$id) at=@STOP@"
+        lappend lines ""
+        dict set measures $id [figure_names $id [dict get $point follows]]
+    }
+    set stop [round $stop]
+    set points_text {}
+    set measure_text {}
+    foreach line $lines {
+        if {[string match .measure* $line]} {
+            lappend measure_text [string map [list @STOP@ ${stop}p] $line]
+        } else {
+            lappend points_text $line
+        }
+    }
+
+    set text [render arc.sp [dict create \
+        TITLE         "elrig arc deck: $cell at $corner, [llength $points] points" \
+        MODEL_LIBRARY [elrig::kit::model_library] \
+        PROCESS       [dict get $facts process] \
+        TEMP          [dict get $facts temp] \
+        VDD           $vdd \
+        NETLIST       [string trim [elrig::kit::netlist $cell]] \
+        POINTS        [join $points_text \n] \
+        STEP          [seconds 1.0] \
+        STOP          ${stop}p \
+        MAX_STEP      [max_step $fastest] \
+        MEASURES      [join $measure_text \n]]]
+    return [list $text $measures $stop]
+}
+
+# Edge 1 is the input rising, edge 2 the input falling. The output follows or
+# opposes the related input, so edge 1 gives a rise or a fall.
+proc elrig::deck::figure_names {id follows} {
+    if {$follows} {
+        return [dict create cell_rise p${id}_d1 rise_transition p${id}_t1 \
+                            cell_fall p${id}_d2 fall_transition p${id}_t2]
+    }
+    return [dict create cell_fall p${id}_d1 fall_transition p${id}_t1 \
+                        cell_rise p${id}_d2 rise_transition p${id}_t2]
+}
+
+proc elrig::deck::edge_measures {header vdd id follows} {
+    set lines {}
+    foreach edge {1 2} input {rise fall} {
+        if {$follows} {
+            set output $input
+        } else {
+            set output [expr {$input eq "rise" ? "fall" : "rise"}]
+        }
+        set input_level  [threshold $header $vdd input_threshold_pct_$input]
+        set output_level [threshold $header $vdd output_threshold_pct_$output]
+        lappend lines ".measure tran p${id}_d$edge trig v(a$id) val=$input_level $input=1 targ v(y$id) val=$output_level $output=1"
+
+        set lower [threshold $header $vdd slew_lower_threshold_pct_$output]
+        set upper [threshold $header $vdd slew_upper_threshold_pct_$output]
+        if {$output eq "rise"} {
+            lappend lines ".measure tran p${id}_t$edge trig v(y$id) val=$lower rise=1 targ v(y$id) val=$upper rise=1"
+        } else {
+            lappend lines ".measure tran p${id}_t$edge trig v(y$id) val=$upper fall=1 targ v(y$id) val=$lower fall=1"
+        }
+    }
+    return $lines
+}
+
+proc elrig::deck::threshold {header vdd field} {
+    return [format %.6g [expr {$vdd * [dict get $header $field] / 100.0}]]
+}
+
+# ==============================================================================
+# Pin capacitance deck
+# ==============================================================================
+
+# A point is a dict: id pin output side follows slew load. The charge drawn
+# from the pin's source over each edge, divided by the swing, is its capacitance.
+proc elrig::deck::pincap {cell corner points} {
+    variable drive_bound_kohm
+    variable start_ps
+
+    set library [elrig::kit::library $cell]
+    set header  [elrig::kit::header $library $corner]
+    set facts   [elrig::kit::corner $corner]
+    set vdd     [dict get $facts vdd]
+
+    set elmore 0.0
+    set longest 0.0
+    set fastest Inf
+    foreach point $points {
+        set ramp [ramp $header [dict get $point slew]]
+        set elmore  [expr {max($elmore, $drive_bound_kohm * [dict get $point load])}]
+        set longest [expr {max($longest, $ramp)}]
+        set fastest [expr {min($fastest, $ramp)}]
+    }
+    set hold [hold $elmore $longest]
+
+    set points_text {}
+    set measure_text {}
+    set measures {}
+    set stop 0.0
+    foreach point $points {
+        set id   [dict get $point id]
+        set pin  [dict get $point pin]
+        set ramp [ramp $header [dict get $point slew]]
+        set nodes [dict create $pin a$id [dict get $point output] y$id]
+        dict for {side bit} [dict get $point side] {
+            dict set nodes $side [level $bit]
+        }
+        lassign [pulse $id a$id $start_ps $ramp $hold] source t1 t2 t3 t4
+        lappend points_text "* point $id: pin $pin, side [dict get $point side]" \
+            [instance $id $cell $nodes] $source \
+            "c$id y$id 0 [format %.6g [dict get $point load]]f" ""
+        lappend measure_text \
+            ".measure tran p${id}_qr integ i(v$id) from=[seconds $t1] to=[seconds $t3]" \
+            ".measure tran p${id}_qf integ i(v$id) from=[seconds $t3] to=[seconds [expr {$t4 + $hold}]]"
+        set stop [expr {max($stop, $t4 + $hold)}]
+        dict set measures $id [dict create rise_capacitance p${id}_qr fall_capacitance p${id}_qf]
+    }
+    set stop [round $stop]
+
+    set text [render pincap.sp [dict create \
+        TITLE         "elrig pin capacitance deck: $cell at $corner, [llength $points] points" \
+        MODEL_LIBRARY [elrig::kit::model_library] \
+        PROCESS       [dict get $facts process] \
+        TEMP          [dict get $facts temp] \
+        VDD           $vdd \
+        NETLIST       [string trim [elrig::kit::netlist $cell]] \
+        POINTS        [join $points_text \n] \
+        STEP          [seconds 1.0] \
+        STOP          ${stop}p \
+        MAX_STEP      [max_step $fastest] \
+        MEASURES      [join $measure_text \n]]]
+    return [list $text $measures $stop]
+}
+
+# ==============================================================================
+# Deck groups
+# ==============================================================================
+
+# Points whose ramps allow the full 2 ps step share decks apart from the fast
+# ones, so that only the fast decks pay for the finer step. Each group is cut
+# into decks of at most 'size' points, so that runs can share the cores.
+proc elrig::deck::groups {cell corner points {size 24}} {
+    variable max_step_ps
+    set header [elrig::kit::header [elrig::kit::library $cell] $corner]
+    set slow {}
+    set fast {}
+    foreach point [lsort -real -index 0 [lmap point $points {list [dict get $point slew] $point}]] {
+        set point [lindex $point 1]
+        if {[ramp $header [dict get $point slew]] / 20.0 >= $max_step_ps} {
+            lappend slow $point
+        } else {
+            lappend fast $point
+        }
+    }
+    set groups {}
+    foreach group [list $fast $slow] {
+        set count [llength $group]
+        if {!$count} {
+            continue
+        }
+        set decks [expr {($count + $size - 1) / $size}]
+        set each  [expr {($count + $decks - 1) / $decks}]
+        for {set first 0} {$first < $count} {incr first $each} {
+            lappend groups [lrange $group $first [expr {$first + $each - 1}]]
+        }
+    }
+    return $groups
+}

@@ -1,0 +1,278 @@
+# ------------------------------------------------------------------------------
+# ngspice.tcl: batch runs, worker folders and the deck cache
+# ------------------------------------------------------------------------------
+package require sha256
+
+namespace eval elrig::ngspice {
+    variable version  {}
+    variable program  ngspice
+    variable init_lines {
+        set ngbehavior=hsa
+        set ng_nomodcheck
+        set num_threads=1
+        set norefvalue
+        set numdgt=10
+    }
+    variable error_pattern {(?i)^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such command|unable to open|too (few|many) parameters|undefined parameter|could not find|unknown subckt|singular matrix|interrupted due to error}
+    variable state
+}
+
+# ==============================================================================
+# Version and cache key
+# ==============================================================================
+
+proc elrig::ngspice::version {} {
+    variable version
+    variable program
+    if {$version ne ""} {
+        return $version
+    }
+    if {[catch {exec $program -v 2>@1} text]} {
+        if {![string match *ngspice-* $text]} {
+            elrig::fail SPICE "ngspice cannot run: $text"
+        }
+    }
+    if {![regexp -line {ngspice-\S+[^\n]*} $text line]} {
+        elrig::fail SPICE "ngspice -v printed no version line: $text"
+    }
+    set version [string trim $line]
+    return $version
+}
+
+# Deck text, the ngspice version and the model library's size and time of change.
+proc elrig::ngspice::key {text} {
+    set model [elrig::kit::model_library]
+    set stamp "[file size $model] [file mtime $model]"
+    return [sha2::sha256 -hex "$text\n[version]\n$stamp"]
+}
+
+# ==============================================================================
+# Log reading
+# ==============================================================================
+
+proc elrig::ngspice::errors {log} {
+    variable error_pattern
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp $error_pattern $line] && ![regexp {(?i)measure|meas\M} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Measure results: 'name = number' lines. A failed measure leaves no number,
+# so it is simply absent and the caller names the point.
+proc elrig::ngspice::measures {log} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(\s|$)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc elrig::ngspice::failed_measures {log} {
+    set names {}
+    foreach line [split $log \n] {
+        if {[regexp {(?i)^\s*(?:error:\s*)?meas\w*\s+(?:tran\s+)?(\w+).*fail} $line -> name] ||
+            [regexp {(?i)^\s*(\w+)\s*=\s*failed} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return [lsort -unique $names]
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+proc elrig::ngspice::jobs {requested} {
+    if {$requested eq "" || $requested eq "auto"} {
+        if {[catch {exec nproc} count]} {
+            set count 1
+        }
+        return $count
+    }
+    return [elrig::integer ngspice -jobs $requested 1 256]
+}
+
+# decks: list of dicts {label LABEL text TEXT}. Returns one measure dict per
+# deck, in order. Cached decks are not run again.
+proc elrig::ngspice::run {decks {jobs auto}} {
+    variable state
+    set jobs [jobs $jobs]
+    set results [lrepeat [llength $decks] {}]
+    set queue {}
+    set index 0
+    foreach deck $decks {
+        set key [key [dict get $deck text]]
+        set folder [file join [elrig::build cache] $key]
+        if {[file exists [file join $folder measures.dict]]} {
+            lset results $index [elrig::read_text [file join $folder measures.dict]]
+        } else {
+            lappend queue [list $index $key $deck]
+        }
+        incr index
+    }
+    if {![llength $queue]} {
+        return $results
+    }
+
+    set state [dict create queue $queue running 0 failures {} results $results]
+    set workers [expr {min($jobs, [llength $queue])}]
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        start $worker
+    }
+    while {[dict get $state running] > 0} {
+        vwait elrig::ngspice::state
+    }
+    set failures [dict get $state failures]
+    if {[llength $failures]} {
+        elrig::fail SPICE [join $failures \n]
+    }
+    return [dict get $state results]
+}
+
+proc elrig::ngspice::start {worker} {
+    variable state
+    variable init_lines
+    variable program
+    set queue [dict get $state queue]
+    if {![llength $queue]} {
+        return
+    }
+    dict set state queue [lrange $queue 1 end]
+    lassign [lindex $queue 0] index key deck
+
+    set folder [elrig::build run worker$worker]
+    foreach old [glob -nocomplain -directory $folder *] {
+        file delete -force $old
+    }
+    elrig::write_text [file join $folder .spiceinit] "[join [lmap line [split [string trim $init_lines] \n] {string trim $line}] \n]\n"
+    elrig::write_text [file join $folder deck.sp] [dict get $deck text]
+
+    set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 SPICE_USERINIT_DIR="$1" exec "$2" -b deck.sp > ngspice.log 2>&1} \
+        elrig $folder $program]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list elrig::ngspice::finish $worker $channel $index $key $deck $folder]
+    dict incr state running
+}
+
+proc elrig::ngspice::finish {worker channel index key deck folder} {
+    variable state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message]} {
+        set status 1
+    }
+    set label [dict get $deck label]
+    set log {}
+    if {[file exists [file join $folder ngspice.log]]} {
+        set log [elrig::read_text [file join $folder ngspice.log]]
+    }
+    set problems [errors $log]
+    if {$status} {
+        lappend problems "ngspice exited with an error: $message"
+    }
+    if {[llength $problems]} {
+        dict lappend state failures "$label: ngspice failed: [join [lrange $problems 0 2] {; }] (log in $folder)"
+    } else {
+        set values [measures $log]
+        foreach name [failed_measures $log] {
+            dict unset values $name
+        }
+        set cache [file join [elrig::build cache] $key]
+        elrig::write_text [file join $cache deck.sp] [dict get $deck text]
+        elrig::write_text [file join $cache ngspice.log] $log
+        elrig::write_text [file join $cache measures.dict] $values
+        set results [dict get $state results]
+        lset results $index $values
+        dict set state results $results
+    }
+    dict incr state running -1
+    start $worker
+}
+
+# ==============================================================================
+# Points
+# ==============================================================================
+
+proc elrig::ngspice::describe {cell point} {
+    set text "$cell [dict get $point related]->[dict get $point output]"
+    if {[dict size [dict get $point side]]} {
+        append text " ([dict get $point side])"
+    }
+    append text " at slew [dict get $point slew] ps, load [dict get $point load] fF"
+    return $text
+}
+
+# Runs arc points and returns them with cell_rise, cell_fall, rise_transition
+# and fall_transition added (ps). A missing measure or an output that has not
+# settled on its rail stops the command with the point named.
+proc elrig::ngspice::simulate {cell corner points {jobs auto}} {
+    set header [elrig::kit::header [elrig::kit::library $cell] $corner]
+    set vdd    [dict get [elrig::kit::corner $corner] vdd]
+    set derate [dict get $header slew_derate_from_library]
+
+    set decks {}
+    set maps {}
+    set serial 0
+    foreach group [elrig::deck::groups $cell $corner $points] {
+        lassign [elrig::deck::arc $cell $corner $group] text measures
+        lappend decks [dict create label "$cell $corner deck [incr serial]" text $text]
+        lappend maps $measures
+    }
+    set results [run $decks $jobs]
+
+    set byid {}
+    foreach point $points {
+        dict set byid [dict get $point id] $point
+    }
+    set done {}
+    foreach measures $maps values $results {
+        dict for {id names} $measures {
+            set point [dict get $byid $id]
+            foreach figure {cell_rise cell_fall rise_transition fall_transition} {
+                set name [dict get $names $figure]
+                if {![dict exists $values $name]} {
+                    elrig::fail SPICE "measure $figure failed for [describe $cell $point]"
+                }
+                set value [expr {[dict get $values $name] * 1e12}]
+                if {[string match *transition $figure]} {
+                    set value [expr {$value / $derate}]
+                    if {$value <= 0} {
+                        elrig::fail SPICE "$figure not positive ($value ps) for [describe $cell $point]"
+                    }
+                }
+                dict set point $figure $value
+            }
+            settled $cell $point $values $vdd
+            dict set done $id $point
+        }
+    }
+    return [lmap point $points {dict get $done [dict get $point id]}]
+}
+
+# Output within 1 percent of its rail before each edge and at the end.
+proc elrig::ngspice::settled {cell point values vdd} {
+    set id [dict get $point id]
+    set high [expr {![dict get $point follows]}]
+    foreach check {v0 v1 v2} level [list $high [expr {!$high}] $high] {
+        set name p${id}_$check
+        if {![dict exists $values $name]} {
+            elrig::fail SPICE "settle measure $check failed for [describe $cell $point]"
+        }
+        set value [dict get $values $name]
+        set rail [expr {$level ? $vdd : 0.0}]
+        if {abs($value - $rail) > 0.01 * $vdd} {
+            elrig::fail SPICE "output not settled ($check = $value V, rail $rail V) for [describe $cell $point]"
+        }
+    }
+}

@@ -1,0 +1,276 @@
+# ------------------------------------------------------------------------------
+# predict.tcl: timing prediction and Liberty table lookup
+# ------------------------------------------------------------------------------
+
+namespace eval elrig::predict {}
+
+# ==============================================================================
+# Table interpolation
+# ==============================================================================
+
+proc elrig::predict::number {context value} {
+    if {![string is double -strict $value]
+        || [catch {expr {abs(double($value)) < Inf}} bounded] || !$bounded} {
+        elrig::fail INPUT "interpolate: $context is not a finite number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+proc elrig::predict::axis {name index} {
+    if {[catch {llength $index} size] || $size == 0} {
+        elrig::fail INPUT "interpolate: $name is empty or not a list"
+    }
+    set result {}
+    set i 0
+    foreach value $index {
+        set value [number "$name entry $i" $value]
+        if {$i > 0 && $value <= [lindex $result end]} {
+            elrig::fail INPUT "interpolate: $name is not strictly increasing at entry $i: $index"
+        }
+        lappend result $value
+        incr i
+    }
+    return $result
+}
+
+# Returns the lower point of the interval and the fraction across it. The edge
+# interval is used outside the axis, so such points extrapolate linearly.
+proc elrig::predict::locate {index x} {
+    set size [llength $index]
+    if {$size == 1} {
+        return {0 0.0}
+    }
+
+    set lower 0
+    if {$x >= [lindex $index end]} {
+        set lower [expr {$size - 2}]
+    } elseif {$x > [lindex $index 0]} {
+        while {$x >= [lindex $index [expr {$lower + 1}]]} {
+            incr lower
+        }
+    }
+
+    set low  [lindex $index $lower]
+    set high [lindex $index [expr {$lower + 1}]]
+    return [list $lower [expr {($x - $low) / ($high - $low)}]]
+}
+
+proc elrig::predict::interpolate {index1 index2 values x1 x2} {
+    set index1 [axis index_1 $index1]
+    set index2 [axis index_2 $index2]
+    set x1     [number "point on index_1" $x1]
+    set x2     [number "point on index_2" $x2]
+
+    # Table shape
+    set size1 [llength $index1]
+    set size2 [llength $index2]
+    if {[catch {llength $values} rows]} {
+        elrig::fail INPUT "interpolate: table is not a list"
+    }
+    if {$rows != $size1} {
+        elrig::fail INPUT "interpolate: table has $rows rows, index_1 has $size1 points"
+    }
+    set table {}
+    set i 0
+    foreach row $values {
+        if {[catch {llength $row} width] || $width != $size2} {
+            elrig::fail INPUT "interpolate: table row $i does not have the $size2 entries of index_2: $row"
+        }
+        set checked {}
+        set j 0
+        foreach value $row {
+            lappend checked [number "table entry ($i, $j)" $value]
+            incr j
+        }
+        lappend table $checked
+        incr i
+    }
+
+    return [lookup $index1 $index2 $table $x1 $x2]
+}
+
+# Bilinear lookup on a table already checked by interpolate.
+proc elrig::predict::lookup {index1 index2 table x1 x2} {
+    set size1 [llength $index1]
+    set size2 [llength $index2]
+    lassign [locate $index1 $x1] i d1
+    lassign [locate $index2 $x2] j d2
+    set i1 [expr {min($i + 1, $size1 - 1)}]
+    set j1 [expr {min($j + 1, $size2 - 1)}]
+    set y00 [lindex $table $i  $j]
+    set y01 [lindex $table $i  $j1]
+    set y10 [lindex $table $i1 $j]
+    set y11 [lindex $table $i1 $j1]
+
+    return [expr {(1.0 - $d1) * (1.0 - $d2) * $y00
+                  + $d1 * (1.0 - $d2) * $y10
+                  + $d1 * $d2 * $y11
+                  + (1.0 - $d1) * $d2 * $y01}]
+}
+
+# ==============================================================================
+# Model lookup
+# ==============================================================================
+
+namespace eval elrig::predict {
+    variable interpolation_percent 1.0
+    variable interpolation_ps      0.4
+    variable insertion_passes      8
+}
+
+proc elrig::predict::load_model {cell corner} {
+    set path [file join $elrig::root build model $cell $corner.dict]
+    if {![file exists $path]} {
+        elrig::fail INPUT "$cell at $corner has no model: run 'elrig probe -cell $cell -corner $corner' first"
+    }
+    return [elrig::read_text $path]
+}
+
+# Value of one figure of an arc: the worst (largest) over its senses, as
+# a non-unate arc is written.
+proc elrig::predict::arc_value {model related figure s c} {
+    set found 0
+    set worst -Inf
+    foreach branch [dict get $model branches] {
+        if {[dict get $branch related] ne $related || $figure ni [dict get $branch figures]} {
+            continue
+        }
+        set found 1
+        set worst [expr {max($worst, [elrig::fit::value [dict get $branch surfaces $figure] $s $c])}]
+    }
+    if {!$found} {
+        elrig::fail INPUT "[dict get $model cell]: no model of $figure for arc $related"
+    }
+    return $worst
+}
+
+# Box covered by training: the written grid must lie inside it.
+proc elrig::predict::trained_box {model related} {
+    set box {}
+    foreach branch [dict get $model branches] {
+        if {[dict get $branch related] ne $related} {
+            continue
+        }
+        set slews [lmap point [dict get $branch training] {lindex $point 0}]
+        set loads [lmap point [dict get $branch training] {lindex $point 1}]
+        set here [list [tcl::mathfunc::min {*}$slews] [tcl::mathfunc::max {*}$slews] \
+                       [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
+        if {$box eq ""} {
+            set box $here
+        } else {
+            lassign $box a b c d
+            lassign $here e f g h
+            set box [list [expr {max($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {min($d, $h)}]]
+        }
+    }
+    return $box
+}
+
+proc elrig::predict::inside {box s c} {
+    lassign $box s0 s1 c0 c1
+    set slack 1e-9
+    return [expr {$s >= $s0 * (1 - $slack) && $s <= $s1 * (1 + $slack) && $c >= $c0 * (1 - $slack) && $c <= $c1 * (1 + $slack)}]
+}
+
+# ==============================================================================
+# Point insertion
+# ==============================================================================
+
+proc elrig::predict::table {model related figure index1 index2} {
+    return [lmap s $index1 {lmap c $index2 {arc_value $model $related $figure $s $c}}]
+}
+
+# Inserts the arithmetic middle of an interval wherever the bilinear value
+# there misses the model by more than 1 percent or 0.4 ps, until none does.
+proc elrig::predict::refine_grid {model related index1 index2} {
+    variable interpolation_percent
+    variable interpolation_ps
+    variable insertion_passes
+    set figures $elrig::fit::figures
+    for {set pass 0} {$pass < $insertion_passes} {incr pass} {
+        set tables {}
+        foreach figure $figures {
+            dict set tables $figure [table $model $related $figure $index1 $index2]
+            interpolate $index1 $index2 [dict get $tables $figure] [lindex $index1 0] [lindex $index2 0]
+        }
+        set add1 {}
+        set add2 {}
+        set middle1 [lmap low [lrange $index1 0 end-1] high [lrange $index1 1 end] {expr {($low + $high) / 2.0}}]
+        set middle2 [lmap low [lrange $index2 0 end-1] high [lrange $index2 1 end] {expr {($low + $high) / 2.0}}]
+        foreach figure $figures {
+            set values [dict get $tables $figure]
+            foreach s [concat $index1 $middle1] {
+                foreach c [concat $index2 $middle2] {
+                    if {$s in $index1 && $c in $index2} {
+                        continue
+                    }
+                    set model_value [arc_value $model $related $figure $s $c]
+                    set table_value [lookup $index1 $index2 $values $s $c]
+                    if {abs([elrig::fit::share $table_value $model_value $interpolation_percent $interpolation_ps]) > 1.0} {
+                        if {$s ni $index1} { lappend add1 $s }
+                        if {$c ni $index2} { lappend add2 $c }
+                    }
+                }
+            }
+        }
+        if {![llength $add1] && ![llength $add2]} {
+            return [list $index1 $index2 $tables]
+        }
+        set index1 [lsort -real -unique [concat $index1 $add1]]
+        set index2 [lsort -real -unique [concat $index2 $add2]]
+    }
+    elrig::fail PREDICT "[dict get $model cell] arc $related: interpolation still misses the model after $insertion_passes passes of point insertion ([llength $index1] by [llength $index2])"
+}
+
+# ==============================================================================
+# Command
+# ==============================================================================
+
+proc elrig::predict {args} {
+    set options [options predict {-cell REQUIRED -grid {} -corner tt_025C_1v80} $args]
+    set cell   [dict get $options -cell]
+    set corner [dict get $options -corner]
+    set grid   [dict get $options -grid]
+    if {$grid eq ""} {
+        set grid [elrig::kit::library $cell]
+    }
+    if {$grid ni {hdll hd}} {
+        fail USAGE "predict: -grid must be hdll or hd, got '$grid'"
+    }
+    set model [elrig::predict::load_model $cell $corner]
+    set tables [elrig::predict::tables $model $grid]
+    set path [file join [elrig::build model $cell] $corner.$grid.tables]
+    elrig::write_text $path $tables
+
+    set lines [list "$cell at $corner on the $grid grid: $path"]
+    dict for {related arc} $tables {
+        lappend lines [format "  %-4s %d by %d entries (kit grid %d by %d)" $related \
+            [llength [dict get $arc index_1]] [llength [dict get $arc index_2]] \
+            [llength [dict get $arc kit_index_1]] [llength [dict get $arc kit_index_2]]]
+    }
+    return [join $lines \n]
+}
+
+proc elrig::predict::tables {model grid} {
+    set cell   [dict get $model cell]
+    set corner [dict get $model corner]
+    set result {}
+    foreach arc [dict get $model arcs] {
+        set related [dict get $arc related]
+        set output  [dict get $arc output]
+        lassign [elrig::fit::kit_grid $cell $grid $corner $related $output] index1 index2
+        set box [trained_box $model $related]
+        foreach s $index1 {
+            foreach c $index2 {
+                if {![inside $box $s $c]} {
+                    elrig::fail PREDICT "$cell arc $related: the $grid grid entry ($s ps, $c fF) lies outside the trained box $box"
+                }
+            }
+        }
+        lassign [refine_grid $model $related $index1 $index2] index1 index2 values
+        dict set result $related [dict merge [dict create output $output sense [dict get $arc sense] \
+            index_1 $index1 index_2 $index2 kit_index_1 [lindex [elrig::fit::kit_grid $cell $grid $corner $related $output] 0] \
+            kit_index_2 [lindex [elrig::fit::kit_grid $cell $grid $corner $related $output] 1]] $values]
+    }
+    return $result
+}
