@@ -5,55 +5,163 @@ set here [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $here lib]
 package require elrig
 
-set corner [lindex $argv 0]
-set files  [lrange $argv 1 end]
-set figures {cell_rise cell_fall rise_transition fall_transition}
+lassign $argv corner out
+set files [lrange $argv 2 end]
+set figures $elrig::fit::figures
+set forms {bilinear root hyp knee}
 set budgets {9 16 25}
+set commit [exec git -C $here rev-parse --short HEAD]
 
-proc bound_error {model actual} {
-    return [expr {($model - $actual) / max(0.05 * abs($actual), 2.0)}]
+proc share {model actual} {
+    return [expr {abs([elrig::fit::share $model $actual 5.0 2.0])}]
 }
 
-puts [format "%-28s %-4s %-16s %-9s %6s %8s %8s %8s" cell arc figure form budget worst worst+sp median]
+# Sweep of one arc: the kit grid (even entries) and its geometric midpoints
+proc arc_sweep {points related} {
+    set mine [lmap point $points {if {[dict get $point related] ne $related} continue; set point}]
+    set slews [lsort -real -unique [lmap point $mine {dict get $point slew}]]
+    set loads [lsort -real -unique [lmap point $mine {dict get $point load}]]
+    set table {}
+    foreach point $mine {
+        dict set table [list [dict get $point slew] [dict get $point load]] $point
+    }
+    return [list [lmap {a b} $slews {set a}] [lmap {a b} $loads {set a}] \
+        [list [lindex $slews 0] [lindex $slews end] [lindex $loads 0] [lindex $loads end]] $table]
+}
+
+set fixedRows {}
+set adaptiveRows {}
+set summary {}
 foreach file $files {
     set points [elrig::read_text $file]
     set cell [lindex [split [file tail $file] .] 0]
     foreach related [lsort -unique [lmap point $points {dict get $point related}]] {
-        set mine [lmap point $points {if {[dict get $point related] ne $related} continue; set point}]
-        set slews [lsort -real -unique [lmap point $mine {dict get $point slew}]]
-        set loads [lsort -real -unique [lmap point $mine {dict get $point load}]]
-        set index1 [lmap {a b} $slews {set a}]
-        set index2 [lmap {a b} $loads {set a}]
-        set box [list [lindex $slews 0] [lindex $slews end] [lindex $loads 0] [lindex $loads end]]
+        lassign [arc_sweep $points $related] index1 index2 box table
+        set offgrid [lmap key [dict keys $table] {
+            lassign $key s c
+            if {$s in $index1 && $c in $index2} continue
+            set key
+        }]
+
+        # Fixed plans, every form, with and without the residual correction
         foreach figure $figures {
-            set table {}
-            foreach point $mine {
-                dict set table [list [dict get $point slew] [dict get $point load]] [dict get $point $figure]
-            }
             foreach budget $budgets {
                 set plan [elrig::fit::plan $index1 $index2 $budget]
-                set samples [lmap key $plan {concat $key [dict get $table $key]}]
-                foreach form [elrig::fit::form_names] {
+                set samples [lmap key $plan {concat $key [dict get $table $key $figure]}]
+                set cells [list $cell $related $figure $budget]
+                foreach form $forms {
                     if {[catch {elrig::fit::surface $form $samples "$related $figure"} surface]} {
-                        puts [format "%-28s %-4s %-16s %-9s %6d %s" $cell $related $figure $form $budget "no fit: [string range $surface 0 60]"]
+                        lappend cells "no fit" "no fit"
                         continue
                     }
                     set corrected [dict replace $surface correction [elrig::fit::spline $surface $samples $box]]
-                    set errors {}
-                    set errors2 {}
-                    dict for {key actual} $table {
+                    set plain 0.0
+                    set spline 0.0
+                    foreach key $offgrid {
                         lassign $key s c
-                        if {[lsearch -exact $index1 $s] >= 0 && [lsearch -exact $index2 $c] >= 0} {
-                            continue
-                        }
-                        lappend errors  [expr {abs([bound_error [elrig::fit::value $surface $s $c] $actual])}]
-                        lappend errors2 [expr {abs([bound_error [elrig::fit::value $corrected $s $c] $actual])}]
+                        set actual [dict get $table $key $figure]
+                        set plain  [expr {max($plain,  [share [elrig::fit::value $surface $s $c] $actual])}]
+                        set spline [expr {max($spline, [share [elrig::fit::value $corrected $s $c] $actual])}]
                     }
-                    set sorted [lsort -real $errors]
-                    puts [format "%-28s %-4s %-16s %-9s %6d %8.2f %8.2f %8.2f" $cell $related $figure $form $budget \
-                        [lindex $sorted end] [tcl::mathfunc::max {*}$errors2] [lindex $sorted [expr {[llength $sorted] / 2}]]]
+                    lappend cells [format %.2f $plain] [format %.2f $spline]
+                    dict lappend summary [list $form [expr {[string match cell_* $figure] ? "delay" : "transition"}] $budget] $plain
                 }
+                lappend fixedRows "| [join $cells { | }] |"
             }
         }
+
+        # The probe's adaptive fit: 9 grid points, 32 refinement midpoints
+        set plan [elrig::fit::plan $index1 $index2 9]
+        set refine [elrig::fit::spread $box $offgrid $plan $elrig::fit::refinement 1]
+        set result [elrig::fit::adapt "$cell $related" [dict create figures $figures] \
+            [lmap key $plan {dict get $table $key}] [lmap key $refine {dict get $table $key}] $box]
+        set training [lmap point [dict get $result training] {list [dict get $point slew] [dict get $point load]}]
+        set cells [list $cell $related [llength $training]]
+        foreach figure $figures {
+            set worst 0.0
+            set count 0
+            foreach key $offgrid {
+                if {$key in $refine || ![elrig::check::unseen $box $training $refine $key]} continue
+                lassign $key s c
+                set worst [expr {max($worst, [share [elrig::fit::value [dict get $result surfaces $figure] $s $c] [dict get $table $key $figure]])}]
+                incr count
+            }
+            lappend cells [format %.2f $worst]
+        }
+        lappend cells $count
+        lappend adaptiveRows "| [join $cells { | }] |"
     }
 }
+
+set summaryRows {}
+foreach key [lsort -dictionary [dict keys $summary]] {
+    lassign $key form kind budget
+    set values [dict get $summary $key]
+    lappend summaryRows [format "| %s | %s | %d | %.2f | %.2f |" $form $kind $budget \
+        [tcl::mathfunc::max {*}$values] [elrig::check::median $values]]
+}
+
+set text "# Form study, $corner
+
+Generated by scripts/form_study.tcl at commit $commit from the sweeps of scripts/study_sweep.tcl
+(the kit's 7 by 7 grid of each arc with the geometric midpoints between its entries, 13 by 13
+points, one ngspice run each). The sweeps are study data and are not committed. Do not edit.
+
+## 1. Method
+
+Each candidate form is fitted on a training plan of the kit grid and scored on the 120 off-grid
+midpoints, which no plan contains. An error is a share of the bound max(5 percent, 2 ps), so 1.00
+is on the bound. The model's own share of the bound is 0.70 (3.5 percent or 1.4 ps). Plans of 9
+points are the 3 by 3 product of the first, middle and last entries, and plans of 16 and 25 take
+the four corners and a seeded space-filling pick of the other grid points.
+
+The forms are listed below (s is the input slew in ps, c the load in fF, T = c + ci).
+
+| form | surface |
+|---|---|
+| bilinear | d0 + ks s + Rd c + ksc s c (the baseline) |
+| root | a + b s + r c + k sqrt(s (c + ci)) |
+| hyp | a + b s + r c + k sqrt(T (s + x0 T)) |
+| knee | ((g T)^p + (b s + k sqrt(s T))^p)^(1/p) |
+
+The correction is a thin-plate spline in log slew and log load through the training residuals.
+
+## 2. Worst error by form, fixed plans
+
+The worst and median of the per-table worst errors over all cells, arcs and figures of a kind
+are given below, without the correction.
+
+| form | figure kind | budget | worst | median |
+|---|---|---|---|---|
+[join $summaryRows \n]
+
+## 3. Choice
+
+Delay takes the form hyp and transition the form knee, the forms with the least worst error in
+section 2 for each kind. The bilinear baseline misses by several times the bound at every budget,
+and root cannot follow the saturation of the slew term at large loads. knee follows the flat
+fast-input region of the transition, which no projected form does. No form meets the model's
+share on fixed plans alone, so the budget is adaptive (section 4). The correction is kept only
+where it lowers the worst error on the refinement points, because on fixed plans it lowers the
+error on some tables and raises it on others (section 5).
+
+## 4. Adaptive fit as the probe runs it
+
+Training starts from the 9-point plan. While the worst error on 32 refinement midpoints exceeds
+the model's share, the worst of them joins training, up to 25 points. The worst error is then
+taken over the remaining midpoints that satisfy the unseen rule.
+
+| cell | arc | budget | cell_rise | cell_fall | rise_transition | fall_transition | unseen points |
+|---|---|---|---|---|---|---|---|
+[join $adaptiveRows \n]
+
+## 5. Tables per arc, fixed plans
+
+Each pair is the worst error without and with the correction.
+
+| cell | arc | figure | budget | [join [lmap form $forms {string cat $form { | } $form { + spline}}] { | }] |
+|---|---|---|---|[string repeat ---| [expr {2 * [llength $forms]}]]
+[join $fixedRows \n]
+"
+elrig::write_text $out $text
+puts $out

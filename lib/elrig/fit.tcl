@@ -1064,6 +1064,7 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
             surfaces [dict get $result surfaces] \
             training [lmap point [dict get $result training] {list [dict get $point slew] [dict get $point load]}] \
             refinement [lmap point [dict get $result refinement] {list [dict get $point slew] [dict get $point load]}] \
+            samples [lmap point [dict get $result training] {dict filter $point key slew load cell_rise cell_fall rise_transition fall_transition}] \
             budget [llength [dict get $result training]] refinement_worst [dict get $result worst]]]
     }
 
@@ -1116,7 +1117,7 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
 proc elrig::fit::report {model} {
     set lines {}
     lappend lines "[dict get $model cell] at [dict get $model corner], budget [dict get $model budget] per arc, [dict get $model runs] points run"
-    lappend lines [format "%-4s %-4s %-4s %-12s %9s %9s %9s %12s %7s %7s" arc edge side "" "d0 (ps)" "ks" "Rd (kohm)" "ksc (ps/ps/fF)" budget "refine"]
+    lappend lines [format "%-4s %-4s %-14s %9s %9s %9s %14s %6s %6s" arc edge "side inputs" "d0 (ps)" "ks" "Rd (kohm)" "ksc (ps/ps/fF)" budget refine]
     foreach branch [dict get $model branches] {
         lassign [dict get $branch box] s0 s1 c0 c1
         set s [expr {sqrt($s0 * $s1)}]
@@ -1126,8 +1127,10 @@ proc elrig::fit::report {model} {
                 continue
             }
             set terms [terms [dict get $branch surfaces $figure] $s $c]
-            lappend lines [format "%-4s %-4s %-4s %-12s %9.2f %9.4f %9.4f %12.6f %7d %7.2f" \
-                [dict get $branch related] [edge_of $figure] [dict get $branch follows] [dict get $branch side] \
+            set side [join [lmap {pin bit} [dict get $branch side] {string cat $pin = $bit}] ,]
+            if {$side eq ""} { set side - }
+            lappend lines [format "%-4s %-4s %-14s %9.2f %9.4f %9.4f %14.6f %6d %6.2f" \
+                [dict get $branch related] [edge_of $figure] $side \
                 [dict get $terms d0] [dict get $terms ks] [dict get $terms Rd] [dict get $terms ksc] \
                 [dict get $branch budget] [dict get $branch refinement_worst]]
         }

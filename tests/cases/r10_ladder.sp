@@ -8,29 +8,35 @@
 * ------------------------------------------------------------------------------
 * Met2 rules
 * ------------------------------------------------------------------------------
-* sheet       sky130A/libs.tech/magic/sky130A.tech line 4991, nominal resist
-*             block: resist (allm2)/metal2 125, in milliohm per square
-* areacap     sky130A/libs.tech/magic/sky130A.tech line 5214, nominal caps:
-*             defaultareacap allm2 metal2 17.5, in aF/um^2 to substrate
-* perimeter   sky130A/libs.tech/magic/sky130A.tech line 5215, nominal caps:
-*             defaultperimeter allm2 metal2 37.76, in aF/um to substrate
-* width       sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-*             line 151, LAYER met2: WIDTH 0.14, the minimum width in um
-.param sheet     = 0.125
-.param areacap   = 17.5e-18
-.param perimeter = 37.76e-18
-.param width     = 0.14
-.param length    = 100
+* sheet_resistance       sky130A/libs.tech/magic/sky130A.tech line 4991, in
+*                        the nominal resist block: resist (allm2)/metal2 125,
+*                        in milliohm per square
+* area_capacitance       sky130A/libs.tech/magic/sky130A.tech line 5214, in
+*                        the nominal caps: defaultareacap allm2 metal2 17.5,
+*                        in aF/um^2 to substrate
+* perimeter_capacitance  sky130A/libs.tech/magic/sky130A.tech line 5215, in
+*                        the nominal caps: defaultperimeter allm2 metal2 37.76,
+*                        in aF/um to substrate
+* width                  sky130A/libs.ref/sky130_fd_sc_hd/techlef/
+*                        sky130_fd_sc_hd__nom.tlef line 151, LAYER met2:
+*                        WIDTH 0.14, the minimum width in um
+
+* In ohm per square, F/um^2, F/um and um
+.param sheet_resistance      = 0.125
+.param area_capacitance      = 17.5e-18
+.param perimeter_capacitance = 37.76e-18
+.param width                 = 0.14
+.param length                = 100
 
 * The ends of a section touch its neighbours, so only the two sides count as
 * perimeter.
-.param rsection = {sheet * length / width}
-.param csection = {areacap * length * width + perimeter * 2 * length}
+.param section_resistance  = {sheet_resistance * length / width}
+.param section_capacitance = {area_capacitance * length * width + perimeter_capacitance * 2 * length}
 
 .subckt section in out
-r1 in  out {rsection}
-c1 in  0   {csection / 2}
-c2 out 0   {csection / 2}
+r1 in  out {section_resistance}
+c1 in  0   {section_capacitance / 2}
+c2 out 0   {section_capacitance / 2}
 .ends
 
 * ------------------------------------------------------------------------------
@@ -45,16 +51,16 @@ xdriver a 0 0 vpwr vpwr w0 sky130_fd_sc_hd__buf_8
 * ------------------------------------------------------------------------------
 * Wire: 80 pi sections of 100 um
 * ------------------------------------------------------------------------------
-xsection1 w0 w1 section
-xsection2 w1 w2 section
-xsection3 w2 w3 section
-xsection4 w3 w4 section
-xsection5 w4 w5 section
-xsection6 w5 w6 section
-xsection7 w6 w7 section
-xsection8 w7 w8 section
-xsection9 w8 w9 section
-xsection10 w9 w10 section
+xsection1  w0  w1  section
+xsection2  w1  w2  section
+xsection3  w2  w3  section
+xsection4  w3  w4  section
+xsection5  w4  w5  section
+xsection6  w5  w6  section
+xsection7  w6  w7  section
+xsection8  w7  w8  section
+xsection9  w8  w9  section
+xsection10 w9  w10 section
 xsection11 w10 w11 section
 xsection12 w11 w12 section
 xsection13 w12 w13 section

@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------------------
+# check.test: error measure, unseen points and written tables
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require elrig
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error: $message"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+proc verdict {share} {
+    return [list [format %.3f $share] [expr {abs($share) <= 1.0 ? "pass" : "miss"}]]
+}
+
+proc item {name share} {
+    return [dict create name $name share $share]
+}
+
+# Counts per bin, read back from the histogram lines.
+proc counts {lines} {
+    return [lmap line $lines {
+        if {![regexp {\s(\d+) #*$} $line -> count]} {
+            return -code error "histogram line without a count: '$line'"
+        }
+        set count
+    }]
+}
+
+# Box corners 10 to 1000 ps and 1 to 100 fF; x and y are log slew and log
+# load scaled to the box, from 0 to 1.
+set box {10 1000 1 100}
+
+proc place {x y} {
+    return [list [expr {10.0 * 100.0 ** $x}] [expr {100.0 ** $y}]]
+}
+
+set corners [list [place 0 0] [place 0 1] [place 1 0] [place 1 1]]
+set centre  [place 0.5 0.5]
+
+proc on_grid {point index1 index2} {
+    lassign $point s c
+    foreach entry $index1 {
+        if {abs($s / $entry - 1.0) < 1e-9} {
+            foreach other $index2 {
+                if {abs($c / $other - 1.0) < 1e-9} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
+# ==============================================================================
+# Error measure
+# ==============================================================================
+
+test check-1.1 {share: 5 percent of 400 ps, just inside and just past, both signs} -body {
+    lmap table {419.9 420.1 380.1 379.9} {verdict [elrig::fit::share $table 400.0 5.0 2.0]}
+} -result {{0.995 pass} {1.005 miss} {-0.995 pass} {-1.005 miss}}
+
+test check-1.2 {share: 2 ps floor under 10 ps, just inside and just past, both signs} -body {
+    lmap table {11.99 12.01 8.01 7.99} {verdict [elrig::fit::share $table 10.0 5.0 2.0]}
+} -result {{0.995 pass} {1.005 miss} {-0.995 pass} {-1.005 miss}}
+
+test check-1.3 {error_share: the check bound of 5 percent or 2 ps} -body {
+    list {*}[lmap table {419.9 420.1 380.1 379.9} {verdict [elrig::check::error_share $table 400.0]}] \
+         {*}[lmap table {11.99 12.01 8.01 7.99} {verdict [elrig::check::error_share $table 10.0]}]
+} -result {{0.995 pass} {1.005 miss} {-0.995 pass} {-1.005 miss} {0.995 pass} {1.005 miss} {-0.995 pass} {-1.005 miss}}
+
+# ==============================================================================
+# Summaries
+# ==============================================================================
+
+test check-2.1 {worst: larger share second} -body {
+    dict get [elrig::check::worst [list [item a 0.3] [item b 0.8]]] name
+} -result b
+
+test check-2.2 {worst: larger share first} -body {
+    dict get [elrig::check::worst [list [item b 0.8] [item a 0.3]]] name
+} -result b
+
+test check-2.3 {worst: negative share larger in magnitude, second} -body {
+    dict get [elrig::check::worst [list [item a 0.6] [item b -0.9]]] name
+} -result b
+
+test check-2.4 {worst: negative share larger in magnitude, first} -body {
+    dict get [elrig::check::worst [list [item b -0.9] [item a 0.6]]] name
+} -result b
+
+test check-3.1 {median: odd count, two orders} -body {
+    list [elrig::check::median {9 1 5}] [elrig::check::median {1 9 5}]
+} -result {5 5}
+
+test check-3.2 {median: even count, two orders} -body {
+    list [elrig::check::median {8 2 6 4}] [elrig::check::median {4 6 2 8}]
+} -result {5.0 5.0}
+
+test check-3.3 {median: no values is an error} -body {
+    failure {elrig::check::median {}}
+} -result {{ELRIG CHECK} {median of no values}}
+
+test check-4.1 {histogram: edges fall in the lower bin, over 1.0 in the last} -body {
+    counts [elrig::check::histogram {0.05 0.1 0.10001 -0.25 0.3 0.95 1.0 1.2 -3}]
+} -result {2 1 2 0 0 0 0 0 0 2 2}
+
+test check-4.2 {histogram: eleven lines, the last one for over 1.0} -body {
+    set lines [elrig::check::histogram {0.5}]
+    list [llength $lines] [string trim [lindex $lines end]]
+} -result {11 {> 1.0       0}}
+
+# ==============================================================================
+# Unseen points
+# ==============================================================================
+
+# Corners and centre: the centre's nearest neighbours are the corners, at
+# hypot(0.5, 0.5) in the scaled box.
+test check-5.1 {unseen: just past half the spacing passes} -body {
+    set spacing [expr {hypot(0.5, 0.5)}]
+    set candidate [place [expr {0.5 + 0.5 * $spacing * 1.01}] 0.5]
+    elrig::check::unseen $box [concat $corners [list $centre]] {} $candidate
+} -result 1
+
+test check-5.2 {unseen: just short of half the spacing fails} -body {
+    set spacing [expr {hypot(0.5, 0.5)}]
+    set candidate [place [expr {0.5 + 0.5 * $spacing * 0.99}] 0.5]
+    elrig::check::unseen $box [concat $corners [list $centre]] {} $candidate
+} -result 0
+
+# A second point 0.1 from the first corner makes the spacing there 0.1, so a
+# candidate 0.05 from that corner is far enough.
+test check-5.3 {unseen: the spacing is local to the nearest training point} -body {
+    set training [concat $corners [list $centre [place 0.1 0]]]
+    list [elrig::check::unseen $box $training {} [place 0 [expr {0.5 * 0.1 * 1.01}]]] \
+         [elrig::check::unseen $box $training {} [place 0 [expr {0.5 * 0.1 * 0.99}]]]
+} -result {1 0}
+
+test check-5.4 {unseen: a refinement point is never unseen} -body {
+    set candidate [place 0.5 0]
+    set training [concat $corners [list $centre]]
+    list [elrig::check::unseen $box $training {} $candidate] \
+         [elrig::check::unseen $box $training [list [place 0.5 0]] $candidate]
+} -result {1 0}
+
+test check-5.5 {unseen: no training points is an error} -body {
+    failure {elrig::check::unseen $box {} {} [place 0.5 0.5]}
+} -result {{ELRIG CHECK} {unseen rule: no training points}}
+
+# Training on the four corners of a 3 by 3 grid: the spacing is 1 and only the
+# four midpoints at (0.5, 0.25) and the like lie half of it from every corner.
+test check-6.1 {plan: more points than the rule allows is refused} -body {
+    failure {elrig::check::plan $box {10 100 1000} {1 10 100} $corners {} 5 1}
+} -result {{ELRIG CHECK} {only 4 off-grid points satisfy the unseen rule, 5 asked for}}
+
+test check-6.2 {plan: all the allowed points} -body {
+    lsort [lmap point [elrig::check::plan $box {10 100 1000} {1 10 100} $corners {} 4 1] {
+        format "%.5g %.5g" {*}$point
+    }]
+} -result {{100 3.1623} {100 31.623} {31.623 10} {316.23 10}}
+
+test check-6.3 {plan: fewer points are distinct, off the grid and unseen} -body {
+    set points [elrig::check::plan $box {10 100 1000} {1 10 100} $corners {} 3 1]
+    list [llength $points] [llength [lsort -unique $points]] \
+        [lmap point $points {on_grid $point {10 100 1000} {1 10 100}}] \
+        [lmap point $points {elrig::check::unseen $box $corners {} $point}]
+} -result {3 3 {0 0 0} {1 1 1}}
+
+test check-6.4 {plan: a refinement point leaves fewer allowed} -body {
+    failure {elrig::check::plan $box {10 100 1000} {1 10 100} $corners [list [place 0.5 0.25]] 4 1}
+} -result {{ELRIG CHECK} {only 3 off-grid points satisfy the unseen rule, 4 asked for}}
+
+# ==============================================================================
+# Written tables
+# ==============================================================================
+
+set header [elrig::kit::header hdll tt_025C_1v80]
+
+proc worst_round_trip {header arc} {
+    set worst 0.0
+    foreach s [dict get $arc index_1] row [dict get $arc cell_rise] {
+        foreach c [dict get $arc index_2] value $row {
+            set written [elrig::check::written $header $arc cell_rise $s $c]
+            set worst [expr {max($worst, abs($written - $value))}]
+        }
+    }
+    return $worst
+}
+
+test check-7.1 {written: a grid point reads back within half of 0.001 ps} -body {
+    set rows [lmap s {10 100 1000} {
+        lmap c {1 10 100} {expr {20.1234567 + 0.2345678 * $s + 1.5432109 * $c + 0.0012345 * $s * $c}}
+    }]
+    set arc [dict create index_1 {10 100 1000} index_2 {1 10 100} cell_rise $rows]
+    set ends [list [lindex $rows 0 0] [lindex $rows 0 2] [lindex $rows 2 0] [lindex $rows 2 2]]
+    list [llength [lsort -unique -real $ends]] [expr {[worst_round_trip $header $arc] <= 0.0005 + 1e-9}]
+} -result {4 1}
+
+# The kit's own grid and table of the cell: the load index holds a seventh
+# decimal of pF that the written number drops.
+test check-7.2 {written: the kit's grid point reads back within half of 0.001 ps} -body {
+    set tables [elrig::kit::cell_tables hdll tt_025C_1v80 sky130_fd_sc_hdll__inv_1]
+    set table [dict get [lindex [dict get $tables outputs Y] 0] cell_rise]
+    set arc [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] \
+        cell_rise [dict get $table values]]
+    set worst [worst_round_trip $header $arc]
+    expr {$worst <= 0.0005 + 1e-9 ? "within" : [format "off by %.4f ps" $worst]}
+} -result within
+
+cleanupTests

@@ -1,0 +1,83 @@
+# Elrig
+
+Elrig predicts NLDM delay and transition tables for sky130_fd_sc_hdll cells and their
+sky130_fd_sc_hd twins from a small, counted number of ngspice points per timing arc, and writes
+them as Liberty libraries that OpenSTA and Yosys read. It is a Tcl 8.6 package with its own
+numerics. Every number in a written library comes from the project's own ngspice runs on the kit's
+transistor netlists.
+
+## 1. Set-up
+
+Two commands do all the work on a fresh machine of this kind:
+
+| command | does |
+|---|---|
+| `make lib` | probes, predicts and checks every built cell, then writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib |
+| `make test` | the test command: unit tests, both libraries rebuilt from an empty build folder, `signoff run` on both configurations, and the pending list printed and held to its rules |
+
+`.ci/run` installs what is missing (tcl, tcllib, make, patch through apt-get), runs `make test`
+with an empty HOME, and prints the time of each stage. `JOBS=N` sets the number of ngspice runs at
+once (default: the core count).
+
+The tools below must be on PATH. They come with the machine and are not installed by the project.
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the package (sha256, tcltest) |
+| ngspice 45 | every simulation, batch mode, one thread per run |
+| OpenSTA (`sta`) and Yosys | reading the written libraries in the tests |
+| `signoff` | the project's sign-off (see section 5) |
+
+The kit is read from `$PDK_ROOT/sky130A` and `$PDK_ROOT/sky130_fd_sc_hdll`, with the combined
+model library `libs.tech/combined/sky130.lib.spice`.
+
+## 2. Commands
+
+Each command is a Tcl procedure in namespace `elrig` and also runs as `bin/elrig NAME OPTIONS`.
+A usage error exits with status 2, a miss or a failed run with status 1.
+
+| command | result |
+|---|---|
+| `probe -cell CELL -budget 9 [-corner C] [-jobs N] [-seed S]` | side-state scan, budgeted training runs, adaptive fit; prints d0, ks, Rd and ksc per arc and edge |
+| `predict -cell CELL [-grid hdll\|hd] [-corner C]` | tables on the kit's index grid with inserted points; refuses entries outside the trained box |
+| `check -cell CELL -unseen 16 [-corner C] [-seed S]` | fresh ngspice at unseen points against the written table; error histogram; exit 1 over 5 percent or 2 ps |
+| `library -library hdll\|hd -cells {...} [-corner C]` | writes the arcs that passed check and lists the ones left out |
+
+The commands layers, twin, wireload, wire and path are not built yet and stand on
+signoff/pending.
+
+## 3. Flow
+
+Each stage writes a plain Tcl dict under build/ that the next stage reads.
+
+| stage | writes |
+|---|---|
+| probe | build/model/CELL/CORNER.dict (surfaces, training points, pin capacitance) |
+| predict | build/model/CELL/CORNER.GRID.tables |
+| check | build/check/CELL/CORNER.GRID.dict |
+| library | build/lib/CORNER/elrig_LIB__CORNER.lib and its .misses list |
+
+ngspice decks are rendered from templates/arc.sp and templates/pincap.sp. Results are cached in
+build/cache by the SHA-256 of the deck text, the ngspice version line and the model library's
+size and time of change. Internal units are ps, fF and kohm. The Liberty writer converts to the
+library's ns and pF.
+
+## 4. Tests
+
+`make unit` runs the tcltest files in tests/. Inputs written by the project are in tests/cases.
+
+## 5. Sign-off
+
+`signoff` is the sign-off tool this project needs. It is configured in signoff/elrig_hdll.toml and
+signoff/elrig_hd.toml (kind models) and run whole by `make signoff`. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
+signoff/pending, which lists every cell, corner, arc, command and fault not built yet, and every
+arc whose model misses with its measured error. No release is made while it holds a row.
+
+## 6. Reports
+
+| report | contents |
+|---|---|
+| reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
+| reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge |
+| libs/ | the two libraries written at tt_025C_1v80, as small samples |
