@@ -155,8 +155,8 @@ test check-5.5 {unseen: no training points is an error} -body {
     failure {elrig::check::unseen $box {} {} [place 0.5 0.5]}
 } -result {{ELRIG CHECK} {unseen rule: no training points}}
 
-# Training on the four corners of a 3 by 3 grid: the spacing is 1 and only the
-# four midpoints at (0.5, 0.25) and the like lie half of it from every corner.
+# Training on the four corners of a 3 by 3 grid: the spacing is 1, and only
+# the four midpoints like (0.5, 0.25) lie at least half of it from every corner.
 test check-6.1 {plan: more points than the rule allows is refused} -body {
     failure {elrig::check::plan $box {10 100 1000} {1 10 100} $corners {} 5 1}
 } -result {{ELRIG CHECK} {only 4 off-grid points satisfy the unseen rule, 5 asked for}}
@@ -204,15 +204,22 @@ test check-7.1 {written: a grid point reads back within half of 0.001 ps} -body 
     list [llength [lsort -unique -real $ends]] [expr {[worst_round_trip $header $arc] <= 0.0005 + 1e-9}]
 } -result {4 1}
 
-# The kit's own grid and table of the cell: the load index holds a seventh
-# decimal of pF that the written number drops.
-test check-7.2 {written: the kit's grid point reads back within half of 0.001 ps} -body {
-    set tables [elrig::kit::cell_tables hdll tt_025C_1v80 sky130_fd_sc_hdll__inv_1]
-    set table [dict get [lindex [dict get $tables outputs Y] 0] cell_rise]
-    set arc [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] \
-        cell_rise [dict get $table values]]
+# The kit's own grid holds a seventh decimal of ns and pF that the written
+# number drops, so predict takes the entries as written before it fills the
+# table. Read back at the written entries, the table gives its own values.
+test check-7.2 {written: predict's table on the kit's grid reads back within half of 0.001 ps} -body {
+    set surface [dict create form bilinear theta {} coefficients {20.1234567 0.2345678 1.5432109 0.0012345} correction {}]
+    set surfaces {}
+    foreach figure $elrig::fit::figures {
+        dict set surfaces $figure $surface
+    }
+    set branch [dict create related A output Y follows 0 side {} figures $elrig::fit::figures surfaces $surfaces \
+        training {{10.0 0.5} {10.0 377.665} {1500.0 0.5} {1500.0 377.665}} box {10.0 1500.0 0.5 377.665}]
+    set model [dict create cell sky130_fd_sc_hdll__inv_4 corner tt_025C_1v80 \
+        arcs {{related A output Y sense negative_unate}} branches [list $branch]]
+    set arc [dict get [elrig::predict::tables $model hdll] A]
     set worst [worst_round_trip $header $arc]
-    expr {$worst <= 0.0005 + 1e-9 ? "within" : [format "off by %.4f ps" $worst]}
-} -result within
+    list [lrange [dict get $arc index_1] 0 1] [expr {$worst <= 0.0005 + 1e-9 ? "within" : [format "off by %.4f ps" $worst]}]
+} -result {{10.0 23.051} within}
 
 cleanupTests

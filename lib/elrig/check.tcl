@@ -16,10 +16,11 @@ namespace eval elrig::check {
 proc elrig::check::spacing {box training point} {
     set nearest Inf
     foreach other $training {
-        if {$other eq $point} {
+        set distance [elrig::fit::log_distance $box $point $other]
+        if {$distance < 1e-12} {
             continue
         }
-        set nearest [expr {min($nearest, [elrig::fit::log_distance $box $point $other])}]
+        set nearest [expr {min($nearest, $distance)}]
     }
     return $nearest
 }

@@ -64,8 +64,11 @@ proc elrig::deck::hold {elmore_ps ramp_ps} {
 # ngspice with "Timestep too small" (seen with 0.6 ps and 2.0 ps).
 proc elrig::deck::max_step {fastest_ramp_ps} {
     variable max_step_ps
-    set step [expr {min($max_step_ps, $fastest_ramp_ps / 20.0)}]
-    return [format %.9gp [expr {$step * 0.987654321}]]
+    set step [expr {min($max_step_ps, $fastest_ramp_ps / 20.0) * 0.987654321}]
+    while {abs($step / 0.1 - round($step / 0.1)) < 1e-6} {
+        set step [expr {$step * 0.987654321}]
+    }
+    return [format %.9gp $step]
 }
 
 # ==============================================================================

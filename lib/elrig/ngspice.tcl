@@ -76,7 +76,7 @@ proc elrig::ngspice::measures {log} {
 proc elrig::ngspice::failed_measures {log} {
     set names {}
     foreach line [split $log \n] {
-        if {[regexp {(?i)^\s*(?:error:\s*)?meas\w*\s+(?:tran\s+)?(\w+).*fail} $line -> name] ||
+        if {[regexp {(?i)^\s*(?:error:\s*)?\.?meas\w*\s+(?:tran\s+)?(\w+).*fail} $line -> name] ||
             [regexp {(?i)^\s*(\w+)\s*=\s*failed} $line -> name]} {
             lappend names [string tolower $name]
         }

@@ -259,6 +259,12 @@ proc elrig::predict::tables {model grid} {
         set related [dict get $arc related]
         set output  [dict get $arc output]
         lassign [elrig::fit::kit_grid $cell $grid $corner $related $output] index1 index2
+
+        # The kit's entries are taken as they will be written, so that every
+        # written value belongs to its written index.
+        set header [elrig::kit::header $grid $corner]
+        set index1 [lmap value $index1 {elrig::check::round_trip time $value $header}]
+        set index2 [lmap value $index2 {elrig::check::round_trip capacitance $value $header}]
         set box [trained_box $model $related]
         foreach s $index1 {
             foreach c $index2 {

@@ -30,38 +30,40 @@ are given below, without the correction.
 
 | form | figure kind | budget | worst | median |
 |---|---|---|---|---|
+| bilinear | delay | 9 | 19.73 | 8.91 |
 | bilinear | delay | 16 | 21.44 | 8.02 |
 | bilinear | delay | 25 | 19.29 | 7.95 |
-| bilinear | delay | 9 | 19.73 | 8.91 |
+| bilinear | transition | 9 | 7.07 | 5.54 |
 | bilinear | transition | 16 | 6.25 | 4.78 |
 | bilinear | transition | 25 | 6.02 | 4.52 |
-| bilinear | transition | 9 | 7.07 | 5.54 |
+| hyp | delay | 9 | 1.73 | 0.97 |
 | hyp | delay | 16 | 1.37 | 0.89 |
 | hyp | delay | 25 | 1.24 | 0.72 |
-| hyp | delay | 9 | 1.73 | 0.97 |
+| hyp | transition | 9 | 3.83 | 2.85 |
 | hyp | transition | 16 | 3.97 | 2.82 |
 | hyp | transition | 25 | 5.46 | 2.19 |
-| hyp | transition | 9 | 3.83 | 2.85 |
+| knee | delay | 9 | 9.83 | 1.89 |
 | knee | delay | 16 | 13.04 | 1.77 |
 | knee | delay | 25 | 6.29 | 1.42 |
-| knee | delay | 9 | 9.83 | 1.89 |
+| knee | transition | 9 | 1.57 | 1.04 |
 | knee | transition | 16 | 1.64 | 0.99 |
 | knee | transition | 25 | 1.62 | 0.93 |
-| knee | transition | 9 | 1.57 | 1.04 |
+| root | delay | 9 | 5.73 | 3.82 |
 | root | delay | 16 | 5.87 | 3.97 |
 | root | delay | 25 | 6.24 | 3.55 |
-| root | delay | 9 | 5.73 | 3.82 |
+| root | transition | 9 | 4.95 | 4.25 |
 | root | transition | 16 | 6.41 | 4.49 |
 | root | transition | 25 | 5.19 | 3.91 |
-| root | transition | 9 | 4.95 | 4.25 |
 
 ## 3. Choice
 
-Delay takes the form hyp and transition the form knee. The bilinear baseline misses by 3 to 17
-times the bound at every budget, and root cannot follow the saturation of the slew term at large
-loads. knee follows the flat fast-input region of the transition, which no projected form does.
-The correction is kept only where it lowers the worst error on the refinement points, because on
-fixed plans it helps at 25 points and hurts at 9.
+Delay takes the form hyp and transition the form knee, the forms with the least worst error in
+section 2 for each kind. The bilinear baseline misses by several times the bound at every budget,
+and root cannot follow the saturation of the slew term at large loads. knee follows the flat
+fast-input region of the transition, which no projected form does. No form meets the model's
+share on fixed plans alone, so the budget is adaptive (section 4). The correction is kept only
+where it lowers the worst error on the refinement points, because on fixed plans it lowers the
+error on some tables and raises it on others (section 5).
 
 ## 4. Adaptive fit as the probe runs it
 
