@@ -965,7 +965,11 @@ proc elrig::fit::branches {cell arc scan} {
             set slowest {}
             set slowestDelay -Inf
             foreach state $states {
-                set delay [dict get $scan [list [dict get $arc related] [dict get $state side]] cell_$edge]
+                set key [list [dict get $arc related] [dict get $state side]]
+                if {![dict exists $scan $key cell_$edge]} {
+                    elrig::fail FIT "$cell: no side-state scan result for arc [dict get $arc related] with [dict get $state side]"
+                }
+                set delay [dict get $scan $key cell_$edge]
                 if {$delay > $slowestDelay} {
                     set slowestDelay $delay
                     set slowest $state
@@ -1116,8 +1120,9 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
 # Four terms per arc and edge at the centre of the grid.
 proc elrig::fit::report {model} {
     set lines {}
-    lappend lines "[dict get $model cell] at [dict get $model corner], budget [dict get $model budget] per arc, [dict get $model runs] points run"
-    lappend lines [format "%-4s %-4s %-14s %9s %9s %9s %14s %6s %6s" arc edge "side inputs" "d0 (ps)" "ks" "Rd (kohm)" "ksc (ps/ps/fF)" budget refine]
+    set scan [dict get $model scan]
+    lappend lines "[dict get $model cell] at [dict get $model corner]: starting budget [dict get $model budget] per arc, [dict get $model runs] points run ($scan side-state scan, [expr {[dict get $model runs] - $scan}] training and refinement)"
+    lappend lines [format "%-4s %-4s %-14s %9s %9s %9s %14s %6s %6s" arc edge "side inputs" "d0 (ps)" "ks (ps/ps)" "Rd (kohm)" "ksc (ps/ps/fF)" budget refine]
     foreach branch [dict get $model branches] {
         lassign [dict get $branch box] s0 s1 c0 c1
         set s [expr {sqrt($s0 * $s1)}]
@@ -1129,7 +1134,7 @@ proc elrig::fit::report {model} {
             set terms [terms [dict get $branch surfaces $figure] $s $c]
             set side [join [lmap {pin bit} [dict get $branch side] {string cat $pin = $bit}] ,]
             if {$side eq ""} { set side - }
-            lappend lines [format "%-4s %-4s %-14s %9.2f %9.4f %9.4f %14.6f %6d %6.2f" \
+            lappend lines [format "%-4s %-4s %-14s %9.2f %10.4f %9.4f %14.6f %6d %6.2f" \
                 [dict get $branch related] [edge_of $figure] $side \
                 [dict get $terms d0] [dict get $terms ks] [dict get $terms Rd] [dict get $terms ksc] \
                 [dict get $branch budget] [dict get $branch refinement_worst]]
