@@ -100,10 +100,7 @@ proc elrig::write_text {path text} {
 # Stages
 # ==============================================================================
 
-foreach stage {kit deck ngspice fit predict liberty check} {
-    set path [file join $elrig::here $stage.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+foreach stage {kit deck ngspice fit predict liberty check layers} {
+    source [file join $elrig::here $stage.tcl]
 }
-unset stage path
+unset stage

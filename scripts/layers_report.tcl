@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------------
+# layers_report.tcl: writes the layer RC report
+# ------------------------------------------------------------------------------
+set here [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $here lib]
+package require elrig
+
+set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $here reports layers.md]}]
+set commit [exec git -C $here rev-parse --short HEAD]
+set command "bin/elrig layers -kit sky130A"
+set table [exec tclsh [file join $here bin elrig] layers -kit sky130A]
+
+set records {}
+foreach corner {min nom max} {
+    dict set records $corner [elrig::layers::record sky130A $corner]
+}
+set layers [dict keys [dict get $records nom]]
+set flow [elrig::layers::flow_rc]
+
+proc value {records corner layer part key} {
+    return [dict get $records $corner $layer $part $key value]
+}
+
+proc line_of {records corner layer key} {
+    return [lindex [dict get $records $corner $layer components $key source] 1]
+}
+
+# ==============================================================================
+# Blocks of the tech file
+# ==============================================================================
+
+set tech_lines [split [elrig::read_text [file join [elrig::kit::root] $elrig::layers::tech_file]] \n]
+
+# The variants line that opens the block holding a line.
+proc block_of {lines line} {
+    for {set i [expr {$line - 1}]} {$i >= 0} {incr i -1} {
+        if {[regexp {^\s*(variants\s+\S+)} [lindex $lines $i] - text]} {
+            return "line [expr {$i + 1}], $text"
+        }
+    }
+    return "no variants line"
+}
+
+set block_rows {}
+foreach corner {min nom max} {
+    lappend block_rows [format "| %s | (%s) | %s | %s |" $corner \
+        [dict get $elrig::layers::variants $corner] \
+        [block_of $tech_lines [line_of $records $corner met1 sheet]] \
+        [block_of $tech_lines [line_of $records $corner met1 areacap]]]
+}
+
+# ==============================================================================
+# Corner table
+# ==============================================================================
+
+set corner_rows {}
+foreach layer $layers {
+    lappend corner_rows [format "| %s | %s | %s | %s | %s | %d, %d, %d |" $layer \
+        [format %.6g [value $records min $layer components sheet]] \
+        [format %.6g [value $records nom $layer components sheet]] \
+        [format %.6g [value $records max $layer components sheet]] \
+        [format %.6g [dict get $elrig::layers::reference $layer]] \
+        [line_of $records min $layer sheet] [line_of $records nom $layer sheet] [line_of $records max $layer sheet]]
+}
+
+set total_rows {}
+set min_above {}
+set max_below {}
+foreach layer $layers {
+    set totals [lmap corner {min nom max} {value $records $corner $layer derived c_total}]
+    set offsets [lmap corner {min nom max} {format %.6g [value $records $corner $layer components offset]}]
+    lappend total_rows [format "| %s | %.4f | %.4f | %.4f | %.4f | %.4f | %.4f | %s |" $layer {*}$totals \
+        {*}[lmap corner {min nom max} {value $records $corner $layer derived c_couple}] [join $offsets {, }]]
+    if {[lindex $totals 0] > [lindex $totals 1]} {
+        lappend min_above $layer
+    }
+    if {[lindex $totals 2] < [lindex $totals 1]} {
+        lappend max_below $layer
+    }
+}
+
+# ==============================================================================
+# Flow comparison
+# ==============================================================================
+
+set flow_rows {}
+foreach layer $layers {
+    set r [value $records nom $layer derived r]
+    set c [value $records nom $layer derived c_total]
+    if {[dict exists $flow reason]} {
+        set cells [list "not read: [dict get $flow reason]" - "not read" -]
+    } elseif {[dict exists $flow layers $layer reason]} {
+        set cells [list "not read: [dict get $flow layers $layer reason]" - "not read" -]
+    } else {
+        set flow_r [dict get $flow layers $layer r]
+        set flow_c [dict get $flow layers $layer c]
+        set cells [list [format %.4g $flow_r] [format %.2f [expr {$flow_r / $r}]] \
+            [format %.4g $flow_c] [format %.2f [expr {$flow_c / $c}]]]
+    }
+    lappend flow_rows [format "| %s | %.4g | %s | %s | %.4g | %s | %s |" $layer $r \
+        [lindex $cells 0] [lindex $cells 1] $c [lindex $cells 2] [lindex $cells 3]]
+}
+
+# ==============================================================================
+# LEF values beside the tech file
+# ==============================================================================
+
+set lef_path [file join [elrig::kit::root] $elrig::layers::lef_file]
+set lef_text [elrig::read_text $lef_path]
+set lef_rows {}
+foreach layer $layers {
+    if {![regexp "LAYER $layer\\s.*?END $layer" $lef_text block]} {
+        lappend lef_rows "| $layer | not found | | | |"
+        continue
+    }
+    set rpersq [expr {[regexp {RESISTANCE RPERSQ ([0-9.eE+-]+)} $block - value] ? $value : "none"}]
+    set cpersq [expr {[regexp {CAPACITANCE CPERSQDIST ([0-9.eE+-]+)} $block - value] ? $value * 1e6 : "none"}]
+    lappend lef_rows [format "| %s | %s | %.6g | %s | %.6g |" $layer $rpersq \
+        [value $records nom $layer components sheet] \
+        [expr {$cpersq eq "none" ? $cpersq : [format %.6g $cpersq]}] \
+        [value $records nom $layer components areacap]]
+}
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+set order_text "c_total is ordered min, nom, max on every layer."
+if {[llength $min_above] || [llength $max_below]} {
+    set parts {}
+    if {[llength $min_above]} {
+        lappend parts "the min corner is above nom on [join $min_above {, }]"
+    }
+    if {[llength $max_below]} {
+        lappend parts "the max corner is below nom on [join $max_below {, }]"
+    }
+    set order_text "c_total is not ordered min, nom, max on every layer: [join $parts { and }].\
+The corner blocks of the tech file give the sidewall lines other offsets than the nominal block\
+(last column), and at minimum spacing the change in the coupling term outweighs the change in the\
+area and fringe terms. The values are reported as the kit gives them."
+}
+
+set text "Generated by `$command` at commit $commit, through scripts/layers_report.tcl. Do not edit.
+
+# Layer RC of sky130A
+
+## 1. Design
+
+`elrig::layers` reads the resistance and capacitance rules of the Magic tech file (section
+extract, style ngspice) and the minimum width and spacing of the hd technology LEF, and keeps
+them apart from the values derived from them. Each kit value carries the file, relative to
+PDK_ROOT, and the line it was read from. The derived values are per um of a minimum-width wire
+with a neighbour at minimum spacing on each side: r is sheet / width, c_area is areacap x width,
+c_fringe is 2 x perimeter and c_couple is 2 x sidewall / (space + offset). Magic adds sidewall
+coupling as sidewall x run / (separation + offset) for each facing pair of edges. The corner nom
+reads the variant () of the style, max reads (hrhc) and min reads (lrlc), so resistance and
+capacitance come from the blocks of the same variant. `elrig::wireload` writes these values as a
+Liberty wire_load group in the units of the shipped hdll library.
+
+## 2. Nominal layer RC
+
+The table below is the output of `$command`. The reference and ORFS values are
+compared only and are never pass marks.
+
+```
+$table
+```
+
+## 3. Sheet resistance at the corners
+
+The tech file holds three resistance blocks and three capacitance blocks (nominal, high and low),
+and each corner reads one of each. The blocks read for met1 are given below by the variants line
+that opens them.
+
+| corner | variant | resistance block | capacitance block |
+|---|---|---|---|
+[join $block_rows \n]
+
+Sheet resistance in ohm per square at the three corners is given below with its tech file lines.
+The reference value is nominal.
+
+| layer | min | nom | max | reference | lines (min, nom, max) |
+|---|---|---|---|---|---|
+[join $corner_rows \n]
+
+## 4. Capacitance at the corners
+
+Total and coupling capacitance in fF per um at the three corners are given below, with the
+sidewall offset in um that each corner reads.
+
+| layer | c_total min | c_total nom | c_total max | c_couple min | c_couple nom | c_couple max | offset (min, nom, max) |
+|---|---|---|---|---|---|---|---|
+[join $total_rows \n]
+
+$order_text
+
+## 5. OpenROAD flow values
+
+The sky130hd platform of the OpenROAD flow sets its own per-layer RC, read from
+FLOW_HOME platforms/sky130hd/setRC.tcl at run time. Its file states pF per um for capacitance.
+Resistance is read as kohm per um. The flow values are correlated against routed designs, so
+they are compared with the minimum-pitch values here and not adopted.
+
+| layer | r elrig (ohm/um) | r ORFS (ohm/um) | ORFS / elrig | c_total elrig (fF/um) | c ORFS (fF/um) | ORFS / elrig |
+|---|---|---|---|---|---|---|
+[join $flow_rows \n]
+
+## 6. Notes on the kit files
+
+The routing layers of the LEF give their minimum spacing only as the WIDTH 0 row of a
+SPACINGTABLE, because the plain SPACING lines are commented out. That row is used and the
+wide-metal rows are not. The LEF also carries its own RPERSQ and CPERSQDIST values, which are not
+read by the command. They are listed below beside the tech file values.
+
+| layer | LEF RPERSQ (ohm/sq) | tech sheet (ohm/sq) | LEF CPERSQDIST (aF/um^2) | tech areacap (aF/um^2) |
+|---|---|---|---|---|
+[join $lef_rows \n]
+
+The min and max corners use the widths and spacings of the nom LEF.
+"
+elrig::write_text $out $text
+puts "wrote $out"

@@ -1,0 +1,412 @@
+# ------------------------------------------------------------------------------
+# layers.test: per-layer RC from the tech file and LEF
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require elrig
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set folder [makeDirectory layers_[pid]]
+set small_tech [file join $cases layers_small.tech]
+set small_lef  [file join $cases layers_small.tlef]
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return "[dict get $options -errorcode]: $message"
+}
+
+# A copy of a case file with one edit, written under the temporary folder.
+proc edited {case name pattern replacement} {
+    set text [elrig::read_text [file join $::cases $case]]
+    set count [regsub -line -- $pattern $text $replacement text]
+    if {$count != 1} {
+        error "edit of $case matched $count times: $pattern"
+    }
+    return [elrig::write_text [file join $::folder $name] $text]
+}
+
+proc kit_line {relative line} {
+    return [lindex [split [elrig::read_text [file join $::env(PDK_ROOT) $relative]] \n] $line-1]
+}
+
+proc within {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+proc small {corner {tech ""} {lef ""}} {
+    if {$tech eq ""} {
+        set tech $::small_tech
+    }
+    if {$lef eq ""} {
+        set lef $::small_lef
+    }
+    return [elrig::layers::compute $tech $lef $corner]
+}
+
+# Table rows of the layers command, cut at the columns of the dashed rule:
+# {layer quantity value unit source reference orfs}.
+proc table_rows {text} {
+    set lines [split $text \n]
+    set rule [lsearch -inline -regexp $lines {^-+(  -+)+$}]
+    set spans [regexp -all -inline -indices {\-+} $rule]
+    set rows {}
+    foreach line $lines {
+        if {![regexp {^(li1|met[1-5]) } $line]} {
+            continue
+        }
+        set row {}
+        foreach span $spans next [lrange $spans 1 end] {
+            set last [expr {$next eq "" ? [string length $line] : [lindex $next 0] - 1}]
+            lappend row [string trim [string range $line [lindex $span 0] $last]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The name of the LEF LAYER block that holds a line.
+proc lef_layer {relative line} {
+    set lines [lrange [split [elrig::read_text [file join $::env(PDK_ROOT) $relative]] \n] 0 $line-1]
+    foreach text [lreverse $lines] {
+        if {[regexp {^LAYER\s+(\S+)} $text - name]} {
+            return $name
+        }
+    }
+    return ""
+}
+
+proc with_flow_home {value script} {
+    set saved [expr {[info exists ::env(FLOW_HOME)] ? [list $::env(FLOW_HOME)] : {}}]
+    if {$value eq ""} {
+        unset -nocomplain ::env(FLOW_HOME)
+    } else {
+        set ::env(FLOW_HOME) $value
+    }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        if {[llength $saved]} {
+            set ::env(FLOW_HOME) [lindex $saved 0]
+        } else {
+            unset -nocomplain ::env(FLOW_HOME)
+        }
+    }
+}
+
+set tech_file sky130A/libs.tech/magic/sky130A.tech
+set lef_file  sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+
+# ==============================================================================
+# Hand checks on the kit
+# ==============================================================================
+
+test layers-1.1 {met1 r at minimum width is 0.125 ohm/sq over 0.14 um} -body {
+    set met1 [dict get [elrig::layers::record sky130A nom] met1]
+    within [dict get $met1 derived r value] [expr {0.125 / 0.14}] 1e-9
+} -result 1
+
+test layers-1.2 {met1 sheet and width name the resist line and the LEF WIDTH line} -body {
+    set met1 [dict get [elrig::layers::record sky130A nom] met1 components]
+    lassign [dict get $met1 sheet source] sheet_file sheet_line
+    lassign [dict get $met1 width source] width_file width_line
+    list $sheet_file [regexp {^\s*resist\s+\(allm1\)/metal1\s+125\s*$} [kit_line $sheet_file $sheet_line]] \
+         $width_file [regexp {^\s*WIDTH 0\.14 ;} [kit_line $width_file $width_line]] \
+         [lef_layer $width_file $width_line]
+} -result [list $tech_file 1 $lef_file 1 met1]
+
+test layers-1.3 {met2 c_total added up by hand from the tech file lines, within 0.5 percent} -body {
+    set met2 [dict get [elrig::layers::record sky130A nom] met2]
+
+    # 17.5 aF/um^2 x 0.14 um + 2 x 37.76 aF/um + 2 x 50 aF / (0.14 + 0.3) um
+    set hand [expr {(17.5 * 0.14 + 2 * 37.76 + 2 * 50 / (0.14 + 0.3)) / 1000.0}]
+    list [format %.4f $hand] [within [dict get $met2 derived c_total value] $hand 0.005]
+} -result {0.3052 1}
+
+test layers-1.4 {met2 capacitance lines are the nominal ones} -body {
+    set met2 [dict get [elrig::layers::record sky130A nom] met2 components]
+    lmap key {areacap perimeter sidewall} {
+        lassign [dict get $met2 $key source] file line
+        regexp {^\s*default(areacap|perimeter|sidewall)\s+allm2\s+metal2\s+(17\.5|37\.76|50\s+0\.3)\s*$} \
+            [kit_line $file $line]
+    }
+} -result {1 1 1}
+
+test layers-1.5 {met1 sheet resistance orders min, nom, max as 105, 125, 145 mohm/sq} -body {
+    lmap corner {min nom max} {
+        dict get [elrig::layers::record sky130A $corner] met1 components sheet value
+    }
+} -result {0.105 0.125 0.145}
+
+test layers-1.6 {min and max read their own resist and capacitance blocks} -body {
+    lmap corner {min max} {
+        set met1 [dict get [elrig::layers::record sky130A $corner] met1 components]
+        lassign [dict get $met1 sheet source] file sheet_line
+        lassign [dict get $met1 areacap source] - areacap_line
+        lmap line [list $sheet_line $areacap_line] {
+            join [regexp -all -inline {\S+} [kit_line $file $line]]
+        }
+    }
+} -result {{{resist (allm1)/metal1 105} {defaultareacap allm1 metal1 20.2}} {{resist (allm1)/metal1 145} {defaultareacap allm1 metal1 35.7}}}
+
+test layers-1.7 {every layer has every component and derived value, each with a unit} -body {
+    set record [elrig::layers::record sky130A nom]
+    list [dict keys $record] \
+        [lsort -unique [lmap layer [dict keys $record] {dict keys [dict get $record $layer components]}]] \
+        [lsort -unique [lmap layer [dict keys $record] {dict keys [dict get $record $layer derived]}]]
+} -result {{li1 met1 met2 met3 met4 met5} {{sheet width space areacap perimeter sidewall offset}} {{r c_area c_fringe c_couple c_total}}}
+
+test layers-1.8 {the record is kept in build/layers/nom.dict} -body {
+    set record [elrig::layers::record sky130A nom]
+    set kept [elrig::read_text [file join $elrig::root build layers nom.dict]]
+    expr {[dict get $kept met3] eq [dict get $record met3]}
+} -result 1
+
+# ==============================================================================
+# Reader on small case files
+# ==============================================================================
+
+test layers-2.1 {the ngspice style is read, not the other style or another section} -body {
+    dict get [small nom] met1 components sheet value
+} -result 0.125
+
+test layers-2.2 {max reads the hrhc blocks and min the lrlc blocks} -body {
+    lmap corner {min nom max} {
+        set met2 [dict get [small $corner] met2 components]
+        list [dict get $met2 sheet value] [dict get $met2 areacap value] [dict get $met2 offset value]
+    }
+} -result {{0.105 14.0 0.14} {0.125 17.5 0.3} {0.145 23.5 0.14}}
+
+test layers-2.3 {plain SPACING first, wide-metal SPACING RANGE never, else the WIDTH 0 table row} -body {
+    set record [small nom]
+    lmap layer {li1 met1 met2 met3} {
+        lindex [dict get $record $layer components space source] 1
+    }
+} -result {12 21 29 37}
+
+test layers-2.4 {LAYER lines inside a VIA block are not layer definitions} -body {
+    lindex [dict get [small nom] li1 components width source] 1
+} -result 11
+
+# ==============================================================================
+# Errors
+# ==============================================================================
+
+test layers-3.1 {a kit other than sky130A is a usage error} -body {
+    failure {elrig::layers -kit nokit}
+} -result {ELRIG USAGE: layers: unknown kit 'nokit' (known: sky130A)}
+
+test layers-3.2 {an unknown corner is a usage error} -body {
+    failure {elrig::layers -kit sky130A -corner typ}
+} -result {ELRIG USAGE: layers: unknown corner 'typ' (known: nom, min, max)}
+
+test layers-3.3 {a missing tech file is an error} -body {
+    failure {small nom [file join $folder no_such.tech]}
+} -match glob -result {ELRIG LAYERS: missing Magic tech file *no_such.tech}
+
+test layers-3.4 {a missing LEF is an error} -body {
+    failure {small nom "" [file join $folder no_such.tlef]}
+} -match glob -result {ELRIG LAYERS: missing technology LEF *no_such.tlef}
+
+test layers-3.5 {a non-numeric resist value is an error naming its line} -body {
+    set tech [edited layers_small.tech garbled_resist.tech {^( resist \(allm1\)/metal1 +)125$} {\112x5}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *garbled_resist.tech line 25: resist of met1 is not a number: '12x5'}
+
+test layers-3.6 {a non-numeric sidewall offset is an error} -body {
+    set tech [edited layers_small.tech garbled_offset.tech {^( defaultsidewall  allm2 metal2 50 +)0\.3$} {\10,3}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *garbled_offset.tech line * defaultsidewall offset of met2 is not a number: '0,3'}
+
+test layers-3.7 {an areacap line without its value is an error} -body {
+    set tech [edited layers_small.tech short_areacap.tech {^( defaultareacap   allm3 metal3) 12\.37$} {\1}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *short_areacap.tech line *: defaultareacap line is garbled: defaultareacap allm3 metal3}
+
+test layers-3.8 {a layer with no resist rule is an error} -body {
+    set tech [edited layers_small.tech no_resist.tech {^ resist \(allm3\)/metal3 +47\n} {}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *no_resist.tech: extract style ngspice() has no resist rule for met3 (allm3 metal3)}
+
+test layers-3.9 {a layer with no areacap rule is an error} -body {
+    set tech [edited layers_small.tech no_areacap.tech {^ defaultareacap   allm4 metal4 8\.42\n} {}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *no_areacap.tech: extract style ngspice() has no defaultareacap rule for met4 *}
+
+test layers-3.10 {a layer with no perimeter rule is an error} -body {
+    set tech [edited layers_small.tech no_perimeter.tech {^ defaultperimeter allm5 metal5 38\.85\n} {}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *no_perimeter.tech: extract style ngspice() has no defaultperimeter rule for met5 *}
+
+test layers-3.11 {a layer with no sidewall rule is an error} -body {
+    set tech [edited layers_small.tech no_sidewall.tech {^ defaultsidewall  allli locali 25\.5 0\.14\n} {}]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *no_sidewall.tech: extract style ngspice() has no defaultsidewall rule for li1 *}
+
+test layers-3.12 {a rule missing from the max block only fails at max} -body {
+    set tech [edited layers_small.tech no_max_resist.tech {^ resist \(allm1\)/metal1 +145\n} {}]
+    list [dict get [small nom $tech] met1 components sheet value] [failure {small max $tech}]
+} -match glob -result {0.125 {ELRIG LAYERS: *has no resist rule for met1 *}}
+
+test layers-3.13 {a rule given twice in one block is an error} -body {
+    set tech [edited layers_small.tech twice.tech {^( resist \(allm2\)/metal2 +125)$} "\\1\n resist (allm2)/metal2 130"]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *twice.tech: sheet of met2 is given twice, lines 26 and 27}
+
+test layers-3.14 {a tech file without the ngspice style is an error} -body {
+    set tech [edited layers_small.tech no_style.tech {^ style ngspice } { style spice }]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *no_style.tech: no extract style ngspice}
+
+test layers-3.15 {a style in lambda units is refused} -body {
+    set tech [edited layers_small.tech lambda.tech {^( cscale 1\n) units microns$} "\\1 units lambda"]
+    failure {small nom $tech}
+} -match glob -result {ELRIG LAYERS: *lambda.tech: extract style ngspice does not give units microns}
+
+test layers-3.16 {a non-numeric WIDTH is an error naming its line} -body {
+    set lef [edited layers_small.tlef garbled_width.tlef {^(  WIDTH) 0\.14 ;\n(  SPACING 0\.28)} "\\1 0.1x4 ;\n\\2"]
+    failure {small nom "" $lef}
+} -match glob -result {ELRIG LAYERS: *garbled_width.tlef line 27: WIDTH of met2 is not a number: '0.1x4'}
+
+test layers-3.17 {a layer with no WIDTH is an error} -body {
+    set lef [edited layers_small.tlef no_width.tlef {^  WIDTH 0\.3 ;\n(  SPACINGTABLE\n     PARALLELRUNLENGTH 0\n     WIDTH 0 0\.3\n     WIDTH 3 0\.4 ;\nEND met3)} {\1}]
+    failure {small nom "" $lef}
+} -match glob -result {ELRIG LAYERS: *no_width.tlef: LAYER met3 has no WIDTH}
+
+test layers-3.18 {a layer with no SPACING is an error} -body {
+    set lef [edited layers_small.tlef no_spacing.tlef {^  SPACINGTABLE\n     PARALLELRUNLENGTH 0\n     WIDTH 0 0\.3\n     WIDTH 3 0\.4 ;\n(END met4)} {\1}]
+    failure {small nom "" $lef}
+} -match glob -result {ELRIG LAYERS: *no_spacing.tlef: LAYER met4 has no SPACING}
+
+test layers-3.19 {a non-numeric spacing in the table is an error} -body {
+    set lef [edited layers_small.tlef garbled_table.tlef {^(     WIDTH 0) 1\.6 ;} {\1 wide ;}]
+    failure {small nom "" $lef}
+} -match glob -result {ELRIG LAYERS: *garbled_table.tlef line 55: SPACINGTABLE spacing of met5 is not a number: 'wide'}
+
+test layers-3.20 {a layer missing from the LEF is an error} -body {
+    set lef [edited layers_small.tlef no_met5.tlef {^LAYER met5\n  TYPE ROUTING ;\n  WIDTH 1\.6 ;\n  SPACINGTABLE\n     PARALLELRUNLENGTH 0\n     WIDTH 0 1\.6 ;\nEND met5\n} {}]
+    failure {small nom "" $lef}
+} -match glob -result {ELRIG LAYERS: *no_met5.tlef: no LAYER met5}
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+test layers-4.1 {every kit value names FILE:LINE, and that line holds the value} -body {
+    set rows [table_rows [elrig::layers -kit sky130A]]
+    set problems {}
+    set components {sheet width space areacap perimeter sidewall offset}
+    foreach row $rows {
+        lassign $row layer key value unit source
+        if {$key ni $components} {
+            continue
+        }
+        if {![regexp {^(\S+):([0-9]+)(\s|$)} $source - file line]} {
+            lappend problems "$layer $key has no FILE:LINE: $source"
+            continue
+        }
+        set text [kit_line $file $line]
+        set shown [expr {$key eq "sheet" ? [format %.6g [expr {$value * 1000}]] : $value}]
+        set numbers [lmap word [regexp -all -inline {\S+} $text] {
+            if {![string is double -strict $word]} continue
+            format %.6g $word
+        }]
+        if {$shown ni $numbers} {
+            lappend problems "$layer $key $value is not on $file:$line: $text"
+        }
+    }
+    list [llength $rows] $problems
+} -result {72 {}}
+
+test layers-4.2 {every derived value names only components that carry FILE:LINE} -body {
+    set rows [table_rows [elrig::layers -kit sky130A]]
+    set sourced {}
+    foreach row $rows {
+        lassign $row layer key value unit source
+        if {[regexp {^\S+:[0-9]+(\s|$)} $source]} {
+            dict set sourced $layer $key 1
+        }
+    }
+    set problems {}
+    foreach row $rows {
+        lassign $row layer key value unit source
+        if {$key ni {r c_area c_fringe c_couple c_total}} {
+            continue
+        }
+        set names [regexp -all -inline {[a-z_]+} $source]
+        foreach name [lsearch -all -inline -not -exact $names x] {
+            if {![dict exists $sourced $layer $name] && $name ni {c_area c_fringe c_couple}} {
+                lappend problems "$layer $key uses $name without a source"
+            }
+        }
+        if {![llength $names]} {
+            lappend problems "$layer $key has no source"
+        }
+    }
+    set problems
+} -result {}
+
+test layers-4.3 {the reference column holds the document's sheet resistance} -body {
+    set values {}
+    foreach line [split [elrig::layers -kit sky130A] \n] {
+        if {[regexp {^(\S+)\s+sheet\s+\S+\s+ohm/sq\s+\S+\s+(\S+)$} $line - layer reference]} {
+            lappend values $layer $reference
+        }
+    }
+    set values
+} -result {li1 12.8 met1 0.125 met2 0.125 met3 0.047 met4 0.047 met5 0.029}
+
+test layers-4.4 {without FLOW_HOME the ORFS column says so and holds no number} -body {
+    set text [with_flow_home "" {elrig::layers -kit sky130A}]
+    list [llength [regexp -all -inline {not read: FLOW_HOME is not set} $text]] \
+         [regexp {\(line [0-9]+\)} $text]
+} -result {12 0}
+
+test layers-4.5 {ORFS values convert kohm/um and pF/um to ohm/um and fF/um} -body {
+    set home [file join $folder flow_home]
+    elrig::write_text [file join $home platforms sky130hd setRC.tcl] [join {
+        "# cap units pf/um"
+        "set_layer_rc -layer li1 -capacitance 1.5e-04 -resistance 7.0e-02"
+        "set_layer_rc -layer met1 -capacitance 2.0E-04 -resistance 8.929e-04"
+        "set_layer_rc -layer met2 -resistance 1.0e-03 -capacitance 3.0E-04"
+        "set_layer_rc -layer met3 -capacitance 2.1e-04 -resistance abc"
+        "set_layer_rc -layer met5 -capacitance 1.5e-04 -resistance 1.8e-05"
+        "set_layer_rc -via mcon -resistance 9.2e-3"
+    } \n]
+    set flow [with_flow_home $home {elrig::layers::flow_rc}]
+    lmap layer {li1 met1 met2 met3 met4 met5} {
+        set values [dict get $flow layers $layer]
+        if {[dict exists $values reason]} {
+            dict get $values reason
+        } else {
+            format "%.4g %.4g %d" [dict get $values r] [dict get $values c] [dict get $values line]
+        }
+    }
+} -result {{70 0.15 2} {0.8929 0.2 3} {1 0.3 4} {platforms/sky130hd/setRC.tcl line 5 is garbled} {platforms/sky130hd/setRC.tcl has no set_layer_rc for met4} {0.018 0.15 6}}
+
+test layers-4.6 {a flow file without its unit comment is not read} -body {
+    set home [file join $folder flow_no_unit]
+    elrig::write_text [file join $home platforms sky130hd setRC.tcl] \
+        "set_layer_rc -layer met1 -capacitance 2.0E-04 -resistance 8.929e-04\n"
+    with_flow_home $home {elrig::layers::flow_rc}
+} -result {reason {platforms/sky130hd/setRC.tcl gives no capacitance unit}}
+
+test layers-4.7 {a FLOW_HOME without the platform file is not read} -body {
+    with_flow_home [file join $folder empty_flow_home] {elrig::layers::flow_rc}
+} -result {reason {no platforms/sky130hd/setRC.tcl under FLOW_HOME}}
+
+test layers-4.8 {bin/elrig layers prints the table and exits 0; a bad kit exits 2} -body {
+    set script [file join $elrig::root bin elrig]
+    set good [exec tclsh $script layers -kit sky130A]
+    set status [catch {exec tclsh $script layers -kit nokit} message options]
+    list [llength [table_rows $good]] $status [lindex [dict get $options -errorcode] end] $message
+} -result {72 1 2 {elrig layers: layers: unknown kit 'nokit' (known: sky130A)}}
+
+removeDirectory layers_[pid]
+cleanupTests

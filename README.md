@@ -42,9 +42,11 @@ A usage error exits with status 2, a miss or a failed run with status 1.
 | `predict -cell CELL [-grid hdll\|hd] [-corner C]` | tables on the kit's index grid with inserted points; refuses entries outside the trained box |
 | `check -cell CELL -unseen 16 [-corner C] [-seed S]` | fresh ngspice at unseen points against the written table; error histogram; exit 1 over 5 percent or 2 ps |
 | `library -library hdll\|hd -cells {...} [-corner C]` | writes the arcs that passed check and lists the ones left out |
+| `layers -kit sky130A [-corner nom\|min\|max]` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF |
+| `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the hdll library's units |
 
-The commands layers, twin, wireload, wire and path are not built yet and stand on
-signoff/pending.
+The commands twin, wire and path are not built yet and stand on signoff/pending. From the shell,
+a list such as the fanout pairs may be given in braces or quotes.
 
 ## 3. Flow
 
@@ -80,4 +82,5 @@ arc whose model misses with its measured error. No release is made while it hold
 |---|---|
 | reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
 | reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge |
-| libs/ | the two libraries written at tt_025C_1v80, as small samples |
+| reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
+| libs/ | the two libraries written at tt_025C_1v80 and wl_met2.lib, as small samples |
