@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst: findings of the plan review and their cover
+.. design_review.rst: findings of the architecture review and their cover
 .. ----------------------------------------------------------------------------
 
 Design review record
@@ -8,10 +8,10 @@ Design review record
 1. Findings
 -----------
 
-The plan was reviewed once by reviewers who had only the requirements and the
-plan. Each finding below is a fault shown on a concrete case. The table gives
-the failing case, its severity, the fix taken into the architecture, and the
-test, run or pending row that covers it.
+The document "Elrig architecture" was reviewed once by reviewers who had only
+the requirements and that document. Each finding below is a fault shown on a
+concrete case. The table gives the failing case, its severity, the fix taken
+into the architecture, and the test, run or pending row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ test, run or pending row that covers it.
        edge and at the end stops the command when an output is off its rail.
      - tests/ngspice.test (an unsettled output is an error naming the point).
    * - R8
-     - CI time is about twice the plan's figure.
+     - CI time is about twice the architecture's estimate.
      - high
      - Measured stage times replace the estimate, and .ci/run prints the time
        of each stage.

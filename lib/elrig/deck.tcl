@@ -112,25 +112,19 @@ proc elrig::deck::pulse {source node start ramp hold} {
 }
 
 # ==============================================================================
-# Arc deck
+# Deck frame
 # ==============================================================================
 
-# A point is a dict: id related output side follows slew load (ps, fF).
-# Returns {text measures stop}, measures mapping each point id to the measure
-# names of its figures and settle checks.
-proc elrig::deck::arc {cell corner points} {
+# Header, corner, hold and fastest ramp shared by the points of one deck.
+proc elrig::deck::setup {cell corner points} {
     variable drive_bound_kohm
-    variable start_ps
-
     if {![llength $points]} {
         elrig::fail DECK "$cell: a deck needs at least one point"
     }
-    set library [elrig::kit::library $cell]
-    set header  [elrig::kit::header $library $corner]
-    set facts   [elrig::kit::corner $corner]
-    set vdd     [dict get $facts vdd]
+    set header [elrig::kit::header [elrig::kit::library $cell] $corner]
+    set facts  [elrig::kit::corner $corner]
 
-    set elmore 0.0
+    set elmore  0.0
     set longest 0.0
     set fastest Inf
     foreach point $points {
@@ -139,7 +133,36 @@ proc elrig::deck::arc {cell corner points} {
         set longest [expr {max($longest, $ramp)}]
         set fastest [expr {min($fastest, $ramp)}]
     }
-    set hold [hold $elmore $longest]
+    return [list $header $facts [hold $elmore $longest] $fastest]
+}
+
+proc elrig::deck::fill {template title cell corner facts points_text measure_text stop fastest} {
+    return [render $template [dict create \
+        TITLE         "$title: $cell at $corner" \
+        MODEL_LIBRARY [elrig::kit::model_library] \
+        PROCESS       [dict get $facts process] \
+        TEMP          [dict get $facts temp] \
+        VDD           [dict get $facts vdd] \
+        NETLIST       [string trim [elrig::kit::netlist $cell]] \
+        POINTS        [join $points_text \n] \
+        STEP          [seconds 1.0] \
+        STOP          ${stop}p \
+        MAX_STEP      [max_step $fastest] \
+        MEASURES      [join $measure_text \n]]]
+}
+
+# ==============================================================================
+# Arc deck
+# ==============================================================================
+
+# A point is a dict: id related output side follows slew load (ps, fF).
+# Returns {text measures stop}, measures mapping each point id to the measure
+# names of its figures and settle checks.
+proc elrig::deck::arc {cell corner points} {
+    variable start_ps
+
+    lassign [setup $cell $corner $points] header facts hold fastest
+    set vdd [dict get $facts vdd]
 
     set lines {}
     set measures {}
@@ -182,18 +205,7 @@ proc elrig::deck::arc {cell corner points} {
         }
     }
 
-    set text [render arc.sp [dict create \
-        TITLE         "elrig arc deck: $cell at $corner, [llength $points] points" \
-        MODEL_LIBRARY [elrig::kit::model_library] \
-        PROCESS       [dict get $facts process] \
-        TEMP          [dict get $facts temp] \
-        VDD           $vdd \
-        NETLIST       [string trim [elrig::kit::netlist $cell]] \
-        POINTS        [join $points_text \n] \
-        STEP          [seconds 1.0] \
-        STOP          ${stop}p \
-        MAX_STEP      [max_step $fastest] \
-        MEASURES      [join $measure_text \n]]]
+    set text [fill arc.sp "elrig arc deck" $cell $corner $facts $points_text $measure_text $stop $fastest]
     return [list $text $measures $stop]
 }
 
@@ -242,24 +254,9 @@ proc elrig::deck::threshold {header vdd field} {
 # A point is a dict: id pin output side follows slew load. The charge drawn
 # from the pin's source over each edge, divided by the swing, is its capacitance.
 proc elrig::deck::pincap {cell corner points} {
-    variable drive_bound_kohm
     variable start_ps
 
-    set library [elrig::kit::library $cell]
-    set header  [elrig::kit::header $library $corner]
-    set facts   [elrig::kit::corner $corner]
-    set vdd     [dict get $facts vdd]
-
-    set elmore 0.0
-    set longest 0.0
-    set fastest Inf
-    foreach point $points {
-        set ramp [ramp $header [dict get $point slew]]
-        set elmore  [expr {max($elmore, $drive_bound_kohm * [dict get $point load])}]
-        set longest [expr {max($longest, $ramp)}]
-        set fastest [expr {min($fastest, $ramp)}]
-    }
-    set hold [hold $elmore $longest]
+    lassign [setup $cell $corner $points] header facts hold fastest
 
     set points_text {}
     set measure_text {}
@@ -285,18 +282,7 @@ proc elrig::deck::pincap {cell corner points} {
     }
     set stop [round $stop]
 
-    set text [render pincap.sp [dict create \
-        TITLE         "elrig pin capacitance deck: $cell at $corner, [llength $points] points" \
-        MODEL_LIBRARY [elrig::kit::model_library] \
-        PROCESS       [dict get $facts process] \
-        TEMP          [dict get $facts temp] \
-        VDD           $vdd \
-        NETLIST       [string trim [elrig::kit::netlist $cell]] \
-        POINTS        [join $points_text \n] \
-        STEP          [seconds 1.0] \
-        STOP          ${stop}p \
-        MAX_STEP      [max_step $fastest] \
-        MEASURES      [join $measure_text \n]]]
+    set text [fill pincap.sp "elrig pin capacitance deck" $cell $corner $facts $points_text $measure_text $stop $fastest]
     return [list $text $measures $stop]
 }
 
