@@ -72,15 +72,10 @@ proc elrig::check::plan {box index1 index2 training refinement count seed} {
 # The written value: formatted in library units and read back, then
 # interpolated as OpenSTA interpolates.
 proc elrig::check::written {header arc figure s c} {
-    set index1 [lmap value [dict get $arc index_1] {round_trip time $value $header}]
-    set index2 [lmap value [dict get $arc index_2] {round_trip capacitance $value $header}]
-    set values [lmap row [dict get $arc $figure] {lmap value $row {round_trip time $value $header}}]
+    set index1 [lmap value [dict get $arc index_1] {elrig::liberty::round_trip time $value $header}]
+    set index2 [lmap value [dict get $arc index_2] {elrig::liberty::round_trip capacitance $value $header}]
+    set values [lmap row [dict get $arc $figure] {lmap value $row {elrig::liberty::round_trip time $value $header}}]
     return [elrig::predict::interpolate $index1 $index2 $values $s $c]
-}
-
-proc elrig::check::round_trip {kind value header} {
-    set text [elrig::liberty::number [elrig::liberty::to_library $kind $value $header]]
-    return [elrig::liberty::from_library $kind $text $header]
 }
 
 proc elrig::check::error_share {table actual} {

@@ -68,7 +68,8 @@ proc elrig::liberty::plain {value} {
     return $text
 }
 
-# Internal units per library unit: ps per time unit, fF per load unit.
+# Internal units per library unit: ps per time unit, fF per load unit, kohm
+# per resistance unit.
 proc elrig::liberty::scale {kind header} {
     switch -- $kind {
         time {
@@ -79,8 +80,12 @@ proc elrig::liberty::scale {kind header} {
             set scales $elrig::kit::capacitance_scales
             set field  capacitive_load_unit
         }
+        resistance {
+            set scales {ohm 0.001 kohm 1.0}
+            set field  pulling_resistance_unit
+        }
         default {
-            elrig::fail LIBERTY "liberty units: unknown kind '$kind' (known: time, capacitance)"
+            elrig::fail LIBERTY "liberty units: unknown kind '$kind' (known: time, capacitance, resistance)"
         }
     }
     if {![dict exists $header $field]} {
@@ -108,6 +113,24 @@ proc elrig::liberty::from_library {kind value header} {
         elrig::fail LIBERTY "liberty units: $kind is not a finite number: '$value'"
     }
     return [elrig::kit::number [expr {$value * [scale $kind $header]}]]
+}
+
+# The value a reader of the written file sees: formatted in library units
+# and read back.
+proc elrig::liberty::round_trip {kind value header} {
+    return [from_library $kind [number [to_library $kind $value $header]] $header]
+}
+
+# Delay model and units, as the shipped header gives them.
+proc elrig::liberty::unit_lines {header} {
+    variable header_units
+    set lines [list "    delay_model : \"[dict get $header delay_model]\";"]
+    foreach field $header_units {
+        lappend lines "    $field : \"[dict get $header $field]\";"
+    }
+    lassign [dict get $header capacitive_load_unit] amount unit
+    lappend lines "    capacitive_load_unit([plain $amount], \"$unit\");"
+    return $lines
 }
 
 # ==============================================================================
@@ -324,7 +347,6 @@ proc elrig::liberty::template_name {shape} {
 }
 
 proc elrig::liberty::header_lines {name header templates command} {
-    variable header_units
     variable header_numbers
 
     # Comment block
@@ -341,12 +363,7 @@ proc elrig::liberty::header_lines {name header templates command} {
         "library (\"$name\") \{"]
 
     # Units
-    lappend lines "    delay_model : \"[dict get $header delay_model]\";"
-    foreach field $header_units {
-        lappend lines "    $field : \"[dict get $header $field]\";"
-    }
-    lassign [dict get $header capacitive_load_unit] amount unit
-    lappend lines "    capacitive_load_unit([plain $amount], \"$unit\");"
+    lappend lines {*}[unit_lines $header]
 
     # Thresholds and nominal values
     foreach field $header_numbers {

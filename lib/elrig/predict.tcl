@@ -254,17 +254,17 @@ proc elrig::predict {args} {
 proc elrig::predict::tables {model grid} {
     set cell   [dict get $model cell]
     set corner [dict get $model corner]
+    set header [elrig::kit::header $grid $corner]
     set result {}
     foreach arc [dict get $model arcs] {
         set related [dict get $arc related]
         set output  [dict get $arc output]
-        lassign [elrig::fit::kit_grid $cell $grid $corner $related $output] index1 index2
+        lassign [elrig::fit::kit_grid $cell $grid $corner $related $output] kit1 kit2
 
         # The kit's entries are taken as they will be written, so that every
         # written value belongs to its written index.
-        set header [elrig::kit::header $grid $corner]
-        set index1 [lmap value $index1 {elrig::check::round_trip time $value $header}]
-        set index2 [lmap value $index2 {elrig::check::round_trip capacitance $value $header}]
+        set index1 [lmap value $kit1 {elrig::liberty::round_trip time $value $header}]
+        set index2 [lmap value $kit2 {elrig::liberty::round_trip capacitance $value $header}]
         set box [trained_box $model $related]
         foreach s $index1 {
             foreach c $index2 {
@@ -275,8 +275,7 @@ proc elrig::predict::tables {model grid} {
         }
         lassign [refine_grid $model $related $index1 $index2] index1 index2 values
         dict set result $related [dict merge [dict create output $output sense [dict get $arc sense] \
-            index_1 $index1 index_2 $index2 kit_index_1 [lindex [elrig::fit::kit_grid $cell $grid $corner $related $output] 0] \
-            kit_index_2 [lindex [elrig::fit::kit_grid $cell $grid $corner $related $output] 1]] $values]
+            index_1 $index1 index_2 $index2 kit_index_1 $kit1 kit_index_2 $kit2] $values]
     }
     return $result
 }
