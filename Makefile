@@ -4,31 +4,58 @@
 CORNER  ?= tt_025C_1v80
 JOBS    ?= auto
 BUDGET  ?= 9
-UNSEEN  ?= 16
-CELLS   ?= inv_4 nand2_2
+UNSEEN  ?= 32
+CELLS   ?= inv_4 buf_8 clkbuf_16 nand2_2 a21oi_2 mux2_1
 ELRIG   := bin/elrig
 STAGE   := sh scripts/stage.sh
+MODELS  := tclsh scripts/models.tcl
 
 HDLL_CELLS := $(addprefix sky130_fd_sc_hdll__,$(CELLS))
 HD_CELLS   := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
-.PHONY: all lib models unit signoff pending test clean
+# The sample that CI characterises afresh: one cell of each class (one stage,
+# two stages) in each library. It is a fixed list, never drawn per commit.
+SAMPLE := sky130_fd_sc_hdll__nand2_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+
+.PHONY: all characterise sample lib map unit signoff pending reports test clean
 
 all: lib
 
-# Models: probe, predict and check each cell. A miss is left out of the
+# Characterisation of every cell: probe, predict and check, then the fitted
+# models and their checks written to models/. A miss is left out of the
 # library by the library step, so it does not stop the chain here.
-models:
+characterise:
 	@for cell in $(HDLL_CELLS) $(HD_CELLS); do \
 	    $(STAGE) "probe $$cell" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $(CORNER) -jobs $(JOBS) || exit 1; \
 	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
 	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(CORNER) -jobs $(JOBS); \
 	    status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
+	@$(STAGE) "export models" $(MODELS) export $(CORNER) $(HDLL_CELLS) $(HD_CELLS)
 
-lib: models
+# The fixed sample afresh. Its unseen check is a gate here, and the fresh
+# fit must agree with the committed model within the interpolation share.
+sample:
+	@for cell in $(SAMPLE); do \
+	    $(STAGE) "probe $$cell" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
+	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	done
+	@$(STAGE) "compare models" $(MODELS) compare $(CORNER) $(SAMPLE)
+
+# Libraries from the committed models: each model is predicted afresh on its
+# own grid and written with the arcs that passed its check.
+lib:
+	@$(STAGE) "import models" $(MODELS) import $(CORNER) $(HDLL_CELLS) $(HD_CELLS)
+	@for cell in $(HDLL_CELLS) $(HD_CELLS); do \
+	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
+	done
 	@$(STAGE) "library hdll" $(ELRIG) library -library hdll -corner $(CORNER) -cells "$(HDLL_CELLS)"
 	@$(STAGE) "library hd" $(ELRIG) library -library hd -corner $(CORNER) -cells "$(HD_CELLS)"
+
+map:
+	@$(STAGE) "map hdll" $(ELRIG) map -library hdll -corner $(CORNER)
+	@$(STAGE) "map hd" $(ELRIG) map -library hd -corner $(CORNER)
 
 unit:
 	@$(STAGE) "unit tests" tclsh tests/all.tcl
@@ -40,9 +67,17 @@ signoff:
 pending:
 	@$(STAGE) "pending" tclsh scripts/pending.tcl signoff/pending build/lib
 
+# Reports from the built models and checks; they run ngspice for the twin
+# hand check, so they stay out of the test chain.
+reports:
+	tclsh scripts/accuracy_report.tcl $(CORNER) reports/accuracy_$(CORNER).md $(HDLL_CELLS) $(HD_CELLS)
+	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
+
 test: clean
 	@$(MAKE) --no-print-directory unit
+	@$(MAKE) --no-print-directory sample
 	@$(MAKE) --no-print-directory lib
+	@$(MAKE) --no-print-directory map
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 

@@ -8,10 +8,12 @@ Design review record
 1. Findings
 -----------
 
-The document "Elrig architecture" was reviewed once by reviewers who had only
-the requirements and that document. Each finding below is a fault shown on a
-concrete case. The table gives the failing case, its severity, the fix taken
-into the architecture, and the test, run or pending row that covers it.
+The document "Elrig architecture" was reviewed by reviewers who had only the
+requirements and that document, first as a whole (R1 to R10), then in a
+second reading against the requirements (R11 to R15), and once more where it
+changed for those findings (R16 to R18). Each finding below is a fault shown
+on a concrete case. The table gives the failing case, its severity, the fix
+taken into the architecture, and the test, run or pending row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -27,18 +29,19 @@ into the architecture, and the test, run or pending row that covers it.
        cells at tt, whatever the budget.
      - high
      - Form study on full ngspice sweeps before the fit code was settled.
-       Delay takes the form hyp, transition the form knee, each with an
-       optional thin-plate residual correction, and the budget per arc is
-       adaptive up to 25 points.
+       One-stage delay takes the form hyp, two-stage delay the form stage
+       (a first-stage slew term that does not scale with the load), and
+       transition the form knee, each with an optional thin-plate residual
+       correction. The budget per arc is adaptive up to 25 points.
      - reports/form_study_tt.md (scripts/form_study.tcl and
        scripts/adaptive_study.tcl on the sweeps of scripts/study_sweep.tcl);
-       reports/accuracy_tt_025C_1v80.md; two-stage cells stand on
-       signoff/pending until their form is studied.
+       reports/accuracy_tt_025C_1v80.md.
    * - R2
      - The fitted wire-coefficient window refuses clean met4 and met5 wires.
      - high
      - Wire term as a function of the ratio of driver to wire time constants,
-       bounded to 0.34 to 0.55, trained with two drivers.
+       shaped to the ideal-line curve and bounded to 0.30 to 0.70 (see R12),
+       trained with two drivers.
      - Open: elrig:wire on signoff/pending.
    * - R3
      - The twin drive-resistance fault is not caught on 8 mm met2, where the
@@ -67,9 +70,16 @@ into the architecture, and the test, run or pending row that covers it.
      - high
      - An unseen point is no training or refinement point and lies at least
        half the local training spacing away in log space, drawn from off-grid
-       midpoints of the written grid.
+       midpoints of the written grid. Refinement points are drawn from the
+       quarter points (a quarter and three quarters of each interval in log
+       space), so the two sets never meet and every midpoint stays free for
+       the check. This followed a miss that signoff found on hdll clkbuf_16
+       (rise slew -6.6 percent at 316.9 ps and 37.4 fF) after 32 refinement
+       and 16 unseen midpoints had both passed; the refinement set is now 48
+       points and the check draws 32.
      - tests/check.test (the rule just inside and just past its limit, a
-       refused plan).
+       refused plan); tests/fit_plan.test (fit_plan-5.1, quarter points
+       apart from every midpoint).
    * - R7
      - One pulse for both edges reads the fall delay 9.4 percent short on a long
        wire, because the line has not settled.
@@ -97,3 +107,72 @@ into the architecture, and the test, run or pending row that covers it.
      - Every PWL time is rounded to 0.1 ps, and the maximum step is set off the
        0.1 ps grid of the breakpoints.
      - tests/ngspice.test with tests/cases/r10_ladder.sp.
+   * - R11
+     - inv_4 on 8 mm of met5 sees nearly the whole 1.9 pF wire, while the
+       written load axes end at 0.085 to 1.04 pF, so the driver part is
+       refused or extrapolated.
+     - high
+     - Every written table gains load points up to 8 mm of the heaviest layer
+       plus the largest receiver; training, refinement and the unseen check
+       cover them; max_capacitance stays at the kit grid's last load.
+     - Open: elrig:review:long_wire_loads on signoff/pending.
+   * - R12
+     - A step through Rd = 0.7 R into an ideal line gives a near-to-far term
+       of 0.599 R C, outside a window that ends at 0.55.
+     - high
+     - kappa is a function of Rd / R and the input ramp, shaped to the ideal
+       line's curve and bounded to 0.30 to 0.70.
+     - Open: elrig:review:kappa_curve on signoff/pending.
+   * - R13
+     - A wire-loaded miss (nand2_2 on 3 mm of met2, 12 percent) was only
+       listed, so CI stayed green.
+     - high
+     - A layer whose wire model misses is withheld and listed; the path and
+       fault gates need met2, met4 and met5, so CI fails without them.
+     - Open: elrig:review:wire_miss_gate on signoff/pending.
+   * - R14
+     - a21oi_2 B1: the slowest side state changes across the box, and a state
+       chosen at the centre leaves the table fast elsewhere while the unseen
+       check, simulating that state only, passes.
+     - medium
+     - Every state of a sense is scanned at the four corners and the centre
+       of the box. Each state slowest anywhere is fitted, every entry takes
+       the slowest, and the unseen check simulates every fitted state and
+       compares the table with the slowest.
+     - tests/probe.test (probe-1.1 to probe-1.9: picks in both orders, a
+       state slowest at one corner only, a21oi_2 B1 with three states, a
+       missing scan result); the side states of each arc in
+       reports/accuracy_tt_025C_1v80.md.
+   * - R15
+     - The twin report compared cells at different slews and loads: the
+       derate alone gives a ks ratio of 0.75 for identical cells, and d0 at
+       each cell's own centre load differs by about 4 ps.
+     - medium
+     - Terms are taken at one point common to both twins, in measured
+       20 to 80 percent slew, with d0 the delay less the load term.
+     - tests/twin.test; the direct-run hand check of one Rd ratio in
+       reports/twin_tt_025C_1v80.md.
+   * - R16
+     - The root sum of squares of the near-end transition and the line's
+       step transition reads the far-end transition 12 to 46 percent low on
+       met2 and met4.
+     - high
+     - The far-end transition has its own fitted term, sigma R C, bounded
+       like kappa.
+     - Open: elrig:review:far_end_transition on signoff/pending.
+   * - R17
+     - A slow point (a21oi_2 at ss on a 2.49 pF load) stretches its deck to
+       about 1.6 us at a sub-ps step, about 32 minutes and 6 GB.
+     - high
+     - Points are sorted into decks by the hold they need, the hold follows
+       each deck's own points and the cell's own load slope, and arc decks
+       save only the measured nodes. Extended-load decks of their own follow
+       with the long-wire loads.
+     - tests/ngspice.test (ngspice-4.4 to ngspice-4.6); the extended-load
+       part is open under elrig:review:long_wire_loads.
+   * - R18
+     - 8 mm of li1 (602 kohm) costs minutes and gigabytes per point.
+     - medium
+     - Wire models, wire_load groups and wire checks cover met1 to met5;
+       li1 stays in layers only.
+     - Open: elrig:wire on signoff/pending.

@@ -18,81 +18,185 @@ set rows {}
 set hand {}
 foreach cell $cells {
     set library [elrig::kit::library $cell]
+    set header [elrig::kit::header $library $corner]
     set model [elrig::predict::load_model $cell $corner]
     set result [elrig::read_text [file join $here build check $cell $corner.$library.dict]]
     set tables [elrig::read_text [file join $here build model $cell $corner.$library.tables]]
-    foreach branch [dict get $model branches] {
-        set related [dict get $branch related]
-        set arc [dict get $result arcs $related]
+    foreach arc [dict get $model arcs] {
+        set related [dict get $arc related]
+        set checked [dict get $result arcs $related]
         foreach edge {rise fall} {
-            if {"cell_$edge" ni [dict get $branch figures]} {
-                continue
-            }
+            set branches [lmap branch [dict get $model branches] {
+                if {[dict get $branch related] ne $related || "cell_$edge" ni [dict get $branch figures]} continue
+                set branch
+            }]
+            set budget [join [lmap branch $branches {dict get $branch budget}] +]
+            set states [join [lmap branch $branches {
+                set side [join [lmap {pin bit} [dict get $branch side] {string cat $pin = $bit}] ,]
+                expr {$side eq "" ? "-" : $side}
+            }] "; "]
             foreach figure [list cell_$edge ${edge}_transition] {
-                set items [lmap item [dict get $arc items] {
+                set items [lmap item [dict get $checked items] {
                     if {[dict get $item figure] ne $figure} continue
                     set item
                 }]
                 lassign [stats [lmap item $items {dict get $item share}]] worst median
 
-                # Baseline: the bilinear form on the same training points
-                set samples [lmap sample [dict get $branch samples] {
-                    list [dict get $sample slew] [dict get $sample load] [dict get $sample $figure]
+                # Baseline: the bilinear form on the same training points,
+                # the slowest of the branches as the table takes it
+                set baselines [lmap branch $branches {
+                    set samples [lmap sample [dict get $branch samples] {
+                        list [dict get $sample slew] [dict get $sample load] [dict get $sample $figure]
+                    }]
+                    elrig::fit::surface bilinear $samples "$cell $related $figure"
                 }]
-                set baseline [elrig::fit::surface bilinear $samples "$cell $related $figure"]
                 set shares [lmap item $items {
-                    elrig::check::error_share [elrig::fit::value $baseline [dict get $item slew] [dict get $item load]] [dict get $item ngspice]
+                    set value -Inf
+                    foreach baseline $baselines {
+                        set value [expr {max($value, [elrig::fit::value $baseline [dict get $item slew] [dict get $item load]])}]
+                    }
+                    elrig::check::error_share $value [dict get $item ngspice]
                 }]
                 lassign [stats $shares] baseWorst baseMedian
-                lappend rows [format "| %s | %s | %s | %s | %d | %.2f | %.2f | %.2f | %.2f | %s |" \
-                    $cell $related $edge $figure [dict get $branch budget] $worst $median $baseWorst $baseMedian \
-                    [expr {[dict get $arc pass] ? "written" : "left out"}]]
+                lappend rows [format "| %s | %s | %s | %s | %s | %s | %.2f | %.2f | %.2f | %.2f | %s |" \
+                    $cell $related $states $edge $figure $budget $worst $median $baseWorst $baseMedian \
+                    [expr {[dict get $checked pass] ? "written" : "left out"}]]
             }
 
             # Rd against the slope of the written table around the centre
-            lassign [dict get $branch box] s0 s1 c0 c1
+            lassign [elrig::predict::trained_box $model $related] s0 s1 c0 c1
             set s [expr {sqrt($s0 * $s1)}]
             set c [expr {sqrt($c0 * $c1)}]
-            set terms [elrig::fit::terms [dict get $branch surfaces cell_$edge] $s $c]
+            set step [expr {0.01 * $c}]
+            set Rd [expr {([elrig::predict::arc_value $model $related cell_$edge $s [expr {$c + $step}]]
+                         - [elrig::predict::arc_value $model $related cell_$edge $s [expr {$c - $step}]]) / (2.0 * $step)}]
             set table [dict get $tables $related]
             set index2 [dict get $table index_2]
             set upper [lsearch -real -sorted -bisect $index2 $c]
             set low  [lindex $index2 $upper]
             set high [lindex $index2 [expr {$upper + 1}]]
-            set dLow  [elrig::check::written [elrig::kit::header $library $corner] $table cell_$edge $s $low]
-            set dHigh [elrig::check::written [elrig::kit::header $library $corner] $table cell_$edge $s $high]
+            set dLow  [elrig::check::written $header $table cell_$edge $s $low]
+            set dHigh [elrig::check::written $header $table cell_$edge $s $high]
             set slope [expr {($dHigh - $dLow) / ($high - $low)}]
             lappend hand [format "| %s | %s | %s | %.4f | %.4f | %.2f to %.2f | %+.1f%% |" $cell $related $edge \
-                [dict get $terms Rd] $slope $low $high [expr {100.0 * ([dict get $terms Rd] - $slope) / $slope}]]
+                $Rd $slope $low $high [expr {100.0 * ($Rd - $slope) / $slope}]]
         }
     }
+}
+
+# Dense comparison: the model against the study sweeps of scripts/study_sweep.tcl
+# (13 by 13 points per arc), where the sweep's side state is the only state
+# that the model fitted for the arc
+set dense {}
+foreach cell $cells {
+    set path [file join $here build study $cell.$corner.dict]
+    if {![file exists $path]} {
+        continue
+    }
+    set model [elrig::predict::load_model $cell $corner]
+    set points [elrig::read_text $path]
+    foreach arc [dict get $model arcs] {
+        set related [dict get $arc related]
+        set branches [lmap branch [dict get $model branches] {
+            if {[dict get $branch related] ne $related} continue
+            set branch
+        }]
+        set mine [lmap point $points {
+            if {[dict get $point related] ne $related} continue
+            set point
+        }]
+        if {[llength $branches] != 1 || [dict get [lindex $branches 0] side] ne [dict get [lindex $mine 0] side]} {
+            continue
+        }
+        set cells_row [list $cell $related [llength $mine]]
+        foreach figure $elrig::fit::figures {
+            set shares [lmap point $mine {
+                elrig::check::error_share [elrig::predict::arc_value $model $related $figure [dict get $point slew] [dict get $point load]] \
+                    [dict get $point $figure]
+            }]
+            set over 0
+            foreach share $shares {
+                incr over [expr {abs($share) > 1.0}]
+            }
+            lassign [stats $shares] worst
+            lappend cells_row [format "%.2f (%d over)" $worst $over]
+        }
+        lappend dense "| [join $cells_row { | }] |"
+    }
+}
+if {![llength $dense]} {
+    set dense [list "| no study sweep was found under build/study | | | | | | |"]
+}
+
+# Kit median from signoff's reference check, where signoff has run
+package require json
+set medians {}
+foreach name {elrig_hdll elrig_hd} {
+    set path [file join $here build signoff $name report.json]
+    if {![file exists $path]} {
+        lappend medians "| $name | not run | | |"
+        continue
+    }
+    set report [json::json2dict [elrig::read_text $path]]
+    set key kit_median_error_${corner}_plain_pct
+    if {![dict exists $report checks reference items] || ![dict exists $report figures $key]} {
+        lappend medians "| $name | no reference figure at $corner in $path | | |"
+        continue
+    }
+    set item [lindex [dict get $report checks reference items] 0]
+    lappend medians [format "| %s | %.2f %% | %s | signoff %s |" $name [dict get $report figures $key] \
+        [dict get $item text] [dict get $report version]]
 }
 
 set text "# Accuracy at unseen points, $corner
 
 Generated by scripts/accuracy_report.tcl from the results of \`make lib\` at commit $commit
-(probe -budget 9, predict on each cell's own grid, check -unseen 16 -seed 1). Do not edit.
+(probe -budget 9, predict on each cell's own grid, check -unseen 32 -seed 1). Do not edit.
 
 ## 1. Written tables against ngspice
 
-Each error is a share of the bound max(5 percent, 2 ps) at the 16 unseen points of the arc: 1.00
+Each error is a share of the bound max(5 percent, 2 ps) at the 32 unseen points of the arc: 1.00
 is on the bound. The table as written, interpolated as OpenSTA does, is compared with fresh
 ngspice. The baseline is the bilinear form d0 + ks s + Rd C + ksc s C fitted on the same training
-points and compared at the same points.
+points and compared at the same points. Where more than one side state is the slowest somewhere
+in the box, each is fitted and listed, the table takes the slowest of them per entry, and the
+budget is given per state.
 
-| cell | arc | edge | figure | budget | worst | median | baseline worst | baseline median | library |
-|---|---|---|---|---|---|---|---|---|---|
+| cell | arc | side states | edge | figure | budget | worst | median | baseline worst | baseline median | library |
+|---|---|---|---|---|---|---|---|---|---|---|
 [join $rows \n]
 
 ## 2. Hand check of Rd
 
-Rd is the slope of the fitted delay surface against load at the centre of the grid. It is set
+Rd is the slope of the modelled delay against load at the centre of the trained box. It is set
 beside the slope of the written table between the two load entries around the centre, at the
 centre slew.
 
 | cell | arc | edge | Rd (kohm) | table slope (kohm) | loads (fF) | difference |
 |---|---|---|---|---|---|---|
 [join $hand \n]
+
+## 3. Dense comparison with the study sweeps
+
+The model is also compared, without interpolation, with the full sweeps of the form study (the
+kit's 7 by 7 grid and its midpoints, 169 points per arc). This is compared only, since many of
+these points trained the model. An arc is left out of this table where the model fitted a side
+state other than the sweep's, because the sweep holds one state per arc. Each entry is the worst
+share of the bound and the number of points over it.
+
+| cell | arc | points | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+[join $dense \n]
+
+## 4. Median against the kit's tables
+
+signoff's reference check compares every delay and slew entry of the written library with the
+kit's own table at $corner (plain netlists, limit 25 percent). The figures below are read from
+its report.json of \`signoff run\` on the libraries of the same \`make lib\`.
+
+| configuration | kit median | signoff's item | run |
+|---|---|---|---|
+[join $medians \n]
 "
 elrig::write_text $out $text
 puts $out

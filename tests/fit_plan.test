@@ -201,4 +201,33 @@ test fit_plan-4.4 {surface: too few samples for knee} -body {
     failure {elrig::fit::surface knee [samples knee [corners_of $slews $loads]]}
 } -result {{ELRIG FIT} {surface: form knee needs 5 points, got 4}}
 
+test fit_plan-5.1 {quarterpoints: off the grid, apart from every midpoint, a quarter of the way in log space} -body {
+    set index1 {10 100 1000}
+    set index2 {1 16}
+    set quarters [elrig::fit::quarterpoints $index1 $index2]
+    set middles [elrig::fit::midpoints $index1 $index2]
+    set shared 0
+    set onGrid 0
+    foreach point $quarters {
+        if {$point in $middles} { incr shared }
+        lassign $point s c
+        if {$s in $index1 && $c in $index2} { incr onGrid }
+    }
+    list [llength $quarters] $shared $onGrid [format %.4f [lindex $quarters 0 1]] [format %.4f [lindex $quarters 1 1]]
+} -result {22 0 0 2.0000 8.0000}
+
+test fit_plan-5.2 {bounded: the offsets of the stage forms stay in range} -body {
+    list [elrig::fit::bounded -50.0] [elrig::fit::bounded 50.0] [elrig::fit::bounded 1.5]
+} -result {-7.0 12.0 1.5}
+
+test fit_plan-5.3 {forms_of: candidates by figure kind and cell class} -body {
+    list [elrig::fit::forms_of cell_rise 1] [elrig::fit::forms_of cell_fall 2] [elrig::fit::forms_of rise_transition 2]
+} -result {{hyp stagehyp} {stage stagehyp} {knee kneetwo kneepow}}
+
+test fit_plan-5.4 {figure_surface: when no candidate can be fitted, every refusal is the error} -body {
+    set samples {{10 1 20.0} {100 10 40.0} {1000 100 300.0}}
+    list [catch {elrig::fit::figure_surface test cell_rise $samples $samples {10 1000 1 100} 1} message] \
+        [regexp -all {needs [0-9]+ points, got 3} $message]
+} -result {1 2}
+
 cleanupTests

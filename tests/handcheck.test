@@ -55,4 +55,62 @@ test handcheck-1.1 {hd nand2_2 cell_fall at the grid centre agrees with a second
         [dict get $arc related_pin]
 } -result {1 1 A}
 
+# ==============================================================================
+# Twin ratio
+# ==============================================================================
+
+# Rise delay of a buffer (A to X) from a deck written apart from the arc
+# template, as above, at a table slew and a load.
+proc buffer_rise {cell corner slew load} {
+    set facts  [elrig::kit::corner $corner]
+    set vdd    [dict get $facts vdd]
+    set header [elrig::kit::header [elrig::kit::library $cell] $corner]
+    set ramp   [format %.1f [expr {$slew * [dict get $header slew_derate_from_library] / 0.6}]]
+    set text [join [list \
+        "* second simulation: $cell A rising, $slew ps table slew, $load fF" \
+        ".lib \"[elrig::kit::model_library]\" [dict get $facts process]" \
+        ".temp [dict get $facts temp]" \
+        [elrig::kit::netlist $cell] \
+        "vsupply vpwr 0 $vdd" \
+        "va a 0 pulse(0 $vdd 50p ${ramp}p ${ramp}p 20n 60n)" \
+        "x1 a 0 0 vpwr vpwr x $cell" \
+        "cload x 0 ${load}f" \
+        ".tran 0.1p 10n 0 0.1975p" \
+        ".measure tran rise trig v(a) val=[expr {$vdd / 2}] rise=1 targ v(x) val=[expr {$vdd / 2}] rise=1" \
+        ".end"] \n]
+    set values [lindex [elrig::ngspice::run [list [dict create label "second simulation" text $text]] 1] 0]
+    return [expr {[dict get $values rise] * 1e12}]
+}
+
+# Cells of a report table row, trimmed.
+proc report_row {text pattern} {
+    foreach line [split $text \n] {
+        if {[string match $pattern $line]} {
+            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    error "no row matches $pattern"
+}
+
+test handcheck-2.1 {twin report: buf_8 A rise Rd of both twins against direct runs at the reference point} -body {
+    set text [elrig::read_text [file join $here reports twin_tt_025C_1v80.md]]
+    lassign [report_row $text "| sky130_fd_sc_hdll__buf_8 | A | *"] - - measured hdllSlew hdSlew load
+    lassign [lrange [report_row $text "| sky130_fd_sc_hdll__buf_8 | A | rise | Rd (kohm) |*"] 4 6] hdllRd hdRd ratio
+    set hdllFall [lindex [report_row $text "| sky130_fd_sc_hdll__buf_8 | A | fall | Rd (kohm) |*"] 4]
+    set direct {}
+    foreach cell {sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__buf_8} slew [list $hdllSlew $hdSlew] {
+        set low  [buffer_rise $cell tt_025C_1v80 $slew [expr {0.9 * $load}]]
+        set high [buffer_rise $cell tt_025C_1v80 $slew [expr {1.1 * $load}]]
+        lappend direct [expr {($high - $low) / (0.2 * $load)}]
+    }
+    lassign $direct hdllDirect hdDirect
+    set directRatio [expr {$hdllDirect / $hdDirect}]
+
+    # Each Rd within 10 percent of its direct slope and the ratio within 5
+    # percent, which a factor of 2 cannot meet; the fall edge's Rd must miss
+    # the rise slope, so a swapped edge cannot pass either.
+    list [expr {abs($hdllRd - $hdllDirect) <= 0.10 * $hdllDirect}] [expr {abs($hdRd - $hdDirect) <= 0.10 * $hdDirect}] \
+        [expr {abs($ratio - $directRatio) <= 0.05 * $directRatio}] [expr {abs($hdllFall - $hdllDirect) > 0.10 * $hdllDirect}]
+} -result {1 1 1 1}
+
 cleanupTests

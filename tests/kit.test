@@ -359,4 +359,10 @@ test kit-9.5 {buffers have one positive arc} -body {
     list [elrig::kit::arcs sky130_fd_sc_hd__buf_8] [elrig::kit::arcs sky130_fd_sc_hdll__inv_4]
 } -result {{{related A output X sense positive_unate states {{side {} follows 1}}}} {{related A output Y sense negative_unate states {{side {} follows 0}}}}}
 
+test kit-10.1 {stages: one for gates driven from their inputs, two behind an internal node} -body {
+    lmap cell {sky130_fd_sc_hdll__inv_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__mux2_1} {
+        elrig::kit::stages $cell
+    }
+} -result {1 1 2 2}
+
 cleanupTests

@@ -173,6 +173,16 @@ test ngspice-2.4 {simulate: a run that exits 1 is an error naming the deck} -set
     unfake
 } -match glob -result "ELRIG SPICE: $cell tt_025C_1v80 deck 1: ngspice failed: ngspice exited with an error*"
 
+test ngspice-2.4a {simulate: the failed deck and its log are kept where the message says} -setup {
+    fake fake_keep [measure_lines $good] 1
+} -body {
+    catch {elrig::ngspice::simulate $cell tt_025C_1v80 [list $point] 1} message
+    regexp {deck and log in (\S+)\)} $message -> kept
+    list [file exists [file join $kept deck.sp]] [file exists [file join $kept ngspice.log]]
+} -cleanup {
+    unfake
+} -result {1 1}
+
 test ngspice-2.5 {simulate: Timestep too small is an error though the exit is 0} -setup {
     set log [measure_lines $good]
     append log \n "doAnalyses: TRAN:  Timestep too small; time = 6.137267e-08, timestep = 1.25e-22: trouble with node \"y1\""
@@ -254,6 +264,46 @@ test ngspice-4.3 {render: a template key without a value is an error} -body {
             NETLIST {} POINTS {} STEP 1p STOP 1n MAX_STEP 1p]
     }
 } -result {ELRIG DECK: template arc.sp: %MEASURES% has no value}
+
+test ngspice-4.4 {drive: hd inv_4 at tt from the steepest kit slope, by hand} -body {
+    # cell_rise at 1.5 ns, the last two loads: (1727.761 - 1001.7863) ps over
+    # (563.059 - 174.565) fF is 1.8687 kohm, over ln 2 gives 2.6960 kohm.
+    format %.3f [lindex [elrig::deck::drive sky130_fd_sc_hd__inv_4 tt_025C_1v80] 0]
+} -result 2.696
+
+test ngspice-4.4a {drive: the own load holds the internal nodes of a light point} -body {
+    # a21oi_2 at 0.5 fF settles through two p-channel devices and its own
+    # nodes: the Elmore sum must exceed the bare 0.5 fF times the resistance
+    # several times over.
+    lassign [elrig::deck::drive sky130_fd_sc_hdll__a21oi_2 tt_025C_1v80] resistance own
+    expr {[elrig::deck::elmore sky130_fd_sc_hdll__a21oi_2 tt_025C_1v80 0.5] > 10.0 * $resistance * 0.5}
+} -result 1
+
+test ngspice-4.5 {groups: points sorted by hold, so light loads share short decks} -body {
+    set points {}
+    set id 0
+    foreach load {500 1 250 2} {
+        lappend points [dict create id [incr id] slew 100 load $load]
+    }
+    lmap group [elrig::deck::groups sky130_fd_sc_hd__inv_4 tt_025C_1v80 $points 2] {
+        lmap point $group {dict get $point load}
+    }
+} -result {{1 2} {250 500}}
+
+test ngspice-4.7 {groups: a heavy load gets a deck of its own, light loads share one} -body {
+    set points {}
+    set id 0
+    foreach load {3 5000 1 2} {
+        lappend points [dict create id [incr id] slew 100 load $load]
+    }
+    lmap group [elrig::deck::groups sky130_fd_sc_hd__inv_4 tt_025C_1v80 $points] {
+        lmap point $group {dict get $point load}
+    }
+} -result {{1 2 3} 5000}
+
+test ngspice-4.6 {drive: a cell of no kit is an error} -body {
+    failure {elrig::deck::drive nokit__inv_4 tt_025C_1v80}
+} -match glob -result {ELRIG KIT: cell 'nokit__inv_4'*}
 
 # ==============================================================================
 # Design review finding R10

@@ -2,11 +2,11 @@
 # deck.tcl: SPICE deck rendering from templates
 # ------------------------------------------------------------------------------
 namespace eval elrig::deck {
-    # The hold after each edge is sized from this bound on a driver's
-    # resistance. The settle measures catch a bound that proves too small.
-    variable drive_bound_kohm 3.0
     variable start_ps         20.0
     variable max_step_ps      2.0
+    # A model load takes about as long as 45000 time steps of one cell
+    # instance (11 s against 2.4e-4 s, hd buf_8 decks at tt).
+    variable load_cost        45000.0
 }
 
 # ==============================================================================
@@ -115,9 +115,63 @@ proc elrig::deck::pulse {source node start ramp hold} {
 # Deck frame
 # ==============================================================================
 
+# Drive resistance (kohm) and own load (fF) of a cell, used only to size the
+# hold as ten times resistance times the sum of the point's load and the own
+# load. The resistance is the one that the steepest load slope of the kit's
+# own tables implies (delay 0.69 R C, 20 to 80 percent transition 1.39 R C),
+# and the own load is the largest intercept over slope at the fastest slew,
+# which holds the internal nodes that dominate at the lightest loads. The
+# settle measures stop any run whose hold proves too short.
+proc elrig::deck::drive {cell corner} {
+    variable drives
+    if {[info exists drives($cell,$corner)]} {
+        return $drives($cell,$corner)
+    }
+    set library [elrig::kit::library $cell]
+    set derate [dict get [elrig::kit::header $library $corner] slew_derate_from_library]
+    set tables [elrig::kit::cell_tables $library $corner $cell]
+    set most 0.0
+    set own 0.0
+    dict for {output timings} [dict get $tables outputs] {
+        foreach timing $timings {
+            foreach figure {cell_rise cell_fall rise_transition fall_transition} {
+                if {![dict exists $timing $figure index_2]} {
+                    continue
+                }
+                set loads [dict get $timing $figure index_2]
+                if {[llength $loads] < 2} {
+                    continue
+                }
+                set step [expr {[lindex $loads end] - [lindex $loads end-1]}]
+                set factor [expr {[string match cell_* $figure] ? 1.0 / log(2.0) : $derate / log(4.0)}]
+                foreach row [dict get $timing $figure values] {
+                    set slope [expr {([lindex $row end] - [lindex $row end-1]) / $step}]
+                    set most [expr {max($most, $factor * $slope)}]
+                }
+                set row [lindex [dict get $timing $figure values] 0]
+                set slope [expr {([lindex $row 1] - [lindex $row 0]) / ([lindex $loads 1] - [lindex $loads 0])}]
+                if {$slope > 0.0} {
+                    set intercept [expr {[lindex $row 0] - $slope * [lindex $loads 0]}]
+                    set own [expr {max($own, $intercept / $slope)}]
+                }
+            }
+        }
+    }
+    if {$most <= 0.0} {
+        elrig::fail DECK "$cell: the kit's $library tables at $corner give no load slope to size the hold"
+    }
+    set drives($cell,$corner) [list $most $own]
+    return $drives($cell,$corner)
+}
+
+# Elmore sum (ps) of one point of a cell.
+proc elrig::deck::elmore {cell corner load} {
+    lassign [drive $cell $corner] resistance own
+    return [expr {$resistance * ($load + $own)}]
+}
+
 # Header, corner, hold and fastest ramp shared by the points of one deck.
 proc elrig::deck::setup {cell corner points} {
-    variable drive_bound_kohm
     if {![llength $points]} {
         elrig::fail DECK "$cell: a deck needs at least one point"
     }
@@ -129,7 +183,7 @@ proc elrig::deck::setup {cell corner points} {
     set fastest Inf
     foreach point $points {
         set ramp [ramp $header [dict get $point slew]]
-        set elmore  [expr {max($elmore, $drive_bound_kohm * [dict get $point load])}]
+        set elmore  [expr {max($elmore, [elmore $cell $corner [dict get $point load]])}]
         set longest [expr {max($longest, $ramp)}]
         set fastest [expr {min($fastest, $ramp)}]
     }
@@ -187,6 +241,7 @@ proc elrig::deck::arc {cell corner points} {
         set end [expr {$t4 + $hold}]
         set stop [expr {max($stop, $end)}]
 
+        lappend lines ".save v(a$id) v(y$id)"
         lappend lines {*}[edge_measures $header $vdd $id [dict get $point follows]]
         lappend lines ".measure tran p${id}_v0 find v(y$id) at=[seconds $t1]"
         lappend lines ".measure tran p${id}_v1 find v(y$id) at=[seconds $t3]"
@@ -198,14 +253,16 @@ proc elrig::deck::arc {cell corner points} {
     set points_text {}
     set measure_text {}
     foreach line $lines {
-        if {[string match .measure* $line]} {
+        if {[string match .measure* $line] || [string match .save* $line]} {
             lappend measure_text [string map [list @STOP@ ${stop}p] $line]
         } else {
             lappend points_text $line
         }
     }
 
-    set text [fill arc.sp "elrig arc deck" $cell $corner $facts $points_text $measure_text $stop $fastest]
+    # The run goes 1 ps past the last measure, because a run can end a few
+    # ulps short of its stop time and a measure there is out of interval.
+    set text [fill arc.sp "elrig arc deck" $cell $corner $facts $points_text $measure_text [round [expr {$stop + 1.0}]] $fastest]
     return [list $text $measures $stop]
 }
 
@@ -291,31 +348,50 @@ proc elrig::deck::pincap {cell corner points} {
 # ==============================================================================
 
 # Points whose ramps allow the full 2 ps step share decks apart from the fast
-# ones, so that only the fast decks pay for the finer step. Each group is cut
-# into decks of at most 'size' points, so that runs can share the cores.
+# ones, so that only the fast decks pay for the finer step. Within each group
+# points are sorted by the hold they need, and a point joins the open deck
+# only while the extra steps it forces on that deck's points cost less than a
+# model load of a deck of its own, so that a heavy load never stretches a deck
+# of light ones. Decks hold at most 'size' points, so that runs can share the
+# cores.
 proc elrig::deck::groups {cell corner points {size 24}} {
     variable max_step_ps
+    variable load_cost
     set header [elrig::kit::header [elrig::kit::library $cell] $corner]
     set slow {}
     set fast {}
-    foreach point [lsort -real -index 0 [lmap point $points {list [dict get $point slew] $point}]] {
-        set point [lindex $point 1]
-        if {[ramp $header [dict get $point slew]] / 20.0 >= $max_step_ps} {
-            lappend slow $point
+    foreach point $points {
+        set ramp [ramp $header [dict get $point slew]]
+        set item [list [hold [elmore $cell $corner [dict get $point load]] $ramp] \
+            [expr {min($max_step_ps, $ramp / 20.0)}] $point]
+        if {$ramp / 20.0 >= $max_step_ps} {
+            lappend slow $item
         } else {
-            lappend fast $point
+            lappend fast $item
         }
     }
     set groups {}
     foreach group [list $fast $slow] {
-        set count [llength $group]
-        if {!$count} {
-            continue
+        set deck {}
+        foreach item [lsort -real -index 0 $group] {
+            lassign $item hold step point
+            if {[llength $deck]} {
+                set count [llength $deck]
+                set extra [expr {$count * (2.0 * $hold / min($step, $deckStep) - 2.0 * $deckHold / $deckStep)}]
+                if {$count >= $size || $extra > $load_cost} {
+                    lappend groups $deck
+                    set deck {}
+                }
+            }
+            if {![llength $deck]} {
+                set deckStep $step
+            }
+            set deckHold $hold
+            set deckStep [expr {min($deckStep, $step)}]
+            lappend deck $point
         }
-        set decks [expr {($count + $size - 1) / $size}]
-        set each  [expr {($count + $decks - 1) / $decks}]
-        for {set first 0} {$first < $count} {incr first $each} {
-            lappend groups [lrange $group $first [expr {$first + $each - 1}]]
+        if {[llength $deck]} {
+            lappend groups $deck
         }
     }
     return $groups

@@ -7,7 +7,7 @@ package provide elrig 0.1
 namespace eval elrig {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    namespace export layers probe predict check twin wireload wire path
+    namespace export layers probe predict check twin wireload wire path map
 }
 
 # ==============================================================================
@@ -100,7 +100,7 @@ proc elrig::write_text {path text} {
 # Stages
 # ==============================================================================
 
-foreach stage {kit deck ngspice fit predict liberty check layers} {
+foreach stage {kit deck ngspice fit predict liberty check layers twin mapping models} {
     source [file join $elrig::here $stage.tcl]
 }
 unset stage

@@ -431,13 +431,23 @@ proc elrig::fit::lm {residual p0 args} {
 #   bilinear  d0 + ks s + Rd c + ksc s c
 #   root      a + b s + r c + k sqrt(s (c + ci))
 #   hyp       a + b s + r c + k sqrt(T (s + x0 T)),      T = c + ci
+#   stage     a + b s + r c + m s c + k sqrt(s + s1) + q sqrt(c + ci)
+#   stagelog  a + b s + r c + m s c + k ln(s + s1) + q sqrt(c + ci)
+#   stagehyp  a + b s + r c + k sqrt(s + s1) + q sqrt(T (s + x0 T))
 #   knee      ((g T)^p + (b s + k sqrt(s T))^p)^(1/p),  T = c + ci
+#   kneetwo   ((g T)^p + (b s + k sqrt(s (c + cs)))^p)^(1/p)
+#   kneepow   ((g T)^p + (k s^q (c + cs)^r)^p)^(1/p)
 namespace eval elrig::fit {
     variable forms {
         bilinear {kind projected starts {{}}}
         root     {kind projected starts {{0.0} {2.3} {4.6}}}
         hyp      {kind projected starts {{0.0 -2.0} {1.6 -2.0} {0.0 1.0} {1.6 1.0}}}
+        stage    {kind projected starts {{0.0 2.3} {2.3 2.3} {0.0 4.6} {2.3 4.6}}}
+        stagelog {kind projected starts {{0.0 2.3} {2.3 2.3} {0.0 4.6} {2.3 4.6}}}
+        stagehyp {kind projected starts {{0.0 2.3 -2.0} {1.6 4.6 -2.0} {0.0 4.6 1.0} {1.6 2.3 1.0}}}
         knee     {kind direct}
+        kneetwo  {kind direct}
+        kneepow  {kind direct}
     }
 }
 
@@ -460,10 +470,30 @@ proc elrig::fit::basis {form s c theta} {
             set t [expr {$c + exp($u)}]
             return [list 1.0 $s $c [expr {sqrt($t * ($s + exp($v) * $t))}]]
         }
+        stage {
+            lassign [lmap value $theta {bounded $value}] u v
+            return [list 1.0 $s $c [expr {$s * $c}] [expr {sqrt($s + exp($v))}] [expr {sqrt($c + exp($u))}]]
+        }
+        stagehyp {
+            lassign [lmap value $theta {bounded $value}] u v w
+            set t [expr {$c + exp($u)}]
+            return [list 1.0 $s $c [expr {sqrt($s + exp($v))}] [expr {sqrt($t * ($s + exp($w) * $t))}]]
+        }
+        stagelog {
+            lassign [lmap value $theta {bounded $value}] u v
+            return [list 1.0 $s $c [expr {$s * $c}] [expr {log($s + exp($v))}] [expr {sqrt($c + exp($u))}]]
+        }
         default {
             elrig::fail FIT "unknown projected form '$form'"
         }
     }
+}
+
+# The offsets of the stage forms are held to 0.001 to 160000 (ps or fF).
+# Beyond that range their terms turn into a constant or a line, the basis
+# loses rank and the least-squares step fails.
+proc elrig::fit::bounded {value} {
+    return [expr {min(max($value, -7.0), 12.0)}]
 }
 
 proc elrig::fit::direct {form s c params} {
@@ -474,6 +504,24 @@ proc elrig::fit::direct {form s c params} {
             set p [expr {exp($lp)}]
             set fast [expr {exp($lg) * $t}]
             set slow [expr {exp($lb) * $s + exp($lk) * sqrt($s * $t)}]
+            set big  [expr {max($fast, $slow)}]
+            return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
+        }
+        kneetwo {
+            lassign $params lg lb lk lp lci lcs
+            set t [expr {$c + exp($lci)}]
+            set p [expr {exp($lp)}]
+            set fast [expr {exp($lg) * $t}]
+            set slow [expr {exp($lb) * $s + exp($lk) * sqrt($s * ($c + exp($lcs)))}]
+            set big  [expr {max($fast, $slow)}]
+            return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
+        }
+        kneepow {
+            lassign $params lg lk q r lp lci lcs
+            set t [expr {$c + exp($lci)}]
+            set p [expr {exp($lp)}]
+            set fast [expr {exp($lg) * $t}]
+            set slow [expr {exp($lk) * pow($s, $q) * pow($c + exp($lcs), $r)}]
             set big  [expr {max($fast, $slow)}]
             return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
         }
@@ -512,7 +560,17 @@ proc elrig::fit::direct_starts {form samples} {
     set starts {}
     foreach p {2.0 8.0} {
         foreach ci {1.0 5.0} {
-            lappend starts [list [expr {log($fast)}] [expr {log(0.5 * $slow)}] [expr {log(0.5)}] [expr {log($p)}] [expr {log($ci)}]]
+            set start [list [expr {log($fast)}] [expr {log(0.5 * $slow)}] [expr {log(0.5)}] [expr {log($p)}] [expr {log($ci)}]]
+            if {$form eq "kneetwo"} {
+                lappend starts [concat $start [expr {log($ci)}]] [concat $start [expr {log($ci) + 2.0}]]
+            } elseif {$form eq "kneepow"} {
+                lassign $start lg lb lk lp lci
+                foreach q {0.5 0.8} {
+                    lappend starts [list $lg [expr {$lb - 2.0}] $q 0.3 $lp $lci $lci]
+                }
+            } else {
+                lappend starts $start
+            }
         }
     }
     return $starts
@@ -559,8 +617,9 @@ proc elrig::fit::direct_residuals {form samples params} {
 }
 
 # samples: list of {s c value}. Returns a surface dict; the fit with the least
-# weighted cost over the fixed starts is kept.
-proc elrig::fit::surface {form samples {name surface}} {
+# weighted cost over the fixed starts, and a warm start (the parameters of an
+# earlier fit of the same form) where one is given, is kept.
+proc elrig::fit::surface {form samples {name surface} {warm {}}} {
     variable forms
     if {![dict exists $forms $form]} {
         elrig::fail FIT "$name: unknown surface form '$form'"
@@ -568,6 +627,9 @@ proc elrig::fit::surface {form samples {name surface}} {
     set best {}
     if {[dict get $forms $form kind] eq "direct"} {
         set starts [direct_starts $form $samples]
+        if {[llength $warm]} {
+            set starts [linsert $starts 0 $warm]
+        }
         set count [llength [lindex $starts 0]]
         if {[llength $samples] < $count} {
             elrig::fail FIT "$name: form $form needs $count points, got [llength $samples]"
@@ -591,6 +653,9 @@ proc elrig::fit::surface {form samples {name surface}} {
     }
 
     set starts [dict get $forms $form starts]
+    if {[llength $warm]} {
+        set starts [linsert $starts 0 $warm]
+    }
     set count [expr {[llength [basis $form 1.0 1.0 [lindex $starts 0]]] + [llength [lindex $starts 0]]}]
     if {[llength $samples] < $count} {
         elrig::fail FIT "$name: form $form needs $count points, got [llength $samples]"
@@ -599,7 +664,7 @@ proc elrig::fit::surface {form samples {name surface}} {
     foreach start $starts {
         if {![llength $start]} {
             set theta {}
-        } elseif {[catch {lm [list elrig::fit::projected $form $samples] $start -name "$name ($form)" -iterations 400} result]} {
+        } elseif {[catch {lm [list elrig::fit::projected $form $samples] $start -name "$name ($form)" -iterations 2000} result]} {
             lappend refused $result
             continue
         } else {
@@ -800,6 +865,18 @@ proc elrig::fit::plan {index1 index2 budget {seed 1}} {
     return [concat $corners [spread $box $candidates $corners [expr {$budget - 4}] $seed]]
 }
 
+# Side-state scan places: the four corners of the grid's box and its centre.
+proc elrig::fit::scan_places {index1 index2} {
+    set places {}
+    foreach s [list [lindex $index1 0] [lindex $index1 end]] {
+        foreach c [list [lindex $index2 0] [lindex $index2 end]] {
+            lappend places [list $s $c]
+        }
+    }
+    lappend places [list [middle $index1] [middle $index2]]
+    return $places
+}
+
 # The index entry nearest the geometric middle of the axis.
 proc elrig::fit::middle {index} {
     set target [expr {sqrt([lindex $index 0] * [lindex $index end])}]
@@ -821,11 +898,18 @@ namespace eval elrig::fit {
     variable model_percent  3.5
     variable model_ps       1.4
     variable budget_most    25
-    variable refinement     32
+    variable refinement     48
 }
 
-proc elrig::fit::form_of {figure} {
-    return [expr {[string match cell_* $figure] ? "hyp" : "knee"}]
+# Candidate forms by figure and cell class. Delay takes hyp or stagehyp for
+# one stage, and for two stages the forms whose first-stage slew term does
+# not scale with the load. The refinement points choose among the candidates,
+# and a candidate that cannot be fitted on a training set drops out.
+proc elrig::fit::forms_of {figure stages} {
+    if {![string match cell_* $figure]} {
+        return {knee kneetwo kneepow}
+    }
+    return [expr {$stages == 1 ? "hyp stagehyp" : "stage stagehyp"}]
 }
 
 proc elrig::fit::edge_of {figure} {
@@ -853,6 +937,31 @@ proc elrig::fit::kit_grid {cell library corner related output} {
         }
     }
     elrig::fail FIT "$cell: the kit's $library library has no table for $related to $output"
+}
+
+# Off-grid quarter points: a quarter and three quarters of the way between
+# neighbouring entries in log space, crossed with the entries and the quarter
+# points of the other axis. They never meet the midpoints, so the refinement
+# set drawn from them leaves every midpoint to the unseen check.
+proc elrig::fit::quarterpoints {index1 index2} {
+    set axes {}
+    foreach index [list $index1 $index2] {
+        set quarters {}
+        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+            lappend quarters [expr {pow($low, 0.75) * pow($high, 0.25)}] [expr {pow($low, 0.25) * pow($high, 0.75)}]
+        }
+        lappend axes [concat $index $quarters]
+    }
+    set points {}
+    foreach s [lindex $axes 0] {
+        foreach c [lindex $axes 1] {
+            if {$s in $index1 && $c in $index2} {
+                continue
+            }
+            lappend points [list $s $c]
+        }
+    }
+    return $points
 }
 
 # Off-grid midpoints: geometric middles of neighbouring entries on each axis,
@@ -893,15 +1002,33 @@ proc elrig::fit::samples {results figure} {
     return [lmap point $results {list [dict get $point slew] [dict get $point load] [dict get $point $figure]}]
 }
 
-# Fits one figure with and without the residual correction and keeps the one
-# with the smaller worst error on the refinement points.
-proc elrig::fit::figure_surface {name figure training refinement box} {
+# Fits one figure in each candidate form, with and without the residual
+# correction, and keeps the fit with the smallest worst error on the
+# refinement points. A candidate that cannot be fitted drops out; when none
+# can, the refusals are the error.
+proc elrig::fit::figure_surface {name figure training refinement box stages {warm {}}} {
     variable model_percent
     variable model_ps
-    set plain [surface [form_of $figure] $training "$name $figure"]
-    set candidates [list $plain]
-    if {[llength $training] >= 4} {
-        lappend candidates [dict replace $plain correction [spline $plain $training $box]]
+    set candidates {}
+    set refused {}
+    set thetas {}
+    foreach form [forms_of $figure $stages] {
+        set start {}
+        if {[dict exists $warm $form]} {
+            set start [dict get $warm $form]
+        }
+        if {[catch {surface $form $training "$name $figure" $start} plain]} {
+            lappend refused $plain
+            continue
+        }
+        dict set thetas $form [dict get $plain theta]
+        lappend candidates $plain
+        if {[llength $training] >= 4} {
+            lappend candidates [dict replace $plain correction [spline $plain $training $box]]
+        }
+    }
+    if {![llength $candidates]} {
+        elrig::fail FIT [join $refused "; "]
     }
     set best {}
     foreach candidate $candidates {
@@ -914,6 +1041,7 @@ proc elrig::fit::figure_surface {name figure training refinement box} {
             set best [dict create surface $candidate worst $worst]
         }
     }
+    dict set best thetas $thetas
     return $best
 }
 
@@ -921,13 +1049,20 @@ proc elrig::fit::figure_surface {name figure training refinement box} {
 # moved into training while the refinement error exceeds the model's share.
 proc elrig::fit::adapt {name branch training refinement box} {
     variable budget_most
+    set warm {}
     while 1 {
         set surfaces {}
         set worst 0.0
         set worstPoint -1
         foreach figure [dict get $branch figures] {
-            set fitted [figure_surface $name $figure [samples $training $figure] [samples $refinement $figure] $box]
+            set start {}
+            if {[dict exists $warm $figure]} {
+                set start [dict get $warm $figure]
+            }
+            set fitted [figure_surface $name $figure [samples $training $figure] [samples $refinement $figure] $box \
+                [dict get $branch stages] $start]
             dict set surfaces $figure [dict get $fitted surface]
+            dict set warm $figure [dict get $fitted thetas]
         }
         set index 0
         foreach point $refinement {
@@ -949,10 +1084,12 @@ proc elrig::fit::adapt {name branch training refinement box} {
     }
 }
 
-# Branches of an arc: one per sense and side state, each supplying the figures
-# of the output edges for which its state is the slowest.
+# Branches of an arc: one per sense and side state. Within a sense, each
+# state that is the slowest for an edge at any scan point supplies that
+# edge, so a table entry can take the slowest of them.
 proc elrig::fit::branches {cell arc scan} {
-    set branches {}
+    set chosen {}
+    set wins {}
     foreach follows {1 0} {
         set states [lmap state [dict get $arc states] {
             if {[dict get $state follows] != $follows} continue
@@ -961,32 +1098,58 @@ proc elrig::fit::branches {cell arc scan} {
         if {![llength $states]} {
             continue
         }
-        foreach edge {rise fall} {
-            set slowest {}
-            set slowestDelay -Inf
-            foreach state $states {
-                set key [list [dict get $arc related] [dict get $state side]]
-                if {![dict exists $scan $key cell_$edge]} {
-                    elrig::fail FIT "$cell: no side-state scan result for arc [dict get $arc related] with [dict get $state side]"
-                }
-                set delay [dict get $scan $key cell_$edge]
-                if {$delay > $slowestDelay} {
-                    set slowestDelay $delay
-                    set slowest $state
-                }
+        if {[llength $states] == 1} {
+            set key [list $follows [dict get [lindex $states 0] side]]
+            dict set chosen $key {rise fall}
+            continue
+        }
+
+        # Scan results of every state, on the places of the first
+        set results {}
+        foreach state $states {
+            set key [list [dict get $arc related] [dict get $state side]]
+            if {![dict exists $scan $key] || ![dict size [dict get $scan $key]]} {
+                elrig::fail FIT "$cell: no side-state scan result for arc [dict get $arc related] with [dict get $state side]"
             }
-            set key [list $follows [dict get $slowest side]]
-            dict lappend chosen $key $edge
+            lappend results [dict get $scan $key]
+        }
+        set places [dict keys [lindex $results 0]]
+        foreach edge {rise fall} {
+            foreach place $places {
+                set slowest {}
+                set slowestDelay -Inf
+                foreach state $states result $results {
+                    if {![dict exists $result $place cell_$edge]} {
+                        elrig::fail FIT "$cell: the side-state scan of arc [dict get $arc related] with [dict get $state side] has no cell_$edge at [join $place {ps, }] fF"
+                    }
+                    set delay [dict get $result $place cell_$edge]
+                    if {$delay > $slowestDelay} {
+                        set slowestDelay $delay
+                        set slowest $state
+                    }
+                }
+                set key [list $follows [dict get $slowest side]]
+                if {![dict exists $chosen $key] || $edge ni [dict get $chosen $key]} {
+                    dict lappend chosen $key $edge
+                }
+                dict lappend wins $key [list $edge {*}$place]
+            }
         }
     }
+
+    set branches {}
     dict for {key edges} $chosen {
         lassign $key follows side
         set figures {}
         foreach edge $edges {
             lappend figures cell_$edge ${edge}_transition
         }
+        set won {}
+        if {[dict exists $wins $key]} {
+            set won [dict get $wins $key]
+        }
         lappend branches [dict create related [dict get $arc related] output [dict get $arc output] \
-            follows $follows side $side figures $figures]
+            follows $follows side $side figures $figures wins $won]
     }
     return $branches
 }
@@ -1013,7 +1176,8 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
         elrig::fail FIT "$cell: no timing arc found in its function"
     }
 
-    # Side-state scan at the centre
+    # Side-state scan at the corners and the centre of the box, for every
+    # sense that more than one state sensitizes
     set id 0
     set scanPoints {}
     set grids {}
@@ -1021,19 +1185,29 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
         set related [dict get $arc related]
         lassign [kit_grid $cell $library $corner $related [dict get $arc output]] index1 index2
         dict set grids $related [list $index1 $index2]
-        set centre [list [list [middle $index1] [middle $index2]]]
+        set places [scan_places $index1 $index2]
         foreach state [dict get $arc states] {
+            set rivals 0
+            foreach other [dict get $arc states] {
+                incr rivals [expr {[dict get $other follows] == [dict get $state follows]}]
+            }
+            if {$rivals < 2} {
+                continue
+            }
             lappend scanPoints {*}[points [dict create related $related output [dict get $arc output] \
-                side [dict get $state side] follows [dict get $state follows]] $centre id]
+                side [dict get $state side] follows [dict get $state follows]] $places id]
         }
     }
-    set scanResults [elrig::ngspice::simulate $cell $corner $scanPoints $jobs]
     set scan {}
-    foreach point $scanResults {
-        dict set scan [list [dict get $point related] [dict get $point side]] $point
+    if {[llength $scanPoints]} {
+        foreach point [elrig::ngspice::simulate $cell $corner $scanPoints $jobs] {
+            dict set scan [list [dict get $point related] [dict get $point side]] \
+                [list [dict get $point slew] [dict get $point load]] $point
+        }
     }
 
     # Training and refinement points of every branch
+    set stages [elrig::kit::stages $cell]
     set runs {}
     set allPoints {}
     foreach arc $arcs {
@@ -1041,9 +1215,10 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
         lassign [dict get $grids $related] index1 index2
         set box [list [lindex $index1 0] [lindex $index1 end] [lindex $index2 0] [lindex $index2 end]]
         set plan [plan $index1 $index2 $budget $seed]
-        set pool [midpoints $index1 $index2]
+        set pool [quarterpoints $index1 $index2]
         set refine [spread $box $pool $plan $refinement $seed]
         foreach branch [branches $cell $arc $scan] {
+            dict set branch stages $stages
             set training [points $branch $plan id]
             set checking [points $branch $refine id]
             lappend runs [dict create arc $arc branch $branch box $box training $training refinement $checking]
@@ -1117,25 +1292,41 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
     return $result
 }
 
-# Four terms per arc and edge at the centre of the grid.
+# Four terms per arc and edge at the reference point common to both twins:
+# the centre of the box shared by this cell's trained box and its twin's grid.
 proc elrig::fit::report {model} {
+    set cell   [dict get $model cell]
+    set corner [dict get $model corner]
+    set library [dict get $model library]
+    set twin [elrig::kit::twin $cell]
+    set other [elrig::kit::library $twin]
     set lines {}
     set scan [dict get $model scan]
-    lappend lines "[dict get $model cell] at [dict get $model corner]: starting budget [dict get $model budget] per arc, [dict get $model runs] points run ($scan side-state scan, [expr {[dict get $model runs] - $scan}] training and refinement)"
-    lappend lines [format "%-4s %-4s %-14s %9s %9s %9s %14s %6s %6s" arc edge "side inputs" "d0 (ps)" "ks (ps/ps)" "Rd (kohm)" "ksc (ps/ps/fF)" budget refine]
-    foreach branch [dict get $model branches] {
-        lassign [dict get $branch box] s0 s1 c0 c1
-        set s [expr {sqrt($s0 * $s1)}]
-        set c [expr {sqrt($c0 * $c1)}]
-        foreach figure [dict get $branch figures] {
-            if {![string match cell_* $figure]} {
-                continue
+    lappend lines "$cell at $corner: starting budget [dict get $model budget] per arc, [dict get $model runs] points run ($scan side-state scan, [expr {[dict get $model runs] - $scan}] training and refinement)"
+    lappend lines "terms at the reference point shared with $twin, per ps of measured 20 to 80 percent slew, d0 with the load term removed"
+    lappend lines [format "%-4s %-4s %-14s %9s %9s %9s %10s %9s %14s %6s %6s" arc edge "side inputs" "slew (ps)" "load (fF)" \
+        "d0 (ps)" "ks (ps/ps)" "Rd (kohm)" "ksc (ps/ps/fF)" budget refine]
+    foreach arc [dict get $model arcs] {
+        set related [dict get $arc related]
+        lassign [kit_grid $twin $other $corner $related [dict get $arc output]] index1 index2
+        set twinBox [list [lindex $index1 0] [lindex $index1 end] [lindex $index2 0] [lindex $index2 end]]
+        set ownBox [elrig::predict::trained_box $model $related]
+        set derate [elrig::twin::derate $library $corner]
+        set twinDerate [elrig::twin::derate $other $corner]
+        lassign [elrig::twin::reference [list $ownBox $twinBox] [list $derate $twinDerate] "$cell arc $related"] measured load
+        foreach edge {rise fall} {
+            set terms [elrig::twin::arc_terms $model $related $edge $measured $load $derate]
+            set branch {}
+            foreach candidate [dict get $model branches] {
+                if {[dict get $candidate related] eq $related && [dict get $candidate side] eq [dict get $terms side]
+                        && [dict get $candidate follows] == [dict get $terms follows] && "cell_$edge" in [dict get $candidate figures]} {
+                    set branch $candidate
+                }
             }
-            set terms [terms [dict get $branch surfaces $figure] $s $c]
-            set side [join [lmap {pin bit} [dict get $branch side] {string cat $pin = $bit}] ,]
+            set side [join [lmap {pin bit} [dict get $terms side] {string cat $pin = $bit}] ,]
             if {$side eq ""} { set side - }
-            lappend lines [format "%-4s %-4s %-14s %9.2f %10.4f %9.4f %14.6f %6d %6.2f" \
-                [dict get $branch related] [edge_of $figure] $side \
+            lappend lines [format "%-4s %-4s %-14s %9.2f %9.3f %9.2f %10.4f %9.4f %14.6f %6d %6.2f" \
+                $related $edge $side $measured $load \
                 [dict get $terms d0] [dict get $terms ks] [dict get $terms Rd] [dict get $terms ksc] \
                 [dict get $branch budget] [dict get $branch refinement_worst]]
         }

@@ -924,6 +924,33 @@ proc elrig::kit::transistor_card {words path line} {
 # Layout
 # ==============================================================================
 
+# Stages between the inputs and the outputs: 1 when every transistor on an
+# output has its gate on an input pin, else 2.
+proc elrig::kit::stages {cell} {
+    set function [function $cell]
+    set inputs  [dict get $function inputs]
+    set outputs [dict keys [dict get $function outputs]]
+    set found 0
+    foreach line [split [netlist $cell] \n] {
+        set words [split [string trim $line]]
+        if {![string match -nocase {[xm]*} [lindex $words 0]] || [llength $words] < 5} {
+            continue
+        }
+        lassign $words - drain gate source
+        if {$drain ni $outputs && $source ni $outputs} {
+            continue
+        }
+        set found 1
+        if {$gate ni $inputs} {
+            return 2
+        }
+    }
+    if {!$found} {
+        elrig::fail KIT "$cell: no transistor of its netlist drives [join $outputs {, }]"
+    }
+    return 1
+}
+
 proc elrig::kit::macros {library} {
     set text [kit_text [source_file $library lef]]
     return [lmap {- name} [regexp -all -inline -line {^MACRO[ \t]+(\S+)} $text] {set name}]

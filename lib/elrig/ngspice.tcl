@@ -128,10 +128,13 @@ proc elrig::ngspice::run {decks {jobs auto}} {
     while {[dict get $state running] > 0} {
         vwait elrig::ngspice::state
     }
+    # Run folders are kept for their logs only when a run failed. Each process
+    # has folders of its own, so two commands can run side by side.
     set failures [dict get $state failures]
     if {[llength $failures]} {
         elrig::fail SPICE [join $failures \n]
     }
+    file delete -force [file join $elrig::root build run [pid]]
     return [dict get $state results]
 }
 
@@ -146,7 +149,7 @@ proc elrig::ngspice::start {worker} {
     dict set state queue [lrange $queue 1 end]
     lassign [lindex $queue 0] index key deck
 
-    set folder [elrig::build run worker$worker]
+    set folder [elrig::build run [pid] worker$worker]
     foreach old [glob -nocomplain -directory $folder *] {
         file delete -force $old
     }
@@ -182,7 +185,12 @@ proc elrig::ngspice::finish {worker channel index key deck folder} {
         lappend problems "ngspice exited with an error: $message"
     }
     if {[llength $problems]} {
-        dict lappend state failures "$label: ngspice failed: [join [lrange $problems 0 2] {; }] (log in $folder)"
+        # The worker's folder is reused by its next deck, so the failed deck
+        # and its log are kept apart.
+        set kept [file join [file dirname $folder] failed$index]
+        file delete -force $kept
+        file copy $folder $kept
+        dict lappend state failures "$label: ngspice failed: [join [lrange $problems 0 2] {; }] (deck and log in $kept)"
     } else {
         set values [measures $log]
         foreach name [failed_measures $log] {

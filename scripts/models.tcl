@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------------------
+# models.tcl: exports, imports and compares the committed models
+# ------------------------------------------------------------------------------
+set here [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $here lib]
+package require elrig
+
+set commands {export import compare}
+lassign $argv command corner
+set cells [lrange $argv 2 end]
+if {$command ni $commands || $corner eq "" || ![llength $cells]} {
+    puts stderr "usage: tclsh scripts/models.tcl export|import|compare CORNER CELL ..."
+    exit 2
+}
+if {[catch {elrig::kit::corner $corner; elrig::models::$command $corner $cells} message]} {
+    puts stderr "models $command: $message"
+    exit 1
+}
+puts $message

@@ -1,0 +1,144 @@
+# ------------------------------------------------------------------------------
+# models.test: committed models read back and compared with a fresh fit
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require elrig
+
+set cell   sky130_fd_sc_hd__inv_4
+set corner tt_025C_1v80
+
+# A model of hd inv_4 whose four figures are one bilinear surface, trained
+# over the corners of the kit grid.
+proc model {d0} {
+    set surface [dict create form bilinear theta {} coefficients [list $d0 0.2 2.0 0.0] correction {}]
+    set branch [dict create related A output Y side {} follows 0 \
+        figures {cell_rise rise_transition cell_fall fall_transition} \
+        surfaces [dict create cell_rise $surface cell_fall $surface rise_transition $surface fall_transition $surface] \
+        training {{10.0 0.5} {10.0 563.059} {1500.0 0.5} {1500.0 563.059}}]
+    return [dict create cell $::cell library hd corner $::corner branches [list $branch] \
+        arcs {{related A output Y sense negative_unate}} capacitance {A {capacitance 2.0}}]
+}
+
+proc check_result {} {
+    return [dict create pass 1 grid hd arcs {A {pass 1}}]
+}
+
+proc enter_root {} {
+    set root [file join [temporaryDirectory] models_root]
+    file delete -force $root
+    file mkdir $root
+    set ::saved_root $elrig::root
+    set elrig::root $root
+}
+
+proc leave_root {} {
+    file delete -force $elrig::root
+    set elrig::root $::saved_root
+}
+
+proc commit {model} {
+    elrig::write_text [elrig::models::path $::cell $::corner] \
+        "# test model\nmodel [list $model]\ncheck [list [check_result]]\n"
+}
+
+proc fresh {model} {
+    elrig::write_text [file join $elrig::root build model $::cell $::corner.dict] $model
+}
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error: $message"
+    }
+    return "[lrange [dict get $options -errorcode] 0 1]: $message"
+}
+
+# ==============================================================================
+# Reading
+# ==============================================================================
+
+test models-1.1 {a committed model reads back as written} -setup {
+    enter_root
+    commit [model 20.0]
+} -body {
+    dict get [elrig::models::committed $cell $corner] model cell
+} -cleanup {
+    leave_root
+} -result sky130_fd_sc_hd__inv_4
+
+test models-1.2 {a missing committed model is an error naming its path} -setup {
+    enter_root
+} -body {
+    failure {elrig::models::committed $cell $corner}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG INPUT: cannot read */models/$cell/$corner.dict"
+
+test models-1.3 {a garbled committed model is an error naming its path} -setup {
+    enter_root
+    elrig::write_text [elrig::models::path $cell $corner] "# test model\nmodel \{unbalanced\n"
+} -body {
+    failure {elrig::models::committed $cell $corner}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG INPUT: */models/$cell/$corner.dict is not a committed model*"
+
+test models-1.4 {a committed model of another cell is an error} -setup {
+    enter_root
+    commit [dict replace [model 20.0] cell sky130_fd_sc_hd__nand2_2]
+} -body {
+    failure {elrig::models::committed $cell $corner}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG INPUT: * holds sky130_fd_sc_hd__nand2_2 at $corner, not $cell at $corner"
+
+test models-1.5 {import writes the model and its check into the build} -setup {
+    enter_root
+    commit [model 20.0]
+} -body {
+    elrig::models::import $corner [list $cell]
+    list [dict get [elrig::predict::load_model $cell $corner] cell] \
+        [dict get [elrig::read_text [file join $elrig::root build check $cell $corner.hd.dict]] pass]
+} -cleanup {
+    leave_root
+} -result {sky130_fd_sc_hd__inv_4 1}
+
+# ==============================================================================
+# Comparison
+# ==============================================================================
+
+# The smallest value of the surface is 20 + 0.2 * 10 + 2 * 0.5 = 23 ps, where
+# the share's floor of 0.4 ps applies, so an offset of 0.39 ps is inside and
+# 0.41 ps is just past it.
+test models-2.1 {compare: a fresh fit just inside the interpolation share passes} -setup {
+    enter_root
+    commit [model 20.0]
+    fresh [model 20.39]
+} -body {
+    string match "*0.975 of the interpolation share*" [elrig::models::compare $corner [list $cell]]
+} -cleanup {
+    leave_root
+} -result 1
+
+test models-2.2 {compare: a fresh fit just past the interpolation share fails} -setup {
+    enter_root
+    commit [model 20.0]
+    fresh [model 20.41]
+} -body {
+    failure {elrig::models::compare $corner [list $cell]}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG MISS: *1.025 of the interpolation share*differ by more than the interpolation share"
+
+test models-2.3 {compare: a difference in either direction counts} -setup {
+    enter_root
+    commit [model 20.41]
+    fresh [model 20.0]
+} -body {
+    failure {elrig::models::compare $corner [list $cell]}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG MISS: *"
+
+cleanupTests

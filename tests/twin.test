@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# twin.test: reference point and terms of the twin comparison
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require elrig
+
+# A bilinear surface: d0 + ks s + Rd c + ksc s c, in table slew.
+proc surface {d0 ks Rd ksc} {
+    return [dict create form bilinear theta {} coefficients [list $d0 $ks $Rd $ksc] correction {}]
+}
+
+proc branch {side follows rise {fall {}}} {
+    if {$fall eq ""} {
+        set fall $rise
+    }
+    return [dict create related A output Y side $side follows $follows \
+        figures {cell_rise rise_transition cell_fall fall_transition} \
+        surfaces [dict create cell_rise $rise cell_fall $fall] \
+        training {{10 1} {10 100} {1000 1} {1000 100}}]
+}
+
+proc model {branches} {
+    return [dict create cell test_cell arcs {{related A output Y sense negative_unate}} branches $branches]
+}
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error: $message"
+    }
+    return "[lrange [dict get $options -errorcode] 0 1]: $message"
+}
+
+# ==============================================================================
+# Reference point
+# ==============================================================================
+
+test twin-1.1 {reference: centre of the common box in measured slew} -body {
+    # hdll 10 to 1000 ps at 0.75 is 7.5 to 750 ps, hd 20 to 2000 ps at 1.0:
+    # common 20 to 750 ps, centre sqrt(15000); loads 2 to 200 and 1 to 50 fF
+    lmap value [elrig::twin::reference {{10 1000 2 200} {20 2000 1 50}} {0.75 1.0} test] {format %.4f $value}
+} -result {122.4745 10.0000}
+
+test twin-1.2 {reference: the same box in either order} -body {
+    list [elrig::twin::reference {{10 1000 2 200} {20 2000 1 50}} {1.0 1.0} test] \
+         [elrig::twin::reference {{20 2000 1 50} {10 1000 2 200}} {1.0 1.0} test]
+} -result {{141.4213562373095 10.0} {141.4213562373095 10.0}}
+
+test twin-1.3 {reference: boxes that do not overlap are an error} -body {
+    failure {elrig::twin::reference {{10 100 1 10} {200 2000 1 10}} {1.0 1.0} "test arc A"}
+} -result {ELRIG TWIN: test arc A: the twins' trained boxes have no common part}
+
+# ==============================================================================
+# Terms
+# ==============================================================================
+
+test twin-2.1 {terms: slopes per ps of measured slew, d0 without the load term} -body {
+    # Table slew 100 ps at derate 0.75 is 75 ps measured. The delay there is
+    # 10 + 0.3 * 100 + 2 * 20 + 0.001 * 100 * 20 = 82 ps. Rd = 2 + 0.001 * 100
+    # = 2.1 kohm, so d0 = 82 - 2.1 * 20 = 40 ps. ks = (0.3 + 0.001 * 20) / 0.75
+    # and ksc = 0.001 / 0.75 per ps of measured slew.
+    set terms [elrig::twin::arc_terms [model [list [branch {} 0 [surface 10 0.3 2.0 0.001]]]] A rise 75.0 20.0 0.75]
+    lmap term {d0 ks Rd ksc delay} {format %.4f [dict get $terms $term]}
+} -result {40.0000 0.4267 2.1000 0.0013 82.0000}
+
+test twin-2.2 {terms: the slowest branch at the point supplies them, in either order} -body {
+    set slow [branch {B 1} 0 [surface 50 0.1 1.0 0.0]]
+    set fast [branch {B 0} 0 [surface 20 0.1 1.0 0.0]]
+    list [dict get [elrig::twin::arc_terms [model [list $slow $fast]] A fall 100.0 10.0 1.0] side] \
+         [dict get [elrig::twin::arc_terms [model [list $fast $slow]] A fall 100.0 10.0 1.0] side]
+} -result {{B 1} {B 1}}
+
+test twin-2.3 {terms: an arc without the edge is an error} -body {
+    failure {elrig::twin::arc_terms [model [list [branch {} 0 [surface 10 0.3 2.0 0.0]]]] B rise 75.0 20.0 1.0}
+} -result {ELRIG TWIN: test_cell: no model of cell_rise for arc B}
+
+test twin-2.4 {ratio: hdll over hd, none for a zero hd term} -body {
+    list [elrig::twin::ratio 3.0 2.0] [elrig::twin::ratio 3.0 0.0]
+} -result {1.5 {}}
+
+test twin-3.1 {command: a cell of no kit is an error} -body {
+    failure {elrig::twin nokit__mux2_1}
+} -match glob -result {ELRIG KIT: cell 'nokit__mux2_1'*}
+
+test twin-3.2 {command: an unknown corner is an error} -body {
+    failure {elrig::twin sky130_fd_sc_hdll__mux2_1 -corner nokit_corner}
+} -match glob -result {ELRIG *nokit_corner*}
+
+cleanupTests

@@ -12,8 +12,13 @@ Two commands do all the work on a fresh machine of this kind:
 
 | command | does |
 |---|---|
-| `make lib` | probes, predicts and checks every built cell, then writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib |
-| `make test` | the test command: unit tests, both libraries rebuilt from an empty build folder, `signoff run` on both configurations, and the pending list printed and held to its rules |
+| `make characterise` | the main job: probes, predicts and checks every cell of both libraries, and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
+| `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each, `signoff run` on both configurations, and the pending list printed and held to its rules |
+
+`make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib from the
+committed models alone. The whole characterisation takes about an hour of processor time at one
+corner, more than CI has on two cores, so CI characterises the sample afresh and predicts every
+library from the committed models (architecture section 13).
 
 `.ci/run` installs what is missing (tcl, tcllib, make, patch through apt-get), runs `make test`
 with an empty HOME, and prints the time of each stage. `JOBS=N` sets the number of ngspice runs at
@@ -42,10 +47,12 @@ A usage error exits with status 2, a miss or a failed run with status 1.
 | `predict -cell CELL [-grid hdll\|hd] [-corner C]` | tables on the kit's index grid with inserted points; refuses entries outside the trained box |
 | `check -cell CELL -unseen 16 [-corner C] [-seed S]` | fresh ngspice at unseen points against the written table; error histogram; exit 1 over 5 percent or 2 ps |
 | `library -library hdll\|hd -cells {...} [-corner C]` | writes the arcs that passed check and lists the ones left out |
+| `twin CELL [-corner C]` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
+| `map -library hdll\|hd [-corner C] [-liberty FILE] [-design FILE] [-top T]` | Yosys maps tests/cases/small_design.v (a 4-bit adder and a 4-to-1 multiplexer) with the written library; exit 1 on an error, a warning or an unmapped cell |
 | `layers -kit sky130A [-corner nom\|min\|max]` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the hdll library's units |
 
-The commands twin, wire and path are not built yet and stand on signoff/pending. From the shell,
+The commands wire and path are not built yet and stand on signoff/pending. From the shell,
 a list such as the fanout pairs may be given in braces or quotes.
 
 ## 3. Flow
@@ -55,9 +62,12 @@ Each stage writes a plain Tcl dict under build/ that the next stage reads.
 | stage | writes |
 |---|---|
 | probe | build/model/CELL/CORNER.dict (surfaces, training points, pin capacitance) |
+| models | models/CELL/CORNER.dict, the model and its check as committed (`make characterise`); read back into build/ by `make lib` |
 | predict | build/model/CELL/CORNER.GRID.tables |
 | check | build/check/CELL/CORNER.GRID.dict |
 | library | build/lib/CORNER/elrig_LIB__CORNER.lib and its .misses list |
+| map | build/map/small_design.LIB__CORNER.v and the Yosys log under build/map/run |
+| twin | build/twin/CELL.CORNER.dict |
 
 ngspice decks are rendered from templates/arc.sp and templates/pincap.sp. Results are cached in
 build/cache by the SHA-256 of the deck text, the ngspice version line and the model library's
@@ -81,6 +91,7 @@ arc whose model misses with its measured error. No release is made while it hold
 | report | contents |
 |---|---|
 | reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
-| reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge |
+| reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge, made by `make reports` |
+| reports/twin_tt_025C_1v80.md | the twin terms of all six cells and a hand check of one ratio, made by `make reports` |
 | reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
 | libs/ | the two libraries written at tt_025C_1v80 and wl_met2.lib, as small samples |
