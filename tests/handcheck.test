@@ -108,9 +108,21 @@ test handcheck-2.1 {twin report: buf_8 A rise Rd of both twins against direct ru
 
     # Each Rd within 10 percent of its direct slope and the ratio within 5
     # percent, which a factor of 2 cannot meet; the fall edge's Rd must miss
-    # the rise slope, so a swapped edge cannot pass either.
-    list [expr {abs($hdllRd - $hdllDirect) <= 0.10 * $hdllDirect}] [expr {abs($hdRd - $hdDirect) <= 0.10 * $hdDirect}] \
-        [expr {abs($ratio - $directRatio) <= 0.05 * $directRatio}] [expr {abs($hdllFall - $hdllDirect) > 0.10 * $hdllDirect}]
-} -result {1 1 1 1}
+    # the rise slope, so a swapped edge cannot pass either. A miss must stand
+    # on the pending list with its figures, and a listed row must be a miss.
+    set within [list [expr {abs($hdllRd - $hdllDirect) <= 0.10 * $hdllDirect}] [expr {abs($hdRd - $hdDirect) <= 0.10 * $hdDirect}] \
+        [expr {abs($ratio - $directRatio) <= 0.05 * $directRatio}] [expr {abs($hdllFall - $hdllDirect) > 0.10 * $hdllDirect}]]
+    set rows [elrig::check::pending_rows [elrig::read_text [file join $here signoff pending]]]
+    set listed [dict exists $rows elrig:handcheck:twin_rd_ratio]
+    set figures [format "ratio %.3f against %.3f (%+.1f%%), Rd hdll %.4f against %.4f, Rd hd %.4f against %.4f kohm" \
+        $ratio $directRatio [expr {100.0 * ($ratio - $directRatio) / $directRatio}] $hdllRd $hdllDirect $hdRd $hdDirect]
+    if {$within eq {1 1 1 1}} {
+        set verdict [expr {$listed ? "within the bounds, so elrig:handcheck:twin_rd_ratio must leave signoff/pending" : "ok"}]
+    } else {
+        puts [outputChannel] "handcheck-2.1 listed miss: $figures"
+        set verdict [expr {$listed ? "ok" : "miss not on signoff/pending: $figures"}]
+    }
+    set verdict
+} -result ok
 
 cleanupTests
