@@ -91,8 +91,13 @@ taken into the architecture, and the test, run or pending row that covers it.
      - CI time is about twice the architecture's estimate.
      - high
      - Measured stage times replace the estimate, and .ci/run prints the time
-       of each stage.
-     - .ci/run output (stage time lines).
+       of each stage. The whole characterisation of twelve cells at tt took
+       108 minutes of processor time, so the fitted models and their checks
+       are committed under models/, and CI characterises a fixed sample of
+       four cells afresh, compares it with the committed models and writes
+       every library from them.
+     - .ci/run output (stage time lines, 1218 s on two cores);
+       tests/models.test.
    * - R9
      - The 5 percent bound is spent twice by the model and by interpolation.
      - high
