@@ -22,8 +22,13 @@ foreach cell $cells {
         dict for {edge row} [dict get $arc edges] {
             foreach term $elrig::twin::terms {
                 lassign [dict get $row $term] a b ratio
+                if {$ratio ne ""} {
+                    set ratio [format %.3f $ratio]
+                } else {
+                    set ratio -
+                }
                 lappend rows [format "| %s | %s | %s | %s (%s) | %.5g | %.5g | %s |" [dict get $result hdll] $related $edge \
-                    $term [dict get $units $term] $a $b [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}]]
+                    $term [dict get $units $term] $a $b $ratio]
             }
         }
     }

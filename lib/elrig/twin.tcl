@@ -141,8 +141,12 @@ proc elrig::twin::report {result} {
         dict for {edge row} [dict get $arc edges] {
             foreach term $terms {
                 lassign [dict get $row $term] a b r
-                lappend lines [format "  %-4s %-4s %-10s %12.5g %12.5g %8s" $edge $term [dict get $units $term] \
-                    $a $b [expr {$r eq "" ? "-" : [format %.3f $r]}]]
+                if {$r ne ""} {
+                    set r [format %.3f $r]
+                } else {
+                    set r -
+                }
+                lappend lines [format "  %-4s %-4s %-10s %12.5g %12.5g %8s" $edge $term [dict get $units $term] $a $b $r]
             }
         }
     }
