@@ -96,7 +96,8 @@ taken into the architecture, and the test, run or pending row that covers it.
        are committed under models/, and CI characterises a fixed sample of
        four cells afresh, compares it with the committed models and writes
        every library from them.
-     - .ci/run output (stage time lines, 1218 s on two cores);
+     - .ci/run output (stage time lines; 1218 s and 1553 s on two cores at
+       commits d5d77b9 and 4a2ebfd);
        tests/models.test.
    * - R9
      - The 5 percent bound is spent twice by the model and by interpolation.

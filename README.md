@@ -16,10 +16,11 @@ Two commands do all the work on a fresh machine of this kind:
 | `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each, `signoff run` on both configurations, and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib from the
-committed models alone. The whole characterisation at tt_025C_1v80 took 50 minutes on 8 cores
-(108 minutes of processor time, part of its decks already in the cache), more than CI has on two
-cores, so CI characterises the sample afresh and predicts every library from the committed models
-(architecture section 13). `.ci/run` on a clean clone took 1218 s on two cores.
+committed models alone. The `make characterise JOBS=8` run that wrote the committed models took
+50 minutes on 8 cores (108 minutes of processor time, part of its decks already in the cache),
+more than CI has on two cores, so CI characterises the sample afresh and predicts every library
+from the committed models (architecture section 13). `.ci/run` on clean clones, pinned to two
+cores, took 1218 s at commit d5d77b9 and 1553 s at commit 4a2ebfd.
 
 `.ci/run` installs what is missing (tcl, tcllib, make, patch through apt-get), runs `make test`
 with an empty HOME, and prints the time of each stage. `JOBS=N` sets the number of ngspice runs at
