@@ -258,6 +258,10 @@ test ngspice-4.2 {max_step: off the grid for every ramp from 12.5 to 100 ps in s
     expr {[llength $faults] ? "[llength $faults] on the grid, first [join [lrange $faults 0 2] {, }]" : "none"}
 } -result none
 
+test ngspice-4.2a {step: a light point keeps its twentieth of the ramp, a long-wire point follows its Elmore sum} -body {
+    list [elrig::deck::step 20.0] [elrig::deck::step 200.0] [elrig::deck::step 20.0 200.0] [elrig::deck::step 20.0 1000.0] [elrig::deck::step 200.0 12500.0]
+} -result {1.0 2.0 1.0 4.0 50.0}
+
 test ngspice-4.3 {render: a template key without a value is an error} -body {
     failure {
         elrig::deck::render arc.sp [dict create TITLE t MODEL_LIBRARY m PROCESS tt TEMP 25 VDD 1.8 \

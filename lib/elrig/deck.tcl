@@ -59,12 +59,24 @@ proc elrig::deck::hold {elmore_ps ramp_ps} {
     return [expr {10.0 * $elmore_ps + 5.0 * $ramp_ps}]
 }
 
+# Largest step of one point: 2 ps or a twentieth of its ramp, whichever is
+# smaller, and never below a 250th of its Elmore sum. A point on a long-wire
+# load settles over tens of ns, and its slow edges need no fine step (hd
+# nand2_2 at 2.5 pF, tt: 30 ps and 0.82 ps steps agree within 0.03 percent).
+proc elrig::deck::step {ramp_ps {elmore_ps 0.0}} {
+    variable max_step_ps
+    return [expr {max(min($max_step_ps, $ramp_ps / 20.0), $elmore_ps / 250.0)}]
+}
+
+proc elrig::deck::max_step {ramp_ps {elmore_ps 0.0}} {
+    return [nudge [step $ramp_ps $elmore_ps]]
+}
+
 # The step is set a little off the 0.1 ps grid of the breakpoints. A step on
 # that grid can end a few ulps short of a breakpoint after a long hold and stop
 # ngspice with "Timestep too small" (seen with 0.6 ps and 2.0 ps).
-proc elrig::deck::max_step {fastest_ramp_ps} {
-    variable max_step_ps
-    set step [expr {min($max_step_ps, $fastest_ramp_ps / 20.0) * 0.987654321}]
+proc elrig::deck::nudge {step_ps} {
+    set step [expr {$step_ps * 0.987654321}]
     while {abs($step / 0.1 - round($step / 0.1)) < 1e-6} {
         set step [expr {$step * 0.987654321}]
     }
@@ -170,7 +182,7 @@ proc elrig::deck::elmore {cell corner load} {
     return [expr {$resistance * ($load + $own)}]
 }
 
-# Header, corner, hold and fastest ramp shared by the points of one deck.
+# Header, corner, hold and largest step shared by the points of one deck.
 proc elrig::deck::setup {cell corner points} {
     if {![llength $points]} {
         elrig::fail DECK "$cell: a deck needs at least one point"
@@ -180,17 +192,18 @@ proc elrig::deck::setup {cell corner points} {
 
     set elmore  0.0
     set longest 0.0
-    set fastest Inf
+    set step    Inf
     foreach point $points {
         set ramp [ramp $header [dict get $point slew]]
-        set elmore  [expr {max($elmore, [elmore $cell $corner [dict get $point load]])}]
+        set own  [elmore $cell $corner [dict get $point load]]
+        set elmore  [expr {max($elmore, $own)}]
         set longest [expr {max($longest, $ramp)}]
-        set fastest [expr {min($fastest, $ramp)}]
+        set step    [expr {min($step, [step $ramp $own])}]
     }
-    return [list $header $facts [hold $elmore $longest] $fastest]
+    return [list $header $facts [hold $elmore $longest] $step]
 }
 
-proc elrig::deck::fill {template title cell corner facts points_text measure_text stop fastest} {
+proc elrig::deck::fill {template title cell corner facts points_text measure_text stop step} {
     return [render $template [dict create \
         TITLE         "$title: $cell at $corner" \
         MODEL_LIBRARY [elrig::kit::model_library] \
@@ -201,7 +214,7 @@ proc elrig::deck::fill {template title cell corner facts points_text measure_tex
         POINTS        [join $points_text \n] \
         STEP          [seconds 1.0] \
         STOP          ${stop}p \
-        MAX_STEP      [max_step $fastest] \
+        MAX_STEP      [nudge $step] \
         MEASURES      [join $measure_text \n]]]
 }
 
@@ -215,7 +228,7 @@ proc elrig::deck::fill {template title cell corner facts points_text measure_tex
 proc elrig::deck::arc {cell corner points} {
     variable start_ps
 
-    lassign [setup $cell $corner $points] header facts hold fastest
+    lassign [setup $cell $corner $points] header facts hold step
     set vdd [dict get $facts vdd]
 
     set lines {}
@@ -262,7 +275,7 @@ proc elrig::deck::arc {cell corner points} {
 
     # The run goes 1 ps past the last measure, because a run can end a few
     # ulps short of its stop time and a measure there is out of interval.
-    set text [fill arc.sp "elrig arc deck" $cell $corner $facts $points_text $measure_text [round [expr {$stop + 1.0}]] $fastest]
+    set text [fill arc.sp "elrig arc deck" $cell $corner $facts $points_text $measure_text [round [expr {$stop + 1.0}]] $step]
     return [list $text $measures $stop]
 }
 
@@ -313,7 +326,7 @@ proc elrig::deck::threshold {header vdd field} {
 proc elrig::deck::pincap {cell corner points} {
     variable start_ps
 
-    lassign [setup $cell $corner $points] header facts hold fastest
+    lassign [setup $cell $corner $points] header facts hold step
 
     set points_text {}
     set measure_text {}
@@ -339,7 +352,7 @@ proc elrig::deck::pincap {cell corner points} {
     }
     set stop [round $stop]
 
-    set text [fill pincap.sp "elrig pin capacitance deck" $cell $corner $facts $points_text $measure_text $stop $fastest]
+    set text [fill pincap.sp "elrig pin capacitance deck" $cell $corner $facts $points_text $measure_text $stop $step]
     return [list $text $measures $stop]
 }
 
@@ -362,9 +375,9 @@ proc elrig::deck::groups {cell corner points {size 24}} {
     set fast {}
     foreach point $points {
         set ramp [ramp $header [dict get $point slew]]
-        set item [list [hold [elmore $cell $corner [dict get $point load]] $ramp] \
-            [expr {min($max_step_ps, $ramp / 20.0)}] $point]
-        if {$ramp / 20.0 >= $max_step_ps} {
+        set own  [elmore $cell $corner [dict get $point load]]
+        set item [list [hold $own $ramp] [step $ramp $own] $point]
+        if {[step $ramp $own] >= $max_step_ps} {
             lappend slow $item
         } else {
             lappend fast $item
