@@ -939,6 +939,76 @@ proc elrig::fit::kit_grid {cell library corner related output} {
     elrig::fail FIT "$cell: the kit's $library library has no table for $related to $output"
 }
 
+# ==============================================================================
+# Trained box
+# ==============================================================================
+
+namespace eval elrig::fit {
+    variable wire_most_um 8000.0
+    variable load_ratio   2.0
+}
+
+# Largest load of the trained box and of every written table: 8 mm of the
+# heaviest metal layer and the largest input pin of the cell set, in whole fF.
+# The wire is summed from the tech file's components, so the axis does not
+# move with the derived per-um values that the wire model reads.
+proc elrig::fit::long_load {corner} {
+    variable wire_most_um
+    elrig::kit::corner $corner
+    set heaviest 0.0
+    dict for {layer record} [elrig::layers::record sky130A nom] {
+        if {$layer eq "li1"} {
+            continue
+        }
+        set heaviest [expr {max($heaviest, [elrig::layers::component_capacitance $record])}]
+    }
+    set receiver 0.0
+    foreach library {hdll hd} {
+        foreach name $elrig::kit::cell_set {
+            set cell sky130_fd_sc_${library}__$name
+            dict for {pin values} [dict get [elrig::kit::cell_tables $library $corner $cell] inputs] {
+                set receiver [expr {max($receiver, [dict get $values capacitance])}]
+            }
+        }
+    }
+    return [expr {int(ceil($wire_most_um * $heaviest + $receiver))}]
+}
+
+# Loads beyond an axis's last entry up to the long-wire load, in whole fF and
+# at most a factor of 2 apart. An axis that already reaches it gains none.
+proc elrig::fit::extension {index most} {
+    variable load_ratio
+    set last [lindex $index end]
+    if {$last <= 0.0 || $most <= 0.0} {
+        elrig::fail FIT "load extension: loads must be positive, got $last and $most fF"
+    }
+    if {$last >= $most} {
+        return {}
+    }
+    set count [expr {int(ceil(log(double($most) / $last) / log($load_ratio) - 1e-9))}]
+    set loads {}
+    for {set k 1} {$k < $count} {incr k} {
+        set load [expr {round($last * pow(double($most) / $last, double($k) / $count))}]
+        if {$load > $last && $load < $most && $load ni $loads} {
+            lappend loads $load
+        }
+    }
+    lappend loads $most
+    return $loads
+}
+
+# Training grid of one arc: the union of both twins' kit grids, so that
+# either grid can be written, with loads carried out to long wires.
+proc elrig::fit::trained_grid {cell corner related output} {
+    set library [elrig::kit::library $cell]
+    set twin [elrig::kit::library [elrig::kit::twin $cell]]
+    lassign [kit_grid $cell $library $corner $related $output] own1 own2
+    lassign [kit_grid $cell $twin $corner $related $output] twin1 twin2
+    set index1 [lsort -real -unique [concat $own1 $twin1]]
+    set index2 [lsort -real -unique [concat $own2 $twin2]]
+    return [list $index1 [concat $index2 [extension $index2 [long_load $corner]]]]
+}
+
 # Off-grid quarter points: a quarter and three quarters of the way between
 # neighbouring entries in log space, crossed with the entries and the quarter
 # points of the other axis. They never meet the midpoints, so the refinement
@@ -1183,7 +1253,7 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
     set grids {}
     foreach arc $arcs {
         set related [dict get $arc related]
-        lassign [kit_grid $cell $library $corner $related [dict get $arc output]] index1 index2
+        lassign [trained_grid $cell $corner $related [dict get $arc output]] index1 index2
         dict set grids $related [list $index1 $index2]
         set places [scan_places $index1 $index2]
         foreach state [dict get $arc states] {

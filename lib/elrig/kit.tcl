@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 namespace eval elrig::kit {
+    # Cells of the written libraries, by their names in both kits
+    variable cell_set {inv_4 buf_8 nand2_2 a21oi_2 mux2_1 clkbuf_16}
     variable kit sky130A
 
     variable corner_table {

@@ -472,6 +472,17 @@ proc elrig::layers::compute {tech lef corner} {
     return $result
 }
 
+# Capacitance per um (fF) of one layer record, summed from its components.
+proc elrig::layers::component_capacitance {record} {
+    foreach key {width space areacap perimeter sidewall offset} {
+        if {![dict exists $record components $key value]} {
+            elrig::fail LAYERS "layer record has no $key"
+        }
+        set $key [dict get $record components $key value]
+    }
+    return [expr {($areacap * $width + 2.0 * $perimeter + 2.0 * $sidewall / ($space + $offset)) / 1000.0}]
+}
+
 # Layer records of the kit, cached per process and kept in build/layers.
 proc elrig::layers::record {kit corner} {
     variable records

@@ -714,7 +714,7 @@ proc elrig::liberty::cell_record {cell library corner} {
             continue
         }
         dict lappend outputs $output [dict create related_pin $related timing_sense [dict get $arc sense] \
-            index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] \
+            index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] kit_index_2 [dict get $arc kit_index_2] \
             cell_rise [dict get $arc cell_rise] cell_fall [dict get $arc cell_fall] \
             rise_transition [dict get $arc rise_transition] fall_transition [dict get $arc fall_transition]]
     }
@@ -724,7 +724,8 @@ proc elrig::liberty::cell_record {cell library corner} {
 
     set pins {}
     dict for {output timing} $outputs {
-        set largest [tcl::mathfunc::max {*}[lmap arc $timing {lindex [dict get $arc index_2] end}]]
+        # The kit grid's last load, not the long-wire end of the written axis
+        set largest [tcl::mathfunc::max {*}[lmap arc $timing {lindex [dict get $arc kit_index_2] end}]]
         dict set pins $output [dict create function [dict get $function outputs $output liberty] \
             max_capacitance $largest timing $timing]
     }

@@ -261,10 +261,13 @@ proc elrig::predict::tables {model grid} {
         set output  [dict get $arc output]
         lassign [elrig::fit::kit_grid $cell $grid $corner $related $output] kit1 kit2
 
-        # The kit's entries are taken as they will be written, so that every
-        # written value belongs to its written index.
+        # The kit's entries and the long-wire loads beyond them are taken as
+        # they will be written, so that every written value belongs to its
+        # written index.
         set index1 [lmap value $kit1 {elrig::liberty::round_trip time $value $header}]
-        set index2 [lmap value $kit2 {elrig::liberty::round_trip capacitance $value $header}]
+        set index2 [lmap value [concat $kit2 [elrig::fit::extension $kit2 [elrig::fit::long_load $corner]]] {
+            elrig::liberty::round_trip capacitance $value $header
+        }]
         set box [trained_box $model $related]
         foreach s $index1 {
             foreach c $index2 {
