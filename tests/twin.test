@@ -49,7 +49,37 @@ test twin-1.2 {reference: the same box in either order} -body {
 
 test twin-1.3 {reference: boxes that do not overlap are an error} -body {
     failure {elrig::twin::reference {{10 100 1 10} {200 2000 1 10}} {1.0 1.0} "test arc A"}
-} -result {ELRIG TWIN: test arc A: the twins' trained boxes have no common part}
+} -result {ELRIG TWIN: test arc A: the twins' kit grids have no common part}
+
+test twin-1.4 {reference point: the same from either twin} -body {
+    set points {}
+    foreach {cell related output} {sky130_fd_sc_hdll__buf_8 A X sky130_fd_sc_hdll__mux2_1 S X} {
+        lappend points [expr {[elrig::twin::reference_point $cell tt_025C_1v80 $related $output]
+            eq [elrig::twin::reference_point [elrig::kit::twin $cell] tt_025C_1v80 $related $output]}]
+    }
+    set points
+} -result {1 1}
+
+test twin-1.5 {reference point: buf_8 arc A by hand from the two kit grids} -body {
+    # hdll grid: slew 10 to 1500 ps, load 0.5 to 666.056 fF, derate 0.75
+    # hd grid:   slew 10 to 5000 ps, load 0.5 to 5000 fF,    derate 1.0
+    # Measured slew: hdll 7.5 to 1125 ps, hd 10 to 5000 ps, common 10 to
+    # 1125 ps, centre sqrt(10 * 1125) = 106.0660 ps. Load: common 0.5 to
+    # 666.056 fF, centre sqrt(0.5 * 666.056) = 18.2491 fF.
+    lmap value [elrig::twin::reference_point sky130_fd_sc_hd__buf_8 tt_025C_1v80 A X] {format %.4f $value}
+} -result {106.0660 18.2491}
+
+test twin-1.6 {reference point: kit grids with no common part are an error} -setup {
+    rename elrig::fit::kit_grid kit_grid_saved
+    proc elrig::fit::kit_grid {cell library corner related output} {
+        return [expr {$library eq "hdll" ? {{10.0 100.0} {1.0 10.0}} : {{200.0 2000.0} {1.0 10.0}}}]
+    }
+} -body {
+    failure {elrig::twin::reference_point sky130_fd_sc_hd__buf_8 tt_025C_1v80 A X}
+} -cleanup {
+    rename elrig::fit::kit_grid {}
+    rename kit_grid_saved elrig::fit::kit_grid
+} -result {ELRIG TWIN: sky130_fd_sc_hdll__buf_8 arc A: the twins' kit grids have no common part}
 
 # ==============================================================================
 # Terms
@@ -78,6 +108,13 @@ test twin-2.3 {terms: an arc without the edge is an error} -body {
 test twin-2.4 {ratio: hdll over hd, none for a zero hd term} -body {
     list [elrig::twin::ratio 3.0 2.0] [elrig::twin::ratio 3.0 0.0]
 } -result {1.5 {}}
+
+test twin-2.5 {terms: the slowest branch comes back with them} -body {
+    set slow [branch {B 1} 0 [surface 50 0.1 1.0 0.0]]
+    set fast [branch {B 0} 0 [surface 20 0.1 1.0 0.0]]
+    list [expr {[dict get [elrig::twin::arc_terms [model [list $slow $fast]] A fall 100.0 10.0 1.0] branch] eq $slow}] \
+         [expr {[dict get [elrig::twin::arc_terms [model [list $fast $slow]] A fall 100.0 10.0 1.0] branch] eq $slow}]
+} -result {1 1}
 
 test twin-3.1 {command: a cell of no kit is an error} -body {
     failure {elrig::twin nokit__mux2_1}

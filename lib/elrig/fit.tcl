@@ -451,11 +451,6 @@ namespace eval elrig::fit {
     }
 }
 
-proc elrig::fit::form_names {} {
-    variable forms
-    return [dict keys $forms]
-}
-
 proc elrig::fit::basis {form s c theta} {
     switch -- $form {
         bilinear {
@@ -496,6 +491,13 @@ proc elrig::fit::bounded {value} {
     return [expr {min(max($value, -7.0), 12.0)}]
 }
 
+# The p-norm of the fast and slow parts, scaled by the larger of them so that
+# the powers stay in range for large p.
+proc elrig::fit::knee_blend {fast slow p} {
+    set big [expr {max($fast, $slow)}]
+    return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
+}
+
 proc elrig::fit::direct {form s c params} {
     switch -- $form {
         knee {
@@ -504,8 +506,7 @@ proc elrig::fit::direct {form s c params} {
             set p [expr {exp($lp)}]
             set fast [expr {exp($lg) * $t}]
             set slow [expr {exp($lb) * $s + exp($lk) * sqrt($s * $t)}]
-            set big  [expr {max($fast, $slow)}]
-            return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
+            return [knee_blend $fast $slow $p]
         }
         kneetwo {
             lassign $params lg lb lk lp lci lcs
@@ -513,8 +514,7 @@ proc elrig::fit::direct {form s c params} {
             set p [expr {exp($lp)}]
             set fast [expr {exp($lg) * $t}]
             set slow [expr {exp($lb) * $s + exp($lk) * sqrt($s * ($c + exp($lcs)))}]
-            set big  [expr {max($fast, $slow)}]
-            return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
+            return [knee_blend $fast $slow $p]
         }
         kneepow {
             lassign $params lg lk q r lp lci lcs
@@ -522,8 +522,7 @@ proc elrig::fit::direct {form s c params} {
             set p [expr {exp($lp)}]
             set fast [expr {exp($lg) * $t}]
             set slow [expr {exp($lk) * pow($s, $q) * pow($c + exp($lcs), $r)}]
-            set big  [expr {max($fast, $slow)}]
-            return [expr {$big * pow(pow($fast / $big, $p) + pow($slow / $big, $p), 1.0 / $p)}]
+            return [knee_blend $fast $slow $p]
         }
         default {
             elrig::fail FIT "unknown direct form '$form'"
@@ -624,12 +623,18 @@ proc elrig::fit::surface {form samples {name surface} {warm {}}} {
     if {![dict exists $forms $form]} {
         elrig::fail FIT "$name: unknown surface form '$form'"
     }
-    set best {}
-    if {[dict get $forms $form kind] eq "direct"} {
+    set kind [dict get $forms $form kind]
+    if {$kind eq "direct"} {
         set starts [direct_starts $form $samples]
-        if {[llength $warm]} {
-            set starts [linsert $starts 0 $warm]
-        }
+    } else {
+        set starts [dict get $forms $form starts]
+    }
+    if {[llength $warm]} {
+        set starts [linsert $starts 0 $warm]
+    }
+
+    set best {}
+    if {$kind eq "direct"} {
         set count [llength [lindex $starts 0]]
         if {[llength $samples] < $count} {
             elrig::fail FIT "$name: form $form needs $count points, got [llength $samples]"
@@ -652,10 +657,6 @@ proc elrig::fit::surface {form samples {name surface} {warm {}}} {
         return $best
     }
 
-    set starts [dict get $forms $form starts]
-    if {[llength $warm]} {
-        set starts [linsert $starts 0 $warm]
-    }
     set count [expr {[llength [basis $form 1.0 1.0 [lindex $starts 0]]] + [llength [lindex $starts 0]]}]
     if {[llength $samples] < $count} {
         elrig::fail FIT "$name: form $form needs $count points, got [llength $samples]"
@@ -910,10 +911,6 @@ proc elrig::fit::forms_of {figure stages} {
         return {knee kneetwo kneepow}
     }
     return [expr {$stages == 1 ? "hyp stagehyp" : "stage stagehyp"}]
-}
-
-proc elrig::fit::edge_of {figure} {
-    return [expr {[string match *rise* $figure] ? "rise" : "fall"}]
 }
 
 # Error as a share of a bound max(percent of the value, floor): 1.0 is on the bound.
@@ -1292,14 +1289,13 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
     return $result
 }
 
-# Four terms per arc and edge at the reference point common to both twins:
-# the centre of the box shared by this cell's trained box and its twin's grid.
+# Four terms per arc and edge at the reference point common to both twins.
 proc elrig::fit::report {model} {
     set cell   [dict get $model cell]
     set corner [dict get $model corner]
     set library [dict get $model library]
     set twin [elrig::kit::twin $cell]
-    set other [elrig::kit::library $twin]
+    set derate [elrig::twin::derate $library $corner]
     set lines {}
     set scan [dict get $model scan]
     lappend lines "$cell at $corner: starting budget [dict get $model budget] per arc, [dict get $model runs] points run ($scan side-state scan, [expr {[dict get $model runs] - $scan}] training and refinement)"
@@ -1308,21 +1304,10 @@ proc elrig::fit::report {model} {
         "d0 (ps)" "ks (ps/ps)" "Rd (kohm)" "ksc (ps/ps/fF)" budget refine]
     foreach arc [dict get $model arcs] {
         set related [dict get $arc related]
-        lassign [kit_grid $twin $other $corner $related [dict get $arc output]] index1 index2
-        set twinBox [list [lindex $index1 0] [lindex $index1 end] [lindex $index2 0] [lindex $index2 end]]
-        set ownBox [elrig::predict::trained_box $model $related]
-        set derate [elrig::twin::derate $library $corner]
-        set twinDerate [elrig::twin::derate $other $corner]
-        lassign [elrig::twin::reference [list $ownBox $twinBox] [list $derate $twinDerate] "$cell arc $related"] measured load
+        lassign [elrig::twin::reference_point $cell $corner $related [dict get $arc output]] measured load
         foreach edge {rise fall} {
             set terms [elrig::twin::arc_terms $model $related $edge $measured $load $derate]
-            set branch {}
-            foreach candidate [dict get $model branches] {
-                if {[dict get $candidate related] eq $related && [dict get $candidate side] eq [dict get $terms side]
-                        && [dict get $candidate follows] == [dict get $terms follows] && "cell_$edge" in [dict get $candidate figures]} {
-                    set branch $candidate
-                }
-            }
+            set branch [dict get $terms branch]
             set side [join [lmap {pin bit} [dict get $terms side] {string cat $pin = $bit}] ,]
             if {$side eq ""} { set side - }
             lappend lines [format "%-4s %-4s %-14s %9.2f %9.3f %9.2f %10.4f %9.4f %14.6f %6d %6.2f" \

@@ -15,8 +15,8 @@ proc elrig::twin::derate {library corner} {
     return [dict get [elrig::kit::header $library $corner] slew_derate_from_library]
 }
 
-# The geometric centre of the box common to both twins' trained boxes, in
-# measured slew (ps) and load (fF). Boxes that do not overlap are an error.
+# The geometric centre of the box common to both twins' kit grids, in
+# measured slew (ps) and load (fF). Grids that do not overlap are an error.
 proc elrig::twin::reference {boxes derates context} {
     set low_s 0.0
     set high_s Inf
@@ -30,9 +30,27 @@ proc elrig::twin::reference {boxes derates context} {
         set high_c [expr {min($high_c, $c1)}]
     }
     if {$low_s <= 0.0 || $low_c <= 0.0 || $low_s > $high_s || $low_c > $high_c} {
-        elrig::fail TWIN "$context: the twins' trained boxes have no common part"
+        elrig::fail TWIN "$context: the twins' kit grids have no common part"
     }
     return [list [expr {sqrt($low_s * $high_s)}] [expr {sqrt($low_c * $high_c)}]]
+}
+
+# Reference point of an arc, the same from either twin. It is taken on the
+# kit grids because each twin's model covers their common part and the probe
+# must find the point before the twin has a model.
+proc elrig::twin::reference_point {cell corner related output} {
+    set boxes {}
+    set derates {}
+    foreach library {hdll hd} {
+        lassign [elrig::fit::kit_grid $cell $library $corner $related $output] index1 index2
+        lappend boxes [list [lindex $index1 0] [lindex $index1 end] [lindex $index2 0] [lindex $index2 end]]
+        lappend derates [derate $library $corner]
+    }
+    set hdll $cell
+    if {[elrig::kit::library $cell] ne "hdll"} {
+        set hdll [elrig::kit::twin $cell]
+    }
+    return [reference $boxes $derates "$hdll arc $related"]
 }
 
 # ==============================================================================
@@ -66,7 +84,7 @@ proc elrig::twin::arc_terms {model related edge measured load derate} {
         ks  [expr {[dict get $raw ks] / $derate}] \
         Rd  $Rd \
         ksc [expr {[dict get $raw ksc] / $derate}] \
-        delay [dict get $raw d0] side [dict get $branch side] follows [dict get $branch follows]]
+        delay [dict get $raw d0] side [dict get $branch side] follows [dict get $branch follows] branch $branch]
 }
 
 proc elrig::twin::ratio {a b} {
@@ -109,8 +127,7 @@ proc elrig::twin::compare {cell corner} {
         if {$related ni [lmap other [dict get [lindex $models 1] arcs] {dict get $other related}]} {
             elrig::fail TWIN "[lindex $cells 1] has no arc from $related"
         }
-        set boxes [lmap model $models {elrig::predict::trained_box $model $related}]
-        lassign [reference $boxes $derates "[lindex $cells 0] arc $related"] measured load
+        lassign [reference_point [lindex $cells 0] $corner $related [dict get $arc output]] measured load
         set edges {}
         foreach edge {rise fall} {
             set pair [lmap model $models derate $derates {arc_terms $model $related $edge $measured $load $derate}]
