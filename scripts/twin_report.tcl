@@ -78,7 +78,7 @@ edit.
 ## 1. Reference points
 
 Each hdll cell is set beside its hd twin at one point per arc, the geometric centre of the box
-that both twins' trained boxes share. The slew there is the measured 20 to 80 percent time, so
+that both twins' kit grids share. The slew there is the measured 20 to 80 percent time, so
 the table slews of the two libraries differ by their derates (0.75 hdll, 1.0 hd).
 
 | hdll cell | arc | measured slew (ps) | hdll table slew (ps) | hd table slew (ps) | load (fF) |
