@@ -360,24 +360,32 @@ proc elrig::deck::pincap {cell corner points} {
 # Deck groups
 # ==============================================================================
 
-# Points whose ramps allow the full 2 ps step share decks apart from the fast
-# ones, so that only the fast decks pay for the finer step. Within each group
-# points are sorted by the hold they need, and a point joins the open deck
-# only while the extra steps it forces on that deck's points cost less than a
-# model load of a deck of its own, so that a heavy load never stretches a deck
-# of light ones. Decks hold at most 'size' points, so that runs can share the
-# cores.
+# Arc points as {hold step point} items, packed into decks.
 proc elrig::deck::groups {cell corner points {size 24}} {
-    variable max_step_ps
-    variable load_cost
     set header [elrig::kit::header [elrig::kit::library $cell] $corner]
-    set slow {}
-    set fast {}
+    set items {}
     foreach point $points {
         set ramp [ramp $header [dict get $point slew]]
         set own  [elmore $cell $corner [dict get $point load]]
-        set item [list [hold $own $ramp] [step $ramp $own] $point]
-        if {[step $ramp $own] >= $max_step_ps} {
+        lappend items [list [hold $own $ramp] [step $ramp $own] $point]
+    }
+    return [pack $items $size]
+}
+
+# Items are {hold step point}. Points whose ramps allow the full 2 ps step
+# share decks apart from the fast ones, so that only the fast decks pay for
+# the finer step. Within each group points are sorted by the hold they need,
+# and a point joins the open deck only while the extra steps it forces on that
+# deck's points cost less than a model load of a deck of its own, so that a
+# heavy load never stretches a deck of light ones. Decks hold at most 'size'
+# points, so that runs can share the cores.
+proc elrig::deck::pack {items {size 24}} {
+    variable max_step_ps
+    variable load_cost
+    set slow {}
+    set fast {}
+    foreach item $items {
+        if {[lindex $item 1] >= $max_step_ps} {
             lappend slow $item
         } else {
             lappend fast $item

@@ -100,7 +100,7 @@ proc elrig::write_text {path text} {
 # Stages
 # ==============================================================================
 
-foreach stage {kit deck ngspice fit predict liberty check layers twin mapping models} {
+foreach stage {kit deck ngspice fit predict liberty check layers ladder twin mapping models} {
     source [file join $elrig::here $stage.tcl]
 }
 unset stage
