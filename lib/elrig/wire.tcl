@@ -81,3 +81,75 @@ proc elrig::wire::ceff {pi ramp_of context} {
     }
     elrig::fail WIRE "$context: the effective capacitance does not converge in $ceff_passes passes (last $load fF)"
 }
+
+# ==============================================================================
+# Driver view of the written Liberty
+# ==============================================================================
+
+namespace eval elrig::wire {
+    variable written_cache
+    array set written_cache {}
+}
+
+proc elrig::wire::library_path {library corner} {
+    return [file join $elrig::root build lib $corner elrig_${library}__$corner.lib]
+}
+
+# Tables of a written library, in ps and fF, with the shipped header's
+# thresholds and derate.
+proc elrig::wire::written {library corner} {
+    variable written_cache
+    if {[info exists written_cache($library,$corner)]} {
+        return $written_cache($library,$corner)
+    }
+    set path [library_path $library $corner]
+    if {![file exists $path]} {
+        elrig::fail INPUT "no written $library library at $corner: run 'make lib' first ($path)"
+    }
+    set tables [elrig::liberty::read_tables $path]
+    dict set tables header [elrig::kit::header $library $corner]
+    dict set tables path $path
+    set written_cache($library,$corner) $tables
+    return $tables
+}
+
+proc elrig::wire::arc_of {written cell related} {
+    if {![dict exists $written cells $cell]} {
+        elrig::fail WIRE "$cell is not in [dict get $written path]"
+    }
+    dict for {output values} [dict get $written cells $cell outputs] {
+        foreach arc [dict get $values timing] {
+            if {[dict get $arc related_pin] eq $related} {
+                return $arc
+            }
+        }
+    }
+    elrig::fail WIRE "$cell has no arc from $related in [dict get $written path]"
+}
+
+# A table value at a point inside its index; the wire model never extrapolates.
+proc elrig::wire::table_at {arc figure slew load context} {
+    set index1 [dict get $arc index_1]
+    set index2 [dict get $arc index_2]
+    set slack 1e-9
+    if {$slew < [lindex $index1 0] * (1 - $slack) || $slew > [lindex $index1 end] * (1 + $slack)} {
+        elrig::fail WIRE "$context: slew $slew ps lies outside the written $figure table ([lindex $index1 0] to [lindex $index1 end] ps)"
+    }
+    if {$load < [lindex $index2 0] * (1 - $slack) || $load > [lindex $index2 end] * (1 + $slack)} {
+        elrig::fail WIRE "$context: load $load fF lies outside the written $figure table ([lindex $index2 0] to [lindex $index2 end] fF)"
+    }
+    return [elrig::predict::interpolate $index1 $index2 [dict get $arc $figure] $slew $load]
+}
+
+# Receiver pin: the inv_4 of the same library, as the ladders end in it.
+proc elrig::wire::receiver {library} {
+    return sky130_fd_sc_${library}__inv_4
+}
+
+proc elrig::wire::receiver_capacitance {written library} {
+    set cell [receiver $library]
+    if {![dict exists $written cells $cell inputs A capacitance]} {
+        elrig::fail WIRE "[dict get $written path] has no input capacitance of $cell A, the receiver of every wire"
+    }
+    return [dict get $written cells $cell inputs A capacitance]
+}
