@@ -83,3 +83,127 @@ test wire-2.4 {ceff: an iteration that does not converge is an error naming the 
     set ::flip 0
     failure {elrig::wire::ceff {100.0 1.0 200.0} {apply {{c} {set ::flip [expr {!$::flip}]; expr {$::flip ? 10.0 : 1e6}}}} "inv_4 on 4 mm of met2"}
 } -match glob -result {ELRIG WIRE: inv_4 on 4 mm of met2: the effective capacitance does not converge in * passes*}
+
+# ==============================================================================
+# Wire terms
+# ==============================================================================
+
+set curve {{0 0.38} {0.5 0.59} {1 0.58} {20 0.50}}
+
+test wire-3.1 {ideal_kappa: on a curve point, between points in log (rho + 0.01), past the last as 1 / rho} -body {
+    # Between 0.5 and 1: x = ln 0.76, x0 = ln 0.51, x1 = ln 1.01, share
+    # (ln 0.76 - ln 0.51) / (ln 1.01 - ln 0.51) = 0.39891 / 0.68330 = 0.58380,
+    # so 0.59 - 0.01 * 0.58380 = 0.584162. Past 20, at 40: 0.5 + 0.0 * 0.5 = 0.5.
+    list [elrig::wire::ideal_kappa $::curve 0.5] [elrig::wire::ideal_kappa $::curve 0.75] [elrig::wire::ideal_kappa $::curve 40]
+} -match near6 -result {0.59 0.584162 0.5}
+
+test wire-3.2 {kappa_check: just inside and just past 0.30 and 0.70} -body {
+    list [elrig::wire::kappa_check 0.3001 t] [elrig::wire::kappa_check 0.6999 t] \
+         [failure {elrig::wire::kappa_check 0.2999 met4}] [failure {elrig::wire::kappa_check 0.7001 met4}]
+} -result {0.3001 0.6999 {ELRIG WIRE: met4: kappa 0.2999 lies outside 0.30 to 0.70} {ELRIG WIRE: met4: kappa 0.7001 lies outside 0.30 to 0.70}}
+
+test wire-3.3 {kappa: the ideal curve at a scaled rho, e^p0 rho^p1} -body {
+    # e^0 0.5^1 = 0.5 gives the curve point 0.59
+    elrig::wire::kappa $::curve {0.0 1.0} 0.5 t
+} -match near6 -result 0.59
+
+test wire-3.4 {sigma_squared: a + b rho, coefficients just inside and just past their bounds} -body {
+    list [elrig::wire::sigma_squared {0.32 1.0} 2.0 t] [elrig::wire::sigma_squared {0.2001 1.9999} 1.0 t] \
+         [failure {elrig::wire::sigma_squared {0.1999 1.0} 1.0 met2}] [failure {elrig::wire::sigma_squared {0.32 2.0001} 1.0 met2}] \
+         [failure {elrig::wire::sigma_squared {0.5001 1.0} 1.0 met2}] [failure {elrig::wire::sigma_squared {0.32 -0.0001} 1.0 met2}]
+} -match glob -result {2.32 2.2* {ELRIG WIRE: met2: sigma coefficient a = 0.1999 lies outside 0.2 to 0.5} {ELRIG WIRE: met2: sigma coefficient b = 2.0001 lies outside 0.0 to 2.0} {ELRIG WIRE: met2: sigma coefficient a = 0.5001 *} {ELRIG WIRE: met2: sigma coefficient b = -0.0001 *}}
+
+# A part by hand: near 100 ps, rho 0.5, R 1 kohm, C 1000 fF (R C 1000 ps),
+# receiver 10 fF, lumped transition 400 ps at derate 0.75 (300 ps measured).
+# kappa 0.59 gives 100 + 590 + 10 = 700 ps; sigma^2 = 0.32 + 1.0 * 0.5 = 0.82,
+# so the far end is sqrt(300^2 + 0.82 * 1000^2) / 0.75 = 953.94 / 0.75 = 1271.92 ps.
+test wire-3.5 {apply_terms: far-end delay and transition by hand} -body {
+    set part [dict create context t edge rise near_delay 100.0 rho 0.5 resistance 1.0 capacitance 1000.0 \
+        receiver 10.0 product 1000.0 lumped 400.0 derate 0.75]
+    set terms [dict create curve $::curve rise [dict create kappa {0.0 1.0} sigma {0.32 1.0}]]
+    set result [elrig::wire::apply_terms $part $terms]
+    list [dict get $result far_delay] [dict get $result far_transition]
+} -match near6 -result {700.0 1271.919}
+
+# ==============================================================================
+# Worst error and the committed model
+# ==============================================================================
+
+test wire-4.1 {worst: the largest magnitude, in either order} -body {
+    set a [dict create share 0.4 layer met2]
+    set b [dict create share -0.9 layer met4]
+    list [dict get [elrig::check::worst [list $a $b]] layer] [dict get [elrig::check::worst [list $b $a]] layer]
+} -result {met4 met4}
+
+proc write_model {text} {
+    set path [file join [temporaryDirectory] wire_model.dict]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc with_model {text script} {
+    set saved [info body elrig::wire::model_path]
+    set path [write_model $text]
+    proc elrig::wire::model_path {corner} [list return $path]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        proc elrig::wire::model_path {corner} $saved
+    }
+}
+
+set good_layers {}
+foreach layer {met1 met2 met3 met4 met5} {
+    lappend good_layers $layer {status pass rise {kappa {0.0 1.0} sigma {0.3 0.5}} fall {kappa {0.0 1.0} sigma {0.3 0.5}}}
+}
+
+test wire-4.2 {load_model: a good file reads, a withheld layer is refused with its reason} -body {
+    set layers [dict replace $::good_layers met4 {status withheld reason {worst 1.20 of the bound}}]
+    with_model "# generated\n[list curve $::curve layers $layers]\n" {
+        set model [elrig::wire::load_model tt_025C_1v80]
+        list [dict size [elrig::wire::terms $model met2 tt_025C_1v80]] [failure {elrig::wire::terms $model met4 tt_025C_1v80}]
+    }
+} -result {3 {ELRIG MISS: wire: the met4 wire model at tt_025C_1v80 is withheld: worst 1.20 of the bound}}
+
+test wire-4.3 {terms: li1 and the layer name nokit are refused} -body {
+    with_model [list curve $::curve layers $::good_layers] {
+        set model [elrig::wire::load_model tt_025C_1v80]
+        list [failure {elrig::wire::terms $model li1 tt_025C_1v80}] [failure {elrig::wire::terms $model nokit tt_025C_1v80}]
+    }
+} -match glob -result {{ELRIG USAGE: wire: li1 has no wire model: *} {ELRIG USAGE: wire: unknown layer 'nokit' *}}
+
+test wire-4.4 {load_model: a missing, garbled or short file fails with its path} -body {
+    set results {}
+    lappend results [failure {with_model "curve \{" {elrig::wire::load_model tt}}]
+    lappend results [failure {with_model [list curve $::curve layers [dict remove $::good_layers met3]] {elrig::wire::load_model tt}}]
+    lappend results [failure {with_model [list curve $::curve layers [dict replace $::good_layers met1 {status pass rise {kappa {x 1.0} sigma {0.3 0.5}} fall {kappa {0.0 1.0} sigma {0.3 0.5}}}]] {elrig::wire::load_model tt}}]
+    lappend results [failure {with_model [list curve {{0 nokit}} layers $::good_layers] {elrig::wire::load_model tt}}]
+    set saved [info body elrig::wire::model_path]
+    proc elrig::wire::model_path {corner} {return /nonexistent/wire.dict}
+    lappend results [failure {elrig::wire::load_model tt}]
+    proc elrig::wire::model_path {corner} $saved
+    set results
+} -match glob -result {{ELRIG INPUT: * is not a wire model *} {ELRIG INPUT: *: layer met3 has no status} {ELRIG INPUT: *: layer met1 rise kappa coefficient 'x' is not a number} {ELRIG INPUT: *: curve entry '0 nokit' is not a pair of numbers} {ELRIG INPUT: cannot read /nonexistent/wire.dict}}
+
+# ==============================================================================
+# Written tables
+# ==============================================================================
+
+# Table with all corners different: 1 + s + 2 c at s 10, 100 and c 1, 10.
+set arc [dict create index_1 {10.0 100.0} index_2 {1.0 10.0} cell_rise {{13.0 31.0} {103.0 121.0}}]
+
+test wire-5.1 {table_at: off the grid in both axes, in the last interval} -body {
+    elrig::wire::table_at $::arc cell_rise 55.0 5.5 t
+} -match near6 -result 67.0
+
+test wire-5.2 {table_at: a point past either end of either axis is refused} -body {
+    list [failure {elrig::wire::table_at $::arc cell_rise 9.0 5.0 t}] [failure {elrig::wire::table_at $::arc cell_rise 101.0 5.0 t}] \
+         [failure {elrig::wire::table_at $::arc cell_rise 50.0 0.9 t}] [failure {elrig::wire::table_at $::arc cell_rise 50.0 10.1 t}]
+} -match glob -result {{ELRIG WIRE: t: slew 9.0 ps lies outside *} {ELRIG WIRE: t: slew 101.0 ps lies outside *} {ELRIG WIRE: t: load 0.9 fF lies outside *} {ELRIG WIRE: t: load 10.1 fF lies outside *}}
+
+test wire-5.3 {drive_resistance: the delay slope over ln 2} -body {
+    # slope 2 ps per fF over ln 2 = 2.885390
+    elrig::wire::drive_resistance $::arc cell_rise 50.0 5.0 t
+} -match near6 -result 2.885390

@@ -153,3 +153,330 @@ proc elrig::wire::receiver_capacitance {written library} {
     }
     return [dict get $written cells $cell inputs A capacitance]
 }
+
+# ==============================================================================
+# Wire terms
+# ==============================================================================
+
+namespace eval elrig::wire {
+    variable kappa_least  0.30
+    variable kappa_most   0.70
+    variable sigma_bounds {a {0.2 0.5} b {0.0 2.0}}
+    variable lambda       1.0
+}
+
+# kappa of the ideal line at rho, from the curve of the project's own runs
+# ({rho kappa} pairs, rho rising from 0). Past its last point the spread
+# falls toward 0.5 as 1 / rho, as the line's own runs show.
+proc elrig::wire::ideal_kappa {curve rho} {
+    set last [lindex $curve end]
+    lassign $last rhoLast kappaLast
+    if {$rho >= $rhoLast} {
+        return [expr {0.5 + ($kappaLast - 0.5) * $rhoLast / $rho}]
+    }
+    set x [expr {log($rho + 0.01)}]
+    foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
+        lassign $low r0 k0
+        lassign $high r1 k1
+        if {$rho <= $r1} {
+            set x0 [expr {log($r0 + 0.01)}]
+            set x1 [expr {log($r1 + 0.01)}]
+            return [expr {$k0 + ($k1 - $k0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+proc elrig::wire::kappa_check {kappa context} {
+    variable kappa_least
+    variable kappa_most
+    if {!($kappa >= $kappa_least && $kappa <= $kappa_most)} {
+        elrig::fail WIRE "$context: kappa $kappa lies outside $kappa_least to $kappa_most"
+    }
+    return $kappa
+}
+
+proc elrig::wire::sigma_check {a b context} {
+    variable sigma_bounds
+    foreach name {a b} {
+        lassign [dict get $sigma_bounds $name] least most
+        set value [set $name]
+        if {!($value >= $least && $value <= $most)} {
+            elrig::fail WIRE "$context: sigma coefficient $name = $value lies outside $least to $most"
+        }
+    }
+}
+
+# kappa of a driver: the ideal curve at a scaled rho, rho' = e^p0 rho^p1.
+proc elrig::wire::kappa {curve coefficients rho context} {
+    lassign $coefficients p0 p1
+    return [kappa_check [ideal_kappa $curve [expr {exp($p0) * pow($rho, $p1)}]] $context]
+}
+
+# sigma squared, a + b rho: the pure line gives a = 0.32 (a step's far-end
+# 20 to 80 percent time of 0.565 R C) and a linear driver b = 1.3.
+proc elrig::wire::sigma_squared {coefficients rho context} {
+    lassign $coefficients a b
+    sigma_check $a $b $context
+    return [expr {$a + $b * $rho}]
+}
+
+# ==============================================================================
+# Estimate
+# ==============================================================================
+
+# Drive resistance (kohm) from the written delay table's slope about a load.
+proc elrig::wire::drive_resistance {arc figure slew load context} {
+    set last [lindex [dict get $arc index_2] end]
+    set high [expr {min($load * 1.2, $last)}]
+    set low  [expr {$high / 1.44}]
+    set slope [expr {([table_at $arc $figure $slew $high $context] - [table_at $arc $figure $slew $low $context]) / ($high - $low)}]
+    if {$slope <= 0.0} {
+        elrig::fail WIRE "$context: the written $figure table does not rise with load near $load fF"
+    }
+    return [expr {$slope / log(2.0)}]
+}
+
+# The driver's part of a wire estimate, from the written Liberty and the
+# layer record's derived r and c_total: the near end at the effective
+# capacitance, rho, and the transition at the whole load.
+proc elrig::wire::driver_part {written cell related edge slew layer length {receiver {}}} {
+    variable layers
+    set context "$cell $related $edge on $length um of $layer at $slew ps"
+    if {$layer ni $layers} {
+        elrig::fail WIRE "$context: no wire model for layer $layer (wire models cover [join $layers {, }])"
+    }
+    set record [dict get [elrig::layers::record sky130A nom] $layer derived]
+    set resistance  [expr {[dict get $record r value] * $length / 1000.0}]
+    set capacitance [expr {[dict get $record c_total value] * $length}]
+    set library [elrig::kit::library $cell]
+    if {$receiver eq ""} {
+        set receiver [receiver_capacitance $written $library]
+    }
+    set arc [arc_of $written $cell $related]
+    set header [dict get $written header]
+    set derate [dict get $header slew_derate_from_library]
+    set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
+    set delay cell_$edge
+    set transition ${edge}_transition
+
+    # Near end at the effective capacitance
+    set pi [pi {*}[moments $resistance $capacitance $receiver [elrig::ladder::sections $length]]]
+    set ramp_of [list apply {{arc transition slew scale load} {
+        expr {[elrig::wire::table_at $arc $transition $slew $load "ramp"] * $scale}
+    }} $arc $transition $slew [expr {$derate / $span}]]
+    set ceff [ceff $pi $ramp_of $context]
+    set near [table_at $arc $delay $slew $ceff $context]
+    set rd   [drive_resistance $arc $delay $slew $ceff $context]
+    set lumped [table_at $arc $transition $slew [expr {$capacitance + $receiver}] $context]
+
+    return [dict create context $context edge $edge near_delay $near ceff $ceff rd $rd rho [expr {$rd / $resistance}] \
+        resistance $resistance capacitance $capacitance receiver $receiver product [expr {$resistance * $capacitance}] \
+        lumped $lumped derate $derate]
+}
+
+# Far-end delay: the near end plus kappa R C and lambda R C_L. Far-end
+# transition: the transition at the whole load and sigma R C in root sum of
+# squares, in measured 20 to 80 percent time.
+proc elrig::wire::apply_terms {part terms} {
+    variable lambda
+    set edge    [dict get $part edge]
+    set context [dict get $part context]
+    set rho     [dict get $part rho]
+    set product [dict get $part product]
+    set derate  [dict get $part derate]
+    set kappa  [kappa [dict get $terms curve] [dict get $terms $edge kappa] $rho $context]
+    set spread [sigma_squared [dict get $terms $edge sigma] $rho $context]
+    set far [expr {[dict get $part near_delay] + $kappa * $product + $lambda * [dict get $part resistance] * [dict get $part receiver]}]
+    set farTransition [expr {sqrt(pow([dict get $part lumped] * $derate, 2) + $spread * $product * $product) / $derate}]
+    return [dict merge $part [dict create far_delay $far far_transition $farTransition kappa $kappa sigma [expr {sqrt($spread)}]]]
+}
+
+proc elrig::wire::estimate {written cell related edge slew layer length terms {receiver {}}} {
+    return [apply_terms [driver_part $written $cell $related $edge $slew $layer $length $receiver] $terms]
+}
+
+# ==============================================================================
+# Committed wire model
+# ==============================================================================
+
+proc elrig::wire::model_path {corner} {
+    return [file join $elrig::root models wire $corner.dict]
+}
+
+# The wire model of a corner: the ideal curve, and per layer its status, its
+# reason when withheld, and per output edge the kappa and sigma coefficients.
+proc elrig::wire::load_model {corner} {
+    variable layers
+    set path [model_path $corner]
+    set lines [lmap line [split [elrig::read_text $path] \n] {
+        if {[string match #* $line]} continue
+        set line
+    }]
+    set model [join $lines \n]
+    if {[catch {dict size $model}] || ![dict exists $model curve] || ![dict exists $model layers]} {
+        elrig::fail INPUT "$path is not a wire model (a dict of curve and layers)"
+    }
+    foreach pair [dict get $model curve] {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is double -strict [lindex $pair 1]]} {
+            elrig::fail INPUT "$path: curve entry '$pair' is not a pair of numbers"
+        }
+    }
+    foreach layer $layers {
+        if {![dict exists $model layers $layer status]} {
+            elrig::fail INPUT "$path: layer $layer has no status"
+        }
+        set status [dict get $model layers $layer status]
+        if {$status eq "withheld"} {
+            if {![dict exists $model layers $layer reason]} {
+                elrig::fail INPUT "$path: withheld layer $layer has no reason"
+            }
+            continue
+        }
+        if {$status ne "pass"} {
+            elrig::fail INPUT "$path: layer $layer has status '$status', not pass or withheld"
+        }
+        foreach edge {rise fall} {
+            foreach {term count} {kappa 2 sigma 2} {
+                if {![dict exists $model layers $layer $edge $term]
+                        || [llength [dict get $model layers $layer $edge $term]] != $count} {
+                    elrig::fail INPUT "$path: layer $layer has no $count $term coefficients for $edge"
+                }
+                foreach value [dict get $model layers $layer $edge $term] {
+                    if {![string is double -strict $value]} {
+                        elrig::fail INPUT "$path: layer $layer $edge $term coefficient '$value' is not a number"
+                    }
+                }
+            }
+        }
+    }
+    return $model
+}
+
+# Terms of one layer, or an error with the reason it was withheld.
+proc elrig::wire::terms {model layer corner} {
+    variable layers
+    if {$layer eq "li1"} {
+        elrig::fail USAGE "wire: li1 has no wire model: 8 mm of it is about 602 kohm, and its settling alone costs minutes and gigabytes per point"
+    }
+    if {$layer ni $layers} {
+        elrig::fail USAGE "wire: unknown layer '$layer' (wire models cover [join $layers {, }])"
+    }
+    set entry [dict get $model layers $layer]
+    if {[dict get $entry status] eq "withheld"} {
+        elrig::fail MISS "wire: the $layer wire model at $corner is withheld: [dict get $entry reason]"
+    }
+    return [dict create curve [dict get $model curve] rise [dict get $entry rise] fall [dict get $entry fall]]
+}
+
+# ==============================================================================
+# Check against ladders
+# ==============================================================================
+
+namespace eval elrig::wire {
+    variable bound_percent 5.0
+    variable bound_ps      2.0
+}
+
+# Ladder points for every fitted side state of every arc of a cell.
+proc elrig::wire::ladder_points {cell corner layer lengths slews firstName} {
+    upvar 1 $firstName id
+    set model [elrig::predict::load_model $cell $corner]
+    set library [elrig::kit::library $cell]
+    set points {}
+    foreach branch [dict get $model branches] {
+        foreach length $lengths {
+            foreach slew $slews {
+                lappend points [dict create id w[incr id] cell $cell related [dict get $branch related] \
+                    output [dict get $branch output] side [dict get $branch side] follows [dict get $branch follows] \
+                    slew $slew layer $layer length $length receiver [receiver $library]]
+            }
+        }
+    }
+    return $points
+}
+
+# Predicted against simulated far-end delay and transition, per arc, length,
+# slew and output edge. The simulated value is the slowest over the arc's
+# fitted side states, as the table entry is.
+proc elrig::wire::compare {cell corner layer lengths slews jobs {wireModel {}}} {
+    variable bound_percent
+    variable bound_ps
+    if {$wireModel eq ""} {
+        set wireModel [load_model $corner]
+    }
+    set terms [terms $wireModel $layer $corner]
+    set written [written [elrig::kit::library $cell] $corner]
+    set id 0
+    set points [ladder_points $cell $corner $layer $lengths $slews id]
+    set results [elrig::ladder::simulate $corner $points $jobs]
+
+    set actual {}
+    foreach point $results {
+        set key [list [dict get $point related] [dict get $point length] [dict get $point slew]]
+        foreach edge {rise fall} {
+            foreach {figure name} {far_delay far_delay far_transition far_transition} {
+                set value [dict get $point $name $edge]
+                if {[dict exists $actual $key $edge $figure]} {
+                    set value [expr {max($value, [dict get $actual $key $edge $figure])}]
+                }
+                dict set actual $key $edge $figure $value
+            }
+        }
+    }
+
+    set rows {}
+    dict for {key edges} $actual {
+        lassign $key related length slew
+        dict for {edge figures} $edges {
+            set estimate [estimate $written $cell $related $edge $slew $layer $length $terms]
+            foreach figure {far_delay far_transition} {
+                set model [dict get $estimate $figure]
+                set value [dict get $figures $figure]
+                lappend rows [dict create cell $cell related $related layer $layer length $length slew $slew \
+                    edge $edge figure $figure model $model ngspice $value \
+                    share [elrig::fit::share $model $value $bound_percent $bound_ps] rho [dict get $estimate rho]]
+            }
+        }
+    }
+    return $rows
+}
+
+proc elrig::wire::report {rows} {
+    set lines [list [format "%-28s %-4s %-5s %7s %8s %-4s %-14s %10s %10s %8s %6s" cell arc layer "L (um)" "slew" edge figure "model" "ngspice" "error" share]]
+    foreach row $rows {
+        lappend lines [format "%-28s %-4s %-5s %7s %8s %-4s %-14s %10.1f %10.1f %+7.2f%% %6.2f" \
+            [dict get $row cell] [dict get $row related] [dict get $row layer] [dict get $row length] [dict get $row slew] \
+            [dict get $row edge] [dict get $row figure] [dict get $row model] [dict get $row ngspice] \
+            [expr {100.0 * ([dict get $row model] - [dict get $row ngspice]) / [dict get $row ngspice]}] [dict get $row share]]
+    }
+    return $lines
+}
+
+proc elrig::wire {args} {
+    set options [options wire {-cell REQUIRED -layer REQUIRED -lengths REQUIRED -slews {35.0 430.0} -corner tt_025C_1v80 -jobs auto} $args]
+    set cell   [dict get $options -cell]
+    set layer  [dict get $options -layer]
+    set corner [dict get $options -corner]
+    elrig::kit::corner $corner
+    foreach name {-lengths -slews} {
+        set values [dict get $options $name]
+        if {[catch {llength $values} count] || $count == 0} {
+            fail USAGE "wire: $name needs at least one value"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0 || !($value < Inf)} {
+                fail USAGE "wire: $name holds '$value', not a positive number"
+            }
+        }
+    }
+    set rows [elrig::wire::compare $cell $corner $layer [dict get $options -lengths] [dict get $options -slews] [dict get $options -jobs]]
+    set worst [elrig::check::worst $rows]
+    set lines [elrig::wire::report $rows]
+    lappend lines [format "worst %.2f of the bound of 5 percent or 2 ps (%s %s %s at %s um, %s ps)" \
+        [expr {abs([dict get $worst share])}] [dict get $worst related] [dict get $worst edge] [dict get $worst figure] \
+        [dict get $worst length] [dict get $worst slew]]
+    if {abs([dict get $worst share]) > 1.0} {
+        fail MISS "[join $lines \n]\n$cell on $layer misses the bound"
+    }
+    return [join $lines \n]
+}
