@@ -17,7 +17,18 @@ HD_CELLS   := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 # two stages) in each library. It is a fixed list, never drawn per commit.
 SAMPLE := sky130_fd_sc_hdll__nand2_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
 
-.PHONY: all characterise sample lib map unit signoff pending reports test clean
+# The wire sample that CI checks against fresh ladder runs: cell, layer and
+# lengths in um, at the unseen slews of elrig wire. A fixed list.
+WIRE_SAMPLE := \
+    sky130_fd_sc_hdll__inv_4:met2    sky130_fd_sc_hdll__inv_4:met4 \
+    sky130_fd_sc_hd__inv_4:met2      sky130_fd_sc_hd__inv_4:met4 \
+    sky130_fd_sc_hdll__nand2_2:met2  sky130_fd_sc_hdll__nand2_2:met4 \
+    sky130_fd_sc_hd__nand2_2:met2    sky130_fd_sc_hd__nand2_2:met4 \
+    sky130_fd_sc_hdll__buf_8:met5    sky130_fd_sc_hd__buf_8:met5
+WIRE_LENGTHS := 1500 6000
+WIRE_STUDY   := tclsh scripts/wire_study.tcl
+
+.PHONY: all characterise sample lib map wire wire-study unit signoff pending reports test clean
 
 all: lib
 
@@ -50,12 +61,28 @@ lib:
 	@for cell in $(HDLL_CELLS) $(HD_CELLS); do \
 	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
 	done
+	@$(STAGE) "predict sky130_fd_sc_hdll__nand2_2 on the hd grid" $(ELRIG) predict -cell sky130_fd_sc_hdll__nand2_2 -grid hd -corner $(CORNER)
 	@$(STAGE) "library hdll" $(ELRIG) library -library hdll -corner $(CORNER) -cells "$(HDLL_CELLS)"
 	@$(STAGE) "library hd" $(ELRIG) library -library hd -corner $(CORNER) -cells "$(HD_CELLS)"
 
 map:
 	@$(STAGE) "map hdll" $(ELRIG) map -library hdll -corner $(CORNER)
 	@$(STAGE) "map hd" $(ELRIG) map -library hd -corner $(CORNER)
+
+# Wire-loaded delays of the sample, predicted from the written libraries and
+# the committed wire model, against ladder runs. A miss fails.
+wire:
+	@for item in $(WIRE_SAMPLE); do \
+	    cell=$${item%%:*}; layer=$${item##*:}; \
+	    $(STAGE) "wire $$cell $$layer" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	done
+
+# The wire study: terms fitted per layer on inv_4 and buf_8 ladders, then
+# every written cell on every layer at unseen lengths and slews. It runs
+# outside CI and rewrites models/wire.
+wire-study:
+	@$(STAGE) "wire fit" $(WIRE_STUDY) fit $(CORNER) $(JOBS)
+	@$(STAGE) "wire check" $(WIRE_STUDY) check $(CORNER) $(JOBS) $(HDLL_CELLS) $(HD_CELLS)
 
 unit:
 	@$(STAGE) "unit tests" tclsh tests/all.tcl
@@ -78,6 +105,7 @@ test: clean
 	@$(MAKE) --no-print-directory sample
 	@$(MAKE) --no-print-directory lib
 	@$(MAKE) --no-print-directory map
+	@$(MAKE) --no-print-directory wire
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 

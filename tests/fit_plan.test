@@ -230,4 +230,38 @@ test fit_plan-5.4 {figure_surface: when no candidate can be fitted, every refusa
         [regexp -all {needs [0-9]+ points, got 3} $message]
 } -result {1 2}
 
+# ==============================================================================
+# Long-wire loads (R11)
+# ==============================================================================
+
+test fit_plan-6.1 {long_load: 8 mm of met1 from the tech file's lines and the largest receiver pin} -body {
+    # met1: (25.78 aF/um2 x 0.14 um + 2 x 40.57 aF/um + 2 x 44 aF / (0.14 + 0.25) um)
+    # = 3.609 + 81.14 + 225.64 = 310.39 aF/um, so 8 mm is 2483.12 fF; with the
+    # hdll inv_4 A pin of 9.102 fF that is 2492.2, rounded up to 2493 fF.
+    elrig::fit::long_load tt_025C_1v80
+} -result 2493
+
+test fit_plan-6.2 {extension: factors of 2 at most out to the long-wire load, none where the axis reaches it} -body {
+    set loads [elrig::fit::extension {0.5 85.154} 2493]
+    set ratios [lmap low [concat 85.154 [lrange $loads 0 end-1]] high $loads {expr {$high / $low <= 2.0}}]
+    list $loads [lsort -unique $ratios] [elrig::fit::extension {0.5 2493} 2493] [elrig::fit::extension {0.5 5000.0} 2493] \
+        [elrig::fit::extension {0.5 1250.0} 2493] [elrig::fit::extension {0.5 1240.0} 2493]
+} -result {{167 329 646 1269 2493} 1 {} {} 2493 {1758 2493}}
+
+test fit_plan-6.3 {extension: a load of zero or below fails} -body {
+    list [failure {elrig::fit::extension {0.0} 2493}] [failure {elrig::fit::extension {0.5 10.0} -1}]
+} -result {{{ELRIG FIT} {load extension: loads must be positive, got 0.0 and 2493 fF}} {{ELRIG FIT} {load extension: loads must be positive, got 10.0 and -1 fF}}}
+
+test fit_plan-6.4 {trained_grid: the union of both twins' grids, out to the long-wire load} -body {
+    set cell sky130_fd_sc_hdll__nand2_2
+    lassign [elrig::fit::trained_grid $cell tt_025C_1v80 A Y] index1 index2
+    set inside 1
+    foreach library {hdll hd} {
+        lassign [elrig::fit::kit_grid $cell $library tt_025C_1v80 A Y] kit1 kit2
+        foreach value $kit1 { if {$value ni $index1} { set inside 0 } }
+        foreach value $kit2 { if {$value ni $index2} { set inside 0 } }
+    }
+    list $inside [lindex $index2 end]
+} -result {1 2493}
+
 cleanupTests

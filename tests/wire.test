@@ -207,3 +207,43 @@ test wire-5.3 {drive_resistance: the delay slope over ln 2} -body {
     # slope 2 ps per fF over ln 2 = 2.885390
     elrig::wire::drive_resistance $::arc cell_rise 50.0 5.0 t
 } -match near6 -result 2.885390
+
+test wire-4.5 {wireload: li1 and a withheld layer get no wire_load group} -body {
+    set layers [dict replace $::good_layers met4 {status withheld reason {worst 1.20 of the bound}}]
+    set out [file join [temporaryDirectory] refused.lib]
+    with_model [list curve $::curve layers $layers] {
+        list [failure {elrig::wireload -layer li1 -fanout {1 120 2 260} -out $out}] \
+             [failure {elrig::wireload -layer met4 -fanout {1 120 2 260} -out $out}] [file exists $out]
+    }
+} -match glob -result {{ELRIG USAGE: wireload: li1 gets no wire_load group: *} {ELRIG MISS: wire: the met4 wire model at tt_025C_1v80 is withheld: worst 1.20 of the bound} 0}
+
+# ==============================================================================
+# Review cases
+# ==============================================================================
+
+# The committed library and wire model stand in for the built ones, so the
+# case runs before make lib.
+proc committed_written {library corner} {
+    set path [file join $elrig::root libs elrig_${library}__$corner.lib]
+    set tables [elrig::liberty::read_tables $path]
+    dict set tables header [elrig::kit::header $library $corner]
+    dict set tables path $path
+    return $tables
+}
+
+# R16: the bare root sum of squares with the line's step transition read
+# about 2500 ps against a 40-section ladder's 3061 ps (18 percent low).
+test wire-6.1 {R16: hd inv_4 fall at 100 ps on 4 mm of met2 into 5 fF, far-end transition against the ladder} -body {
+    set corner tt_025C_1v80
+    set written [committed_written hd $corner]
+    set terms [elrig::wire::terms [elrig::wire::load_model $corner] met2 $corner]
+    set estimate [elrig::wire::estimate $written sky130_fd_sc_hd__inv_4 A fall 100.0 met2 4000 $terms 5.0]
+    set point [dict create id r16 cell sky130_fd_sc_hd__inv_4 related A output Y side {} follows 0 \
+        slew 100.0 layer met2 length 4000 receiver 5.0]
+    set ladder [lindex [elrig::ladder::simulate $corner [list $point] 1] 0]
+    set model [dict get $estimate far_transition]
+    set actual [dict get $ladder far_transition fall]
+    set share [elrig::fit::share $model $actual 5.0 2.0]
+    puts [outputChannel] [format "R16 case: far-end fall transition %.1f ps against the ladder's %.1f ps (%.2f of the bound)" $model $actual $share]
+    expr {abs($share) <= 1.0}
+} -result 1

@@ -682,6 +682,13 @@ proc elrig::wireload {args} {
     if {$library ni {hdll hd}} {
         fail USAGE "wireload: -library must be hdll or hd, got '$library'"
     }
+
+    # A layer without a wire model, or whose wire model is withheld, gets no
+    # wire_load group
+    if {$layer eq "li1"} {
+        fail USAGE "wireload: li1 gets no wire_load group: 8 mm of it is about 602 kohm, and wire models cover met1 to met5"
+    }
+    elrig::wire::terms [elrig::wire::load_model [dict get $options -lib_corner]] $layer [dict get $options -lib_corner]
     set pairs [elrig::layers::fanout_pairs [dict get $options -fanout]]
     set record [dict get [elrig::layers::record $elrig::layers::kit $corner] $layer]
     set header [elrig::kit::header $library [dict get $options -lib_corner]]
