@@ -264,4 +264,12 @@ test fit_plan-6.4 {trained_grid: the union of both twins' grids, out to the long
     list $inside [lindex $index2 end]
 } -result {1 2493}
 
+test fit_plan-6.5 {corner_points: the nearest pool points to each corner, whatever the pool's order} -body {
+    set box {10.0 1000.0 1.0 100.0}
+    set pool {{12.0 1.1} {15.0 1.0} {30.0 3.0} {900.0 1.2} {500.0 1.0} {11.0 90.0} {100.0 10.0} {800.0 80.0} {990.0 99.0} {400.0 90.0}}
+    set forward [elrig::fit::corner_points $box $pool 1]
+    set backward [elrig::fit::corner_points $box [lreverse $pool] 1]
+    list $forward [expr {$forward eq $backward}] [llength [elrig::fit::corner_points $box $pool 2]]
+} -result {{{12.0 1.1} {11.0 90.0} {900.0 1.2} {990.0 99.0}} 1 8}
+
 cleanupTests

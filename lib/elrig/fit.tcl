@@ -866,6 +866,24 @@ proc elrig::fit::plan {index1 index2 budget {seed 1}} {
     return [concat $corners [spread $box $candidates $corners [expr {$budget - 4}] $seed]]
 }
 
+# The pool points nearest each corner of the box. The spread keeps away from
+# the training corners, so without these the corners' neighbourhoods went
+# unrefined (hd buf_8 cell_rise at 2775 ps and 0.5 fF, 6.8 percent off).
+proc elrig::fit::corner_points {box pool count} {
+    lassign $box s0 s1 c0 c1
+    set result {}
+    foreach corner [list [list $s0 $c0] [list $s0 $c1] [list $s1 $c0] [list $s1 $c1]] {
+        set ranked [lsort -real -index 0 [lmap point $pool {list [log_distance $box $point $corner] $point}]]
+        foreach item [lrange $ranked 0 [expr {$count - 1}]] {
+            set point [lindex $item 1]
+            if {$point ni $result} {
+                lappend result $point
+            }
+        }
+    }
+    return $result
+}
+
 # Side-state scan places: the four corners of the grid's box and its centre.
 proc elrig::fit::scan_places {index1 index2} {
     set places {}
@@ -1283,7 +1301,9 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
         set box [list [lindex $index1 0] [lindex $index1 end] [lindex $index2 0] [lindex $index2 end]]
         set plan [plan $index1 $index2 $budget $seed]
         set pool [quarterpoints $index1 $index2]
-        set refine [spread $box $pool $plan $refinement $seed]
+        set edge [corner_points $box $pool 2]
+        set rest [lmap point $pool {if {$point in $edge} continue; set point}]
+        set refine [concat $edge [spread $box $rest [concat $plan $edge] $refinement $seed]]
         foreach branch [branches $cell $arc $scan] {
             dict set branch stages $stages
             set training [points $branch $plan id]
