@@ -353,7 +353,9 @@ proc elrig::ladder::edge_measures {header vdd id near far follows} {
 # ==============================================================================
 
 # Points per driver, packed into decks by time scale as arc points are.
-proc elrig::ladder::groups {corner points {size 24}} {
+# A ladder point solves 20 to 160 nodes of wire besides its cells, so its
+# decks hold fewer points than arc decks and the runs share the cores.
+proc elrig::ladder::groups {corner points {size 6}} {
     set seen {}
     set cells {}
     foreach point $points {
