@@ -18,6 +18,17 @@ if {[catch {
         lappend lines {*}[split [elrig::read_text $path] \n]
     }
     set problems [elrig::check::miss_rows $rows $lines]
+    set withheld {}
+    foreach path [glob -nocomplain -directory [file join $here models wire] *.dict] {
+        set corner [file rootname [file tail $path]]
+        set model [elrig::wire::load_model $corner]
+        dict for {layer entry} [dict get $model layers] {
+            if {[dict get $entry status] eq "withheld"} {
+                dict set withheld $layer/$corner [dict get $entry reason]
+            }
+        }
+    }
+    lappend problems {*}[elrig::check::layer_rows $rows $withheld]
     foreach key [elrig::check::gate_rows $rows] {
         lappend problems "$key is an accuracy gate and can never be pending"
     }

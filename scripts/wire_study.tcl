@@ -168,15 +168,25 @@ proc study::check {corner jobs cells} {
     variable doubling
     set model [elrig::wire::load_model $corner]
     set start [clock seconds]
-    set rows {}
+    # One batch of ladders for every cell and layer, so that the runs share
+    # the cores
+    set id 0
+    set points {}
     foreach cell $cells {
         foreach layer $elrig::wire::layers {
-            # A withheld layer is checked with its fitted terms all the same
-            set entry [dict get $model layers $layer]
-            dict set entry status pass
-            dict set model layers $layer $entry
-            lappend rows {*}[elrig::wire::compare $cell $corner $layer $check_lengths $check_slews $jobs $model]
+            lappend points {*}[elrig::wire::ladder_points $cell $corner $layer $check_lengths $check_slews id]
         }
+    }
+    set results [elrig::ladder::simulate $corner $points $jobs]
+    set rows {}
+    foreach layer $elrig::wire::layers {
+        # A withheld layer is checked with its fitted terms all the same
+        set entry [dict get $model layers $layer]
+        dict set entry status pass
+        dict set model layers $layer $entry
+        set terms [elrig::wire::terms $model $layer $corner]
+        set mine [lmap point $results {if {[dict get $point layer] ne $layer} continue; set point}]
+        lappend rows {*}[elrig::wire::rows $corner $terms $mine]
     }
 
     # Doubling ratio, buf_8 on met1 into inv_4

@@ -66,6 +66,12 @@ test pending-3.3 {a garbled miss line is an error} -body {
     elrig::check::miss_rows {} {"c-A-tt worst 1.12"}
 } -returnCodes error -result {unreadable miss line: c-A-tt worst 1.12}
 
+test pending-3.4 {a withheld layer with its row is in order; a withheld layer without a row, and a row without a withheld layer, are problems} -body {
+    set rows [elrig::check::pending_rows "elrig:wire:met3/tt   withheld: worst 1.2 of the bound\nelrig:wire:met1/tt   withheld: worst 1.1 of the bound"]
+    list [elrig::check::layer_rows $rows {met3/tt {worst 1.2} met1/tt {worst 1.1}}] \
+         [elrig::check::layer_rows $rows {met3/tt {worst 1.2} met4/tt {worst 1.3}}]
+} -result {{} {{elrig:wire:met4/tt is withheld (worst 1.3) and is not on the pending list} {elrig:wire:met1/tt stands on the pending list but the layer is not withheld}}}
+
 # ==============================================================================
 # Script
 # ==============================================================================

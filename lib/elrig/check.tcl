@@ -334,3 +334,20 @@ proc elrig::check::miss_rows {rows misses} {
     }
     return $problems
 }
+
+# Withheld wire layers ('LAYER: reason' pairs) must each stand as
+# elrig:wire:LAYER/CORNER, and every such row must be withheld.
+proc elrig::check::layer_rows {rows withheld} {
+    set problems {}
+    foreach {item reason} $withheld {
+        if {![dict exists $rows elrig:wire:$item]} {
+            lappend problems "elrig:wire:$item is withheld ($reason) and is not on the pending list"
+        }
+    }
+    foreach key [dict keys $rows elrig:wire:*] {
+        if {![dict exists $withheld [string range $key [string length elrig:wire:] end]]} {
+            lappend problems "$key stands on the pending list but the layer is not withheld"
+        }
+    }
+    return $problems
+}

@@ -399,23 +399,26 @@ proc elrig::wire::ladder_points {cell corner layer lengths slews firstName} {
 # slew and output edge. The simulated value is the slowest over the arc's
 # fitted side states, as the table entry is.
 proc elrig::wire::compare {cell corner layer lengths slews jobs {wireModel {}}} {
-    variable bound_percent
-    variable bound_ps
     if {$wireModel eq ""} {
         set wireModel [load_model $corner]
     }
     set terms [terms $wireModel $layer $corner]
-    set written [written [elrig::kit::library $cell] $corner]
     set id 0
     set points [ladder_points $cell $corner $layer $lengths $slews id]
-    set results [elrig::ladder::simulate $corner $points $jobs]
+    return [rows $corner $terms [elrig::ladder::simulate $corner $points $jobs]]
+}
 
+# Rows of model against ngspice from ladder results of one cell and layer.
+proc elrig::wire::rows {corner terms results} {
+    variable bound_percent
+    variable bound_ps
     set actual {}
     foreach point $results {
-        set key [list [dict get $point related] [dict get $point length] [dict get $point slew]]
+        set key [list [dict get $point cell] [dict get $point layer] [dict get $point related] \
+            [dict get $point length] [dict get $point slew]]
         foreach edge {rise fall} {
-            foreach {figure name} {far_delay far_delay far_transition far_transition} {
-                set value [dict get $point $name $edge]
+            foreach figure {far_delay far_transition} {
+                set value [dict get $point $figure $edge]
                 if {[dict exists $actual $key $edge $figure]} {
                     set value [expr {max($value, [dict get $actual $key $edge $figure])}]
                 }
@@ -426,7 +429,8 @@ proc elrig::wire::compare {cell corner layer lengths slews jobs {wireModel {}}} 
 
     set rows {}
     dict for {key edges} $actual {
-        lassign $key related length slew
+        lassign $key cell layer related length slew
+        set written [written [elrig::kit::library $cell] $corner]
         dict for {edge figures} $edges {
             set estimate [estimate $written $cell $related $edge $slew $layer $length $terms]
             foreach figure {far_delay far_transition} {
