@@ -99,6 +99,7 @@ pending:
 reports:
 	tclsh scripts/accuracy_report.tcl $(CORNER) reports/accuracy_$(CORNER).md $(HDLL_CELLS) $(HD_CELLS)
 	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
+	tclsh scripts/wire_report.tcl $(CORNER) reports/wire_study_tt.md
 
 test: clean
 	@$(MAKE) --no-print-directory unit

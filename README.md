@@ -52,9 +52,10 @@ A usage error exits with status 2, a miss or a failed run with status 1.
 | `twin CELL [-corner C]` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd [-corner C] [-liberty FILE] [-design FILE] [-top T]` | Yosys maps tests/cases/small_design.v (a 4-bit adder and a 4-to-1 multiplexer) with the written library; exit 1 on an error, a warning or an unmapped cell |
 | `layers -kit sky130A [-corner nom\|min\|max]` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF |
-| `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the hdll library's units |
+| `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the hdll library's units; refused for li1 and for a withheld layer |
+| `wire -cell CELL -layer L -lengths {...} [-slews {35 430}] [-corner C]` | far-end delay and transition of every arc and output edge predicted from the written library and the committed wire model, beside ladder runs, as a share of max(5 percent, 2 ps); exit 1 on a miss, and a withheld layer is refused with its reason |
 
-The commands wire and path are not built yet and stand on signoff/pending. From the shell,
+The command path is not built yet and stands on signoff/pending. From the shell,
 a list such as the fanout pairs may be given in braces or quotes.
 
 ## 3. Flow
@@ -70,8 +71,12 @@ Each stage writes a plain Tcl dict under build/ that the next stage reads.
 | library | build/lib/CORNER/elrig_LIB__CORNER.lib and its .misses list |
 | map | build/map/small_design.LIB__CORNER.v and the Yosys log under build/map/run |
 | twin | build/twin/CELL.CORNER.dict |
+| wire study | models/wire/CORNER.dict (the ideal-line curve and per layer and edge the kappa and sigma coefficients, or the reason a layer is withheld), and build/study/wire_fit and wire_check dicts (`make wire-study`) |
 
-ngspice decks are rendered from templates/arc.sp and templates/pincap.sp. Results are cached in
+ngspice decks are rendered from templates/arc.sp, templates/pincap.sp and templates/ladder.sp.
+A ladder is the driver cell, the wire in pi sections of at most 100 um built from the tech file's
+components (sheet, width, space, area, perimeter and sidewall capacitance), with coupling to two
+quiet neighbour lines at ground, and an inv_4 receiver of the same library. Results are cached in
 build/cache by the SHA-256 of the deck text, the ngspice version line and the model library's
 size and time of change. Internal units are ps, fF and kohm. The Liberty writer converts to the
 library's ns and pF.
