@@ -70,12 +70,15 @@ map:
 	@$(STAGE) "map hd" $(ELRIG) map -library hd -corner $(CORNER)
 
 # Wire-loaded delays of the sample, predicted from the written libraries and
-# the committed wire model, against ladder runs. A miss fails.
+# the committed wire model, against ladder runs. A miss fails. The last two
+# are the planted faults' own commands, run here on the clean build.
 wire:
 	@for item in $(WIRE_SAMPLE); do \
 	    cell=$${item%%:*}; layer=$${item##*:}; \
 	    $(STAGE) "wire $$cell $$layer" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $(CORNER) -jobs $(JOBS) || exit 1; \
 	done
+	@$(STAGE) "wire fault arc met4" $(ELRIG) wire -cell sky130_fd_sc_hdll__buf_8 -layer met4 -lengths 8000
+	@$(STAGE) "wire fault arc met2" $(ELRIG) wire -cell sky130_fd_sc_hdll__inv_4 -layer met2 -lengths 8000
 
 # The wire study: terms fitted per layer on inv_4 and buf_8 ladders, then
 # every written cell on every layer at unseen lengths and slews. It runs
