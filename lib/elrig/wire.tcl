@@ -266,7 +266,9 @@ proc elrig::wire::driver_part {written cell related edge slew layer length {rece
     }} $arc $transition $slew [expr {$derate / $span}]]
     set ceff [ceff $pi $ramp_of $context]
     set near [table_at $arc $delay $slew $ceff $context]
-    set rd   [drive_resistance $arc $delay $slew $ceff $context]
+    # rho takes the fastest slew's slope: at slow slews the slope grows with
+    # the input ramp while the wire's spread does not
+    set rd   [drive_resistance $arc $delay [lindex [dict get $arc index_1] 0] $ceff $context]
     set lumped [table_at $arc $transition $slew [expr {$capacitance + $receiver}] $context]
 
     return [dict create context $context edge $edge near_delay $near ceff $ceff rd $rd rho [expr {$rd / $resistance}] \
