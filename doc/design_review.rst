@@ -42,7 +42,9 @@ taken into the architecture, and the test, run or pending row that covers it.
      - Wire term as a function of the ratio of driver to wire time constants,
        shaped to the ideal-line curve and bounded to 0.30 to 0.70 (see R12),
        trained with two drivers.
-     - Open: elrig:wire on signoff/pending.
+     - Wire study (``make wire-study``, reports/wire_study_tt.md): kappa and
+       sigma per layer and edge from inv_4 and buf_8 ladders of both
+       libraries; ``make wire`` in CI; tests/wire.test.
    * - R3
      - The twin drive-resistance fault is not caught on 8 mm met2, where the
        wire dwarfs the driver.
@@ -121,21 +123,33 @@ taken into the architecture, and the test, run or pending row that covers it.
      - Every written table gains load points up to 8 mm of the heaviest layer
        plus the largest receiver; training, refinement and the unseen check
        cover them; max_capacitance stays at the kit grid's last load.
-     - Open: elrig:review:long_wire_loads on signoff/pending.
+     - tests/fit_plan.test (fit_plan-6.1 to 6.4: 2493 fF from the tech
+       file's lines, factors of 2 at most, the union of both grids);
+       ``make characterise`` with every arc trained and checked out to
+       2493 fF; the ``make lib`` stage that runs the brief's
+       ``predict -cell sky130_fd_sc_hdll__nand2_2 -grid hd``.
    * - R12
      - A step through Rd = 0.7 R into an ideal line gives a near-to-far term
        of 0.599 R C, outside a window that ends at 0.55.
      - high
-     - kappa is a function of Rd / R and the input ramp, shaped to the ideal
-       line's curve and bounded to 0.30 to 0.70.
-     - Open: elrig:review:kappa_curve on signoff/pending.
+     - kappa is the ideal line's curve, measured on the project's own
+       200-section ladders, read at a scaled rho' = e^p0 rho^p1 fitted per
+       layer and edge; the input ramp enters through the table's drive
+       resistance. The bound of 0.30 to 0.70 stays (see R21).
+     - tests/wire.test (wire-3.1 to 3.3, the bound just inside and just
+       past both ends); tests/ladder.test (the ideal line at rho 0.7 and 0);
+       the hand check in reports/wire_study_tt.md.
    * - R13
      - A wire-loaded miss (nand2_2 on 3 mm of met2, 12 percent) was only
        listed, so CI stayed green.
      - high
      - A layer whose wire model misses is withheld and listed; the path and
        fault gates need met2, met4 and met5, so CI fails without them.
-     - Open: elrig:review:wire_miss_gate on signoff/pending.
+     - scripts/wire_study.tcl check withholds a missing layer in
+       models/wire; ``elrig wire`` and ``elrig wireload`` refuse it
+       (tests/wire.test wire-4.2, wire-4.5); scripts/pending.tcl holds each
+       withheld layer to its row (tests/pending.test pending-3.4); the CI
+       wire sample and the fault entries run on met2, met4 and met5.
    * - R14
      - a21oi_2 B1: the slowest side state changes across the box, and a state
        chosen at the centre leaves the table fast elsewhere while the unseen
@@ -163,9 +177,14 @@ taken into the architecture, and the test, run or pending row that covers it.
        step transition reads the far-end transition 12 to 46 percent low on
        met2 and met4.
      - high
-     - The far-end transition has its own fitted term, sigma R C, bounded
-       like kappa.
-     - Open: elrig:review:far_end_transition on signoff/pending.
+     - The far-end transition is the root sum of squares of the written
+       transition at the whole load and sigma R C, with sigma squared
+       = a + b rho fitted per layer and edge (a held to 0.2 to 0.5, b to 0
+       to 2). Read at the effective capacitance instead, the near-end
+       transition is up to three times short on long met1 and met2 lines,
+       and no sigma held the bound (worst 3.7 of it on the training set).
+     - tests/wire.test wire-6.1 (the finding's case against a 40-section
+       ladder); reports/wire_study_tt.md.
    * - R17
      - A slow point (a21oi_2 at ss on a 2.49 pF load) stretches its deck to
        about 1.6 us at a sub-ps step, about 32 minutes and 6 GB.
@@ -174,11 +193,84 @@ taken into the architecture, and the test, run or pending row that covers it.
        each deck's own points and the cell's own load slope, and arc decks
        save only the measured nodes. Extended-load decks of their own follow
        with the long-wire loads.
-     - tests/ngspice.test (ngspice-4.4 to ngspice-4.6); the extended-load
-       part is open under elrig:review:long_wire_loads.
+     - tests/ngspice.test (ngspice-4.2a, 4.4 to 4.7); the largest step of a
+       point follows its Elmore sum (see R19), and ladder decks hold at most
+       six points. The budget table at ss is measured with the ss corner.
    * - R18
      - 8 mm of li1 (602 kohm) costs minutes and gigabytes per point.
      - medium
      - Wire models, wire_load groups and wire checks cover met1 to met5;
        li1 stays in layers only.
-     - Open: elrig:wire on signoff/pending.
+     - tests/ladder.test (li1 refused with its reason); tests/wire.test
+       (wire-4.3 and wire-4.5: no wire model and no wire_load group).
+
+2. Review of the wire model
+---------------------------
+
+The changes made while the wire model was built (the step rule, the
+far-end transition at the whole load, the kappa form, corner points in the
+refinement set, the union box out to 2493 fF) were reviewed once more by
+one reviewer who had only the requirements and the architecture, and who
+ran short ngspice cases on one core. Six findings were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R19
+     - The Elmore sum that sets the largest step uses the kit's steepest
+       slope, 4 to 10 times the drive resistance at fast slews. At ss with
+       a 10 ps slew, hd inv_4 at 5.2 fF gets a 3.7 ps step and reads delay
+       0.86 percent and transition 1.24 percent off a 0.05 ps run, past the
+       time-step share of 0.5 percent.
+     - high
+     - Open for ss and ff: the step's Elmore sum takes the fast-slew slope.
+       At tt the light-load fast-slew points keep a twentieth of the ramp:
+       hd inv_4, nand2_2, a21oi_2 and clkbuf_16 and hdll nand2_2 at 10 ps
+       and 5 to 60 fF read within 0.27 percent of a 0.05 ps run.
+     - elrig:review:step_rule_corners on signoff/pending.
+   * - R20
+     - rho took the table's slope at the input slew, which grows with the
+       ramp while the wire's spread does not: inv_4 falling on 1.5 mm of
+       met1 at 10 ps read 6.2 percent fast (1.25 of the bound) in the
+       reviewer's case.
+     - high
+     - rho takes the fastest slew's slope near the effective capacitance.
+     - reports/wire_study_tt.md (every written cell on met1 to met5 at
+       unseen lengths and slews).
+   * - R21
+     - The ideal curve spans 0.379 to 0.596, so the 0.30 to 0.70 bound can
+       never fire and cannot refuse a wrong r or c.
+     - medium
+     - None in the form. Coefficients are fitted on clean ladders and held,
+       and a wrong r or c is caught by the wire check against the component
+       ladder: the reviewer found the met4 r fault at 5.97 and the dropped
+       coupling at 12.2 of the bound or more for every kappa in the curve's
+       range. The faults stay on 8 mm arcs.
+     - The two [[fault]] entries in signoff/elrig_hdll.toml.
+   * - R22
+     - The corner points of the refinement set come from the union box, so
+       for hdll buf_8 (union out to 5000 ps and 5000 fF from hd buf_8's
+       grid) the corners of its own written table get none.
+     - medium
+     - Open: corner points of the written box as well.
+     - elrig:review:refinement_edges on signoff/pending.
+   * - R23
+     - ``predict -cell sky130_fd_sc_hdll__buf_8 -grid hd`` writes entries at
+       5000 ps and 5000 fF, far outside hdll buf_8's own grid.
+     - medium
+     - None: the trained box is the union of both grids so that either grid
+       can be written, and training, refinement and the unseen check cover
+       it. Its cost at ss is measured with that corner.
+     - tests/fit_plan.test fit_plan-6.4.
+   * - R24
+     - The refinement set holds no points on the box's edges, while signoff
+       checks grid points on them.
+     - low
+     - Open, with R22.
+     - elrig:review:refinement_edges on signoff/pending.
