@@ -100,10 +100,26 @@ lappend lines "" "## 4. Delay per doubling" ""
 lappend lines "The ratio d(2L) / d(L) of buf_8 driving met1 into an inv_4 receiver at a 35 ps table slew, mean of" \
     "both edges, is set beside the figures of the reference document 'Interconnect: Wire Resistance," \
     "Capacitance and Repeaters'. It is compared only." ""
-lappend lines "| L | hdll | hd | reference |" "|---|---|---|---|"
+# The wire model's own ratio, as a second figure beside the ladders'
+set modelled {}
+foreach library {hdll hd} {
+    set written [elrig::wire::written $library $corner]
+    set terms [elrig::wire::terms $model met1 $corner]
+    foreach length {1000 2000 4000 8000} {
+        set sum 0.0
+        foreach edge {rise fall} {
+            set sum [expr {$sum + [dict get [elrig::wire::estimate $written sky130_fd_sc_${library}__buf_8 A $edge 35.0 met1 $length $terms] far_delay]}]
+        }
+        dict set modelled $library $length [expr {$sum / 2.0}]
+    }
+}
+lappend lines "The wire model's own ratio, from the written library and the terms above, is given beside each" "ladder figure." ""
+lappend lines "| L | hdll ladders | hdll model | hd ladders | hd model | reference |" "|---|---|---|---|---|---|"
 foreach length {1000 2000 4000} reference {2.76 3.28 3.61} {
-    lappend lines [format "| %g mm | %.2f | %.2f | %.2f |" [expr {$length / 1000.0}] \
-        [dict get $check ratios hdll $length] [dict get $check ratios hd $length] $reference]
+    set twice [expr {2 * $length}]
+    lappend lines [format "| %g mm | %.2f | %.2f | %.2f | %.2f | %.2f |" [expr {$length / 1000.0}] \
+        [dict get $check ratios hdll $length] [expr {[dict get $modelled hdll $twice] / [dict get $modelled hdll $length]}] \
+        [dict get $check ratios hd $length] [expr {[dict get $modelled hd $twice] / [dict get $modelled hd $length]}] $reference]
 }
 
 # Hand checks
@@ -116,7 +132,7 @@ set curve [elrig::wire::ideal_kappa [dict get $model curve] 0.7]
 lappend lines "The checks below were run by this script; the first moment of the 1 mm met1 ladder is simulated" \
     "by tests/ladder.test." ""
 lappend lines "| figure | hand or second simulation | model |" "|---|---|---|"
-lappend lines [format "| Elmore sum of 1 mm met1, R C / 2 from the tech file's lines | %.3f ohm x %.3f fF / 2 = %.2f ps | first moment of the ladder, tests/ladder.test |" \
+lappend lines [format "| Elmore sum of 1 mm met1, R C / 2 from the tech file's lines | %.3f ohm x %.3f fF / 2 = %.2f ps | first moment of the 10-section ladder within 1 percent of it (tests/ladder.test ladder-5.1) |" \
     [dict get $totals resistance] [dict get $totals capacitance] $hand]
 lappend lines [format "| kappa of an ideal line at rho 0.7 | %.4f (400 sections, 4 mm met4) | %.4f (the curve above) |" $ideal $curve]
 
