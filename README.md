@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine of this kind:
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries, and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each, `signoff run` on both configurations, and the pending list printed and held to its rules |
+| `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each, the wire sample against fresh ladder runs, `signoff run` on both configurations with the planted faults, and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib from the
 committed models alone. The `make characterise JOBS=8` run that wrote the committed models took
@@ -46,7 +46,7 @@ A usage error exits with status 2, a miss or a failed run with status 1.
 | command | result |
 |---|---|
 | `probe -cell CELL -budget 9 [-corner C] [-jobs N] [-seed S]` | side-state scan, budgeted training runs, adaptive fit; prints d0, ks, Rd and ksc per arc and edge |
-| `predict -cell CELL [-grid hdll\|hd] [-corner C]` | tables on the kit's index grid with inserted points; refuses entries outside the trained box |
+| `predict -cell CELL [-grid hdll\|hd] [-corner C]` | tables on the kit's index grid of either twin, with loads beyond its last entry out to 8 mm of the heaviest metal layer and the largest input pin (2493 fF) and inserted points; refuses entries outside the trained box, which is the union of both twins' grids |
 | `check -cell CELL -unseen 16 [-corner C] [-seed S]` | fresh ngspice at unseen points against the written table; error histogram; exit 1 over 5 percent or 2 ps |
 | `library -library hdll\|hd -cells {...} [-corner C]` | writes the arcs that passed check and lists the ones left out |
 | `twin CELL [-corner C]` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
@@ -100,5 +100,6 @@ arc whose model misses with its measured error. No release is made while it hold
 | reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
 | reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge, made by `make reports` |
 | reports/twin_tt_025C_1v80.md | the twin terms of all six cells and a hand check of one ratio, made by `make reports` |
+| reports/wire_study_tt.md | the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio and the wire hand checks, made by `make reports` after `make wire-study` |
 | reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
 | libs/ | the two libraries written at tt_025C_1v80 and wl_met2.lib, as small samples |
