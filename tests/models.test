@@ -16,7 +16,7 @@ proc model {d0} {
     set branch [dict create related A output Y side {} follows 0 \
         figures {cell_rise rise_transition cell_fall fall_transition} \
         surfaces [dict create cell_rise $surface cell_fall $surface rise_transition $surface fall_transition $surface] \
-        training {{10.0 0.5} {10.0 563.059} {1500.0 0.5} {1500.0 563.059}}]
+        training {{10.0 0.5} {10.0 2493.0} {1500.0 0.5} {1500.0 2493.0}}]
     return [dict create cell $::cell library hd corner $::corner branches [list $branch] \
         arcs {{related A output Y sense negative_unate}} capacitance {A {capacitance 2.0}}]
 }
