@@ -80,9 +80,11 @@ foreach layer $elrig::wire::layers {
             [median [concat $delays $transitions]] $status]
     }
 }
-lappend lines "" [format "The fit ran %d ladder points in %d s, and the check %d comparisons in %d s, with the jobs given to" \
-    [dict get $fit runs] [dict get $fit seconds] [dict get $check runs] [dict get $check seconds]] \
-    "\`make wire-study\`. Each ladder point yields both output edges."
+lappend lines "" [format "The fit used %d ladder points and took %d s, and the check %d ladder points (and 8 for the doubling" \
+    [dict get $fit runs] [dict get $fit seconds] [dict get $check runs]] \
+    [format "ratio) and took %d s, in the run of \`make wire-study\` that wrote this study. Each ladder point yields" [dict get $check seconds]] \
+    "both output edges. Decks found in the build cache are not run again, so the times cover only the" \
+    "decks that the run did not find there."
 
 # Worst per cell
 lappend lines "" "## 3. Worst check error per cell" "" "The worst share over layers, lengths, slews, edges and both figures is given for each cell." ""

@@ -194,9 +194,9 @@ proc study::check {corner jobs cells} {
     foreach library {hdll hd} {
         set cell sky130_fd_sc_${library}__buf_8
         set id 0
-        set points [elrig::wire::ladder_points $cell $corner met1 $doubling {35.0} id]
+        set doubled [elrig::wire::ladder_points $cell $corner met1 $doubling {35.0} id]
         set delays {}
-        foreach point [elrig::ladder::simulate $corner $points $jobs] {
+        foreach point [elrig::ladder::simulate $corner $doubled $jobs] {
             dict set delays [dict get $point length] [expr {([dict get $point far_delay rise] + [dict get $point far_delay fall]) / 2.0}]
         }
         foreach length [lrange $doubling 0 end-1] {
@@ -225,7 +225,7 @@ proc study::check {corner jobs cells} {
     }
     write_model $corner [dict get $model curve] $layers
     elrig::write_text [file join [elrig::build study] wire_check.$corner.dict] \
-        [dict create rows $rows ratios $ratios cells $cells runs [llength $rows] seconds $seconds]
+        [dict create rows $rows ratios $ratios cells $cells runs [llength $points] seconds $seconds]
     puts "checked [llength $cells] cells in $seconds s"
 }
 

@@ -16,11 +16,17 @@ Two commands do all the work on a fresh machine of this kind:
 | `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each, the wire sample against fresh ladder runs, `signoff run` on both configurations with the planted faults, and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib from the
-committed models alone. The `make characterise JOBS=8` run that wrote the committed models took
-50 minutes on 8 cores (108 minutes of processor time, part of its decks already in the cache),
-more than CI has on two cores, so CI characterises the sample afresh and predicts every library
-from the committed models (architecture section 13). `.ci/run` on clean clones, pinned to two
-cores, took 1218 s at commit d5d77b9 and 1553 s at commit 4a2ebfd.
+committed models alone. The committed models were written by `make characterise JOBS=5` at commit
+8feb1fb in 72 minutes on a machine of 8 cores shared with other runs (stage times 5436 s in all,
+part of the training decks found in the cache of an earlier run at c113d1c). Its hd mux2_1 stages
+ran beside it in a second clone of the same commit, by the same commands. This is more than CI has
+on two cores, so CI characterises the sample afresh and predicts every library from the committed
+models (architecture section 13).
+
+`make wire-study` fits the wire terms and checks every written cell on met1 to met5 at unseen
+lengths and slews. Its ladder decks (180 training points, 8 for the doubling ratio and 1120 check
+points) were first run three at a time in 586 s, 69 s and 1779 s by the study's own point lists,
+and the committed run found them in the cache.
 
 `.ci/run` installs what is missing (tcl, tcllib, make, patch through apt-get), runs `make test`
 with an empty HOME, and prints the time of each stage. `JOBS=N` sets the number of ngspice runs at
