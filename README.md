@@ -99,6 +99,13 @@ signoff/elrig_hd.toml (kind models) and run whole by `make signoff`. Only a last
 signoff/pending, which lists every cell, corner, arc, command and fault not built yet, and every
 arc whose model misses with its measured error. No release is made while it holds a row.
 
+Two planted faults are `[[fault]]` entries of signoff/elrig_hdll.toml. Each is a patch in
+tests/faults/ that says in its first lines that it is a deliberate test bug, and each moves only
+the derived per-um values that the wire model reads: met1's sheet resistance used for met4
+(caught by `elrig wire` on 8 mm of met4 with hdll buf_8) and the coupling capacitance dropped from
+c_total (caught on 8 mm of met2 with hdll inv_4). The reference ladders are built from the tech
+file's components, so they do not move.
+
 ## 6. Reports
 
 | report | contents |
