@@ -99,7 +99,8 @@ taken into the architecture, and the test, run or pending row that covers it.
        four cells afresh, compares it with the committed models and writes
        every library from them.
      - .ci/run output (stage time lines; 1218 s and 1553 s on two cores at
-       commits d5d77b9 and 4a2ebfd);
+       commits d5d77b9 and 4a2ebfd, 1881 s at 43cae2f with the long-wire
+       loads and the wire sample);
        tests/models.test.
    * - R9
      - The 5 percent bound is spent twice by the model and by interpolation.

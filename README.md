@@ -21,7 +21,8 @@ committed models alone. The committed models were written by `make characterise 
 part of the training decks found in the cache of an earlier run at c113d1c). Its hd mux2_1 stages
 ran beside it in a second clone of the same commit, by the same commands. This is more than CI has
 on two cores, so CI characterises the sample afresh and predicts every library from the committed
-models (architecture section 13).
+models (architecture section 13). `.ci/run` on a clean clone, pinned to two cores, took 1881 s
+at commit 43cae2f, of which the four sample cells took 1430 s and the wire sample 262 s.
 
 `make wire-study` fits the wire terms and checks every written cell on met1 to met5 at unseen
 lengths and slews. Its ladder decks (180 training points, 8 for the doubling ratio and 1120 check
