@@ -196,7 +196,12 @@ taken into the architecture, and the test, run or pending row that covers it.
        with the long-wire loads.
      - tests/ngspice.test (ngspice-4.2a, 4.4 to 4.7); the largest step of a
        point follows its Elmore sum (see R19), and ladder decks hold at most
-       six points. The budget table at ss is measured with the ss corner.
+       six points. The slowest extended-load deck at tt, hd a21oi_2 B1 at
+       2493 fF with both side states at table slews of 10, 122.5 and
+       1500 ps (six points, 636 ns simulated, 120 ps largest step), ran in
+       12.4 s and 95 MB on one thread (``ngspice -b`` under
+       ``/usr/bin/time`` on the deck that elrig::deck::arc renders). The
+       budget table at ss is measured with the ss corner.
    * - R18
      - 8 mm of li1 (602 kohm) costs minutes and gigabytes per point.
      - medium
