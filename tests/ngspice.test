@@ -225,7 +225,7 @@ test ngspice-3.4 {ramp: a slew of 0 or below is an error} -body {
 proc step_faults {ramps} {
     set faults {}
     foreach ramp $ramps {
-        set step [string trimright [elrig::deck::max_step $ramp] p]
+        set step [string trimright [elrig::deck::nudge [elrig::deck::step $ramp]] p]
         set tenths [expr {$step / 0.1}]
         if {$step >= 2.0 || $step >= $ramp / 20.0 || abs($tenths - round($tenths)) < 1e-6} {
             lappend faults "$ramp ps: ${step}p"
@@ -234,7 +234,7 @@ proc step_faults {ramps} {
     return $faults
 }
 
-test ngspice-4.1 {max_step: in bounds and off the grid for the kit's slews} -body {
+test ngspice-4.1 {step and nudge: in bounds and off the grid for the kit's slews} -body {
     set ramps {}
     foreach {library inverter} {hdll sky130_fd_sc_hdll__inv_1 hd sky130_fd_sc_hd__inv_1} {
         set header [elrig::kit::header $library tt_025C_1v80]
@@ -249,7 +249,7 @@ test ngspice-4.1 {max_step: in bounds and off the grid for the kit's slews} -bod
 # The sweep starts at 12.5 ps, the ramp of the least hdll slew. A slew of
 # 11.34 ps, inside the kit's grid, gives a ramp of 14.175 ps, a twentieth of it
 # 0.70875 ps and the step 0.70875 * 0.987654321 = 0.7000 ps.
-test ngspice-4.2 {max_step: off the grid for every ramp from 12.5 to 100 ps in steps of 0.025 ps} -body {
+test ngspice-4.2 {step and nudge: off the grid for every ramp from 12.5 to 100 ps in steps of 0.025 ps} -body {
     set ramps {}
     for {set i 500} {$i <= 4000} {incr i} {
         lappend ramps [expr {$i * 0.025}]
@@ -342,7 +342,7 @@ test ngspice-5.1 {R10: buf_8 on 8 mm of met2 at ss, corners rounded and unrounde
     enter_root r10
 } -body {
     set ramp [elrig::deck::ramp [elrig::kit::header hd ss_n40C_1v44] 100]
-    set step [elrig::deck::max_step $ramp]
+    set step [elrig::deck::nudge [elrig::deck::step $ramp]]
     set fall 61.37266666666667
     set rounded [lmap ps [list 20.0 [expr {20.0 + $ramp}] [expr {$fall * 1000.0}] [expr {$fall * 1000.0 + $ramp}]] {
         elrig::deck::seconds $ps

@@ -215,7 +215,7 @@ test wire-4.5 {wireload: li1 and a withheld layer get no wire_load group} -body 
         list [failure {elrig::wireload -layer li1 -fanout {1 120 2 260} -out $out}] \
              [failure {elrig::wireload -layer met4 -fanout {1 120 2 260} -out $out}] [file exists $out]
     }
-} -match glob -result {{ELRIG USAGE: wireload: li1 gets no wire_load group: *} {ELRIG MISS: wire: the met4 wire model at tt_025C_1v80 is withheld: worst 1.20 of the bound} 0}
+} -match glob -result {{ELRIG USAGE: wire: li1 has no wire model: *} {ELRIG MISS: wire: the met4 wire model at tt_025C_1v80 is withheld: worst 1.20 of the bound} 0}
 
 # ==============================================================================
 # Review cases

@@ -68,10 +68,6 @@ proc elrig::deck::step {ramp_ps {elmore_ps 0.0}} {
     return [expr {max(min($max_step_ps, $ramp_ps / 20.0), $elmore_ps / 250.0)}]
 }
 
-proc elrig::deck::max_step {ramp_ps {elmore_ps 0.0}} {
-    return [nudge [step $ramp_ps $elmore_ps]]
-}
-
 # The step is set a little off the 0.1 ps grid of the breakpoints. A step on
 # that grid can end a few ulps short of a breakpoint after a long hold and stop
 # ngspice with "Timestep too small" (seen with 0.6 ps and 2.0 ps).
@@ -182,6 +178,21 @@ proc elrig::deck::elmore {cell corner load} {
     return [expr {$resistance * ($load + $own)}]
 }
 
+# Hold and largest step of a deck from its points' {ramp elmore} pairs: the
+# hold of the largest of each, the least step of any point.
+proc elrig::deck::timing {scales} {
+    set elmore  0.0
+    set longest 0.0
+    set step    Inf
+    foreach pair $scales {
+        lassign $pair ramp own
+        set elmore  [expr {max($elmore, $own)}]
+        set longest [expr {max($longest, $ramp)}]
+        set step    [expr {min($step, [step $ramp $own])}]
+    }
+    return [list [hold $elmore $longest] $step]
+}
+
 # Header, corner, hold and largest step shared by the points of one deck.
 proc elrig::deck::setup {cell corner points} {
     if {![llength $points]} {
@@ -189,18 +200,10 @@ proc elrig::deck::setup {cell corner points} {
     }
     set header [elrig::kit::header [elrig::kit::library $cell] $corner]
     set facts  [elrig::kit::corner $corner]
-
-    set elmore  0.0
-    set longest 0.0
-    set step    Inf
-    foreach point $points {
-        set ramp [ramp $header [dict get $point slew]]
-        set own  [elmore $cell $corner [dict get $point load]]
-        set elmore  [expr {max($elmore, $own)}]
-        set longest [expr {max($longest, $ramp)}]
-        set step    [expr {min($step, [step $ramp $own])}]
-    }
-    return [list $header $facts [hold $elmore $longest] $step]
+    set scales [lmap point $points {
+        list [ramp $header [dict get $point slew]] [elmore $cell $corner [dict get $point load]]
+    }]
+    return [list $header $facts {*}[timing $scales]]
 }
 
 proc elrig::deck::fill {template title cell corner facts points_text measure_text stop step} {

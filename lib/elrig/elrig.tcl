@@ -83,6 +83,14 @@ proc elrig::read_text {path} {
     }
 }
 
+# Text of a generated file without its '#' comment lines.
+proc elrig::read_generated {path} {
+    return [join [lmap line [split [read_text $path] \n] {
+        if {[string match #* $line]} continue
+        set line
+    }] \n]
+}
+
 proc elrig::write_text {path text} {
     file mkdir [file dirname $path]
     set temporary $path.[pid].part

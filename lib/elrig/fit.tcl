@@ -971,11 +971,10 @@ proc elrig::fit::long_load {corner} {
     variable wire_most_um
     elrig::kit::corner $corner
     set heaviest 0.0
-    dict for {layer record} [elrig::layers::record sky130A nom] {
-        if {$layer eq "li1"} {
-            continue
-        }
-        set heaviest [expr {max($heaviest, [elrig::layers::component_capacitance $record])}]
+    set record [elrig::ladder::record]
+    foreach layer $elrig::wire::layers {
+        set wire [elrig::ladder::totals [elrig::ladder::components $record $layer] $wire_most_um]
+        set heaviest [expr {max($heaviest, [dict get $wire capacitance])}]
     }
     set receiver 0.0
     foreach library {hdll hd} {
@@ -986,7 +985,7 @@ proc elrig::fit::long_load {corner} {
             }
         }
     }
-    return [expr {int(ceil($wire_most_um * $heaviest + $receiver))}]
+    return [expr {int(ceil($heaviest + $receiver))}]
 }
 
 # Loads beyond an axis's last entry up to the long-wire load, in whole fF and

@@ -226,24 +226,19 @@ proc elrig::ladder::deck {corner points} {
     set vdd    [dict get $facts vdd]
 
     # Hold and step
-    set elmore  0.0
-    set longest 0.0
-    set step    Inf
-    set cells   [list $cell]
+    set scales {}
+    set cells  [list $cell]
     foreach point $points {
-        lassign [scale $corner $point] ramp own
+        lappend scales [scale $corner $point]
         if {[dict get $point cell] ne $cell} {
             elrig::fail DECK "a ladder deck has one driver: $cell and [dict get $point cell] are both given"
         }
-        set elmore  [expr {max($elmore, $own)}]
-        set longest [expr {max($longest, $ramp)}]
-        set step    [expr {min($step, [elrig::deck::step $ramp $own])}]
         set receiver [dict get $point receiver]
         if {![string is double -strict $receiver] && $receiver ni $cells} {
             lappend cells $receiver
         }
     }
-    set hold [elrig::deck::hold $elmore $longest]
+    lassign [elrig::deck::timing $scales] hold step
 
     # Points
     set points_text  {}
@@ -405,17 +400,8 @@ proc elrig::ladder::simulate {corner points {jobs auto}} {
             set derate [dict get $header slew_derate_from_library]
             dict for {figure edges} $names {
                 dict for {edge name} $edges {
-                    if {![dict exists $values $name]} {
-                        elrig::fail SPICE "measure $figure ($edge edge) failed for [describe $point]"
-                    }
-                    set value [expr {[dict get $values $name] * 1e12}]
-                    if {[string match *transition $figure]} {
-                        set value [expr {$value / $derate}]
-                        if {$value <= 0} {
-                            elrig::fail SPICE "$figure ($edge edge) not positive ($value ps) for [describe $point]"
-                        }
-                    }
-                    dict set point $figure $edge $value
+                    dict set point $figure $edge \
+                        [elrig::ngspice::figure $values $name "$figure ($edge edge)" $derate [describe $point]]
                 }
             }
             settled $point $values $vdd

@@ -472,17 +472,6 @@ proc elrig::layers::compute {tech lef corner} {
     return $result
 }
 
-# Capacitance per um (fF) of one layer record, summed from its components.
-proc elrig::layers::component_capacitance {record} {
-    foreach key {width space areacap perimeter sidewall offset} {
-        if {![dict exists $record components $key value]} {
-            elrig::fail LAYERS "layer record has no $key"
-        }
-        set $key [dict get $record components $key value]
-    }
-    return [expr {($areacap * $width + 2.0 * $perimeter + 2.0 * $sidewall / ($space + $offset)) / 1000.0}]
-}
-
 # Layer records of the kit, cached per process and kept in build/layers.
 proc elrig::layers::record {kit corner} {
     variable records
@@ -685,9 +674,6 @@ proc elrig::wireload {args} {
 
     # A layer without a wire model, or whose wire model is withheld, gets no
     # wire_load group
-    if {$layer eq "li1"} {
-        fail USAGE "wireload: li1 gets no wire_load group: 8 mm of it is about 602 kohm, and wire models cover met1 to met5"
-    }
     elrig::wire::terms [elrig::wire::load_model [dict get $options -lib_corner]] $layer [dict get $options -lib_corner]
     set pairs [elrig::layers::fanout_pairs [dict get $options -fanout]]
     set record [dict get [elrig::layers::record $elrig::layers::kit $corner] $layer]

@@ -15,11 +15,7 @@ proc elrig::models::path {cell corner} {
 
 proc elrig::models::committed {cell corner} {
     set path [path $cell $corner]
-    set lines [lmap line [split [elrig::read_text $path] \n] {
-        if {[string match #* $line]} continue
-        set line
-    }]
-    set text [join $lines \n]
+    set text [elrig::read_generated $path]
     if {[catch {dict size $text}] || ![dict exists $text model] || ![dict exists $text check]} {
         elrig::fail INPUT "$path is not a committed model (a dict of model and check)"
     }

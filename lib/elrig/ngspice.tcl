@@ -248,24 +248,30 @@ proc elrig::ngspice::simulate {cell corner points {jobs auto}} {
         dict for {id names} $measures {
             set point [dict get $byid $id]
             foreach figure {cell_rise cell_fall rise_transition fall_transition} {
-                set name [dict get $names $figure]
-                if {![dict exists $values $name]} {
-                    elrig::fail SPICE "measure $figure failed for [describe $cell $point]"
-                }
-                set value [expr {[dict get $values $name] * 1e12}]
-                if {[string match *transition $figure]} {
-                    set value [expr {$value / $derate}]
-                    if {$value <= 0} {
-                        elrig::fail SPICE "$figure not positive ($value ps) for [describe $cell $point]"
-                    }
-                }
-                dict set point $figure $value
+                dict set point $figure [figure $values [dict get $names $figure] $figure $derate [describe $cell $point]]
             }
             settled $cell $point $values $vdd
             dict set done $id $point
         }
     }
     return [lmap point $points {dict get $done [dict get $point id]}]
+}
+
+# One figure in ps from a deck's measures. A transition is divided by the
+# slew derate, as Liberty writes it, and must be positive. 'label' names the
+# figure and 'what' the point in an error.
+proc elrig::ngspice::figure {values name label derate what} {
+    if {![dict exists $values $name]} {
+        elrig::fail SPICE "measure $label failed for $what"
+    }
+    set value [expr {[dict get $values $name] * 1e12}]
+    if {[string match *transition* $label]} {
+        set value [expr {$value / $derate}]
+        if {$value <= 0} {
+            elrig::fail SPICE "$label not positive ($value ps) for $what"
+        }
+    }
+    return $value
 }
 
 # Output within 1 percent of its rail before each edge and at the end.

@@ -310,11 +310,7 @@ proc elrig::wire::model_path {corner} {
 proc elrig::wire::load_model {corner} {
     variable layers
     set path [model_path $corner]
-    set lines [lmap line [split [elrig::read_text $path] \n] {
-        if {[string match #* $line]} continue
-        set line
-    }]
-    set model [join $lines \n]
+    set model [elrig::read_generated $path]
     if {[catch {dict size $model}] || ![dict exists $model curve] || ![dict exists $model layers]} {
         elrig::fail INPUT "$path is not a wire model (a dict of curve and layers)"
     }
