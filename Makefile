@@ -28,7 +28,7 @@ WIRE_SAMPLE := \
 WIRE_LENGTHS := 1500 6000
 WIRE_STUDY   := tclsh scripts/wire_study.tcl
 
-.PHONY: all characterise sample lib map wire wire-study unit signoff pending reports test clean
+.PHONY: all characterise sample lib map netlists path wire wire-study unit signoff pending reports test clean
 
 all: lib
 
@@ -69,6 +69,17 @@ map:
 	@$(STAGE) "map hdll" $(ELRIG) map -library hdll -corner $(CORNER)
 	@$(STAGE) "map hd" $(ELRIG) map -library hd -corner $(CORNER)
 
+# The committed mapped netlists, renewed from a fresh mapping. signoff holds
+# them equal to the build.
+netlists: map
+	cp build/map/small_design.hdll__$(CORNER).v build/map/small_design.hd__$(CORNER).v netlists/
+
+# The timed path of each library's mapped netlist against ngspice. A miss
+# of 10 percent fails.
+path:
+	@$(STAGE) "path hdll" $(ELRIG) path -library hdll -corner $(CORNER) -jobs $(JOBS)
+	@$(STAGE) "path hd" $(ELRIG) path -library hd -corner $(CORNER) -jobs $(JOBS)
+
 # Wire-loaded delays of the sample, predicted from the written libraries and
 # the committed wire model, against ladder runs. A miss fails. The last two
 # are the planted faults' own commands, run here on the clean build.
@@ -103,12 +114,14 @@ reports:
 	tclsh scripts/accuracy_report.tcl $(CORNER) reports/accuracy_$(CORNER).md $(HDLL_CELLS) $(HD_CELLS)
 	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
 	tclsh scripts/wire_report.tcl $(CORNER) reports/wire_study_tt.md
+	tclsh scripts/path_report.tcl $(CORNER) reports/path_$(CORNER).md
 
 test: clean
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory sample
 	@$(MAKE) --no-print-directory lib
 	@$(MAKE) --no-print-directory map
+	@$(MAKE) --no-print-directory path
 	@$(MAKE) --no-print-directory wire
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending

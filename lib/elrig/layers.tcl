@@ -761,6 +761,12 @@ proc elrig::layers::shell_words {words} {
     }]]
 }
 
+# Length per fanout of the last two pairs.
+proc elrig::layers::wireload_slope {pairs} {
+    lassign [lrange $pairs end-3 end] fanout_before length_before fanout_last length_last
+    return [elrig::liberty::plain [expr {($length_last - $length_before) / double($fanout_last - $fanout_before)}]]
+}
+
 proc elrig::layers::write_wireload {layer corner record header pairs path command} {
     variable kit
     set name elrig_$layer
@@ -769,8 +775,7 @@ proc elrig::layers::write_wireload {layer corner record header pairs path comman
     set c [dict get $record derived c_total value]
     set resistance  [significant [elrig::liberty::to_library resistance [expr {$r / 1000.0}] $header]]
     set capacitance [significant [elrig::liberty::to_library capacitance $c $header]]
-    lassign [lrange $pairs end-3 end] fanout_before length_before fanout_last length_last
-    set slope [elrig::liberty::plain [expr {($length_last - $length_before) / double($fanout_last - $fanout_before)}]]
+    set slope [wireload_slope $pairs]
 
     # Comment block
     set command [string map {*/ {* /} \n { } \r { }} $command]

@@ -1,0 +1,335 @@
+# ------------------------------------------------------------------------------
+# path.test: timed path, wire load lengths, sensitization and SPEF
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $here lib]
+package require elrig
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error: $message"
+    }
+    return "[lrange [dict get $options -errorcode] 0 1]: $message"
+}
+
+set report [elrig::read_text [file join $here tests cases path_report.txt]]
+set hdLib  [file join $here libs elrig_hd__tt_025C_1v80.lib]
+set hdCells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand2_2}
+
+# Two inverters off a and a nand2 that needs b high
+set tiny {
+module tiny(a, b, y, z);
+  input a;
+  input b;
+  output y;
+  output z;
+  wire n1;
+  sky130_fd_sc_hd__nand2_2 u1 (
+    .A(a),
+    .B(b),
+    .Y(n1)
+  );
+  sky130_fd_sc_hd__inv_4 u2 (
+    .A(n1),
+    .Y(y)
+  );
+  sky130_fd_sc_hd__inv_4 u3 (
+    .A(a),
+    .Y(z)
+  );
+endmodule
+}
+
+# A nand2 fed by a and its own complement: its output never moves
+set reconverging {
+module reconverging(a, y);
+  input a;
+  output y;
+  wire n1;
+  sky130_fd_sc_hd__inv_4 u1 (
+    .A(a),
+    .Y(n1)
+  );
+  sky130_fd_sc_hd__nand2_2 u2 (
+    .A(a),
+    .B(n1),
+    .Y(y)
+  );
+endmodule
+}
+
+proc pin {name edge kind args} {
+    return [dict merge [dict create pin $name edge $edge kind $kind slew 1.0 delay 1.0 time 1.0] $args]
+}
+
+# ==============================================================================
+# Wire load lengths
+# ==============================================================================
+
+test path-1.1 {wire_length: on the pairs, between them, past the last and below the first} -body {
+    lmap fanout {1 2 3 4 6 0} {elrig::path::wire_length {1 120 2 260 4 520} 130.0 $fanout}
+} -result {120.0 260.0 390.0 520.0 780.0 0.0}
+
+test path-1.2 {wire_length: unequal steps interpolate in the last interval} -body {
+    elrig::path::wire_length {1 100 2 150 5 600} 150.0 4
+} -result 450.0
+
+test path-1.3 {wire_length: a garbled fanout fails} -body {
+    failure {elrig::path::wire_length {1 120 2 260} 140.0 two}
+} -result {ELRIG PATH: wire load: fanout must be a whole number, got 'two'}
+
+test path-1.4 {wire_length: no pairs fails} -body {
+    failure {elrig::path::wire_length {1} 140.0 2}
+} -result {ELRIG PATH: wire load: no fanout_length pairs in '1'}
+
+test path-1.5 {branches: a fanout-3 net is three branches of a third of its length} -body {
+    elrig::path::branches {sinks {a b c}} {1 120 2 260 4 520} 130.0
+} -result {130.0 130.0 130.0}
+
+# ==============================================================================
+# report_checks text
+# ==============================================================================
+
+test path-2.1 {read_report: the path, its pins and its arrival} -body {
+    set path [lindex [elrig::path::read_report $report] 0]
+    list [dict get $path start] [dict get $path end] [dict get $path arrival] [llength [dict get $path pins]] \
+        [dict get [lindex [dict get $path pins] 0] fanout] [dict get [lindex [dict get $path pins] 0] cap] \
+        [dict get [lindex [dict get $path pins] 1] pin] [dict get [lindex [dict get $path pins] 1] edge] \
+        [dict get [lindex [dict get $path pins] 2] kind]
+} -result {{b[0]} {sum[3]} 4310.296 24 2 91.591 _56_/B fall sky130_fd_sc_hd__nand2_2}
+
+test path-2.2 {read_report: a garbled pin line fails and names it} -body {
+    failure {elrig::path::read_report [string map {"493.542    5.554" "493.542 five"} $report]}
+} -match glob -result {ELRIG PATH: report_checks line not understood: '493.542 five*_57_/A*'}
+
+test path-2.3 {read_report: a path with no data arrival time fails} -body {
+    failure {elrig::path::read_report [string map {"data arrival time" "data time"} $report]}
+} -match glob -result {ELRIG PATH: report_checks line not understood: '4310.296   data time'}
+
+test path-2.4 {read_report: a log with no path fails} -body {
+    failure {elrig::path::read_report "No paths found.\n"}
+} -result {ELRIG PATH: report_checks gave no path}
+
+test path-2.5 {longest: the greater of two unequal arrivals, in either order} -body {
+    set short {start a end y arrival 10.5 pins {}}
+    set long  {start b end y arrival 20.25 pins {}}
+    list [dict get [lindex [elrig::path::longest [list $short $long]] 0] start] \
+         [dict get [lindex [elrig::path::longest [list $long $short]] 0] start]
+} -result {b b}
+
+test path-2.6 {longest: no path fails} -body {
+    failure {elrig::path::longest {}}
+} -result {ELRIG PATH: no path to choose from}
+
+# ==============================================================================
+# Verdict
+# ==============================================================================
+
+test path-3.1 {judge: just under 10 percent passes, just past fails, either side} -body {
+    lmap predicted {1099.9 1100.1 900.1 899.9} {lindex [elrig::path::judge $predicted 1000.0] 1}
+} -result {1 0 1 0}
+
+test path-3.2 {judge: the error is signed against ngspice} -body {
+    format %.4f [lindex [elrig::path::judge 950.0 1000.0] 0]
+} -result -0.0500
+
+test path-3.3 {judge: a garbled or zero delay fails} -body {
+    list [failure {elrig::path::judge abc 1000.0}] [failure {elrig::path::judge 1000.0 0}]
+} -result {{ELRIG PATH: path delay 'abc' is not a positive number} {ELRIG PATH: path delay '0' is not a positive number}}
+
+test path-3.4 {slowest: the later of two unequal arrivals, in either order} -body {
+    set early {vector 1 stages {{arrival 0.0} {arrival 400.0}}}
+    set late  {vector 2 stages {{arrival 0.0} {arrival 410.0}}}
+    list [dict get [elrig::path::slowest [list $early $late]] vector] [dict get [elrig::path::slowest [list $late $early]] vector]
+} -result {2 2}
+
+# ==============================================================================
+# Netlist
+# ==============================================================================
+
+test path-4.1 {read_netlist and connect: drivers, sinks and ports} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    list [dict get $netlist inputs] [dict get $nets a] [dict get $nets n1] [dict get $nets y]
+} -result {{a b} {driver {port a} sinks {{pin u1 A} {pin u3 A}}} {driver {pin u1 Y} sinks {{pin u2 A}}} {driver {pin u2 Y} sinks {{port y}}}}
+
+test path-4.2 {connect: a cell that the library lacks fails} -body {
+    set netlist [elrig::path::read_netlist [string map {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__xor2_1} $tiny] tiny]
+    failure {elrig::path::connect $netlist $hdCells}
+} -result {ELRIG PATH: netlist: instance u2 is a sky130_fd_sc_hd__xor2_1, which the library does not hold}
+
+test path-4.3 {read_netlist: an assign fails} -body {
+    failure {elrig::path::read_netlist [string map {"wire n1;" "wire n1;\n  assign z = a;"} $tiny] tiny}
+} -result {ELRIG PATH: netlist: 'assign' is not read, only cell instances (assign z = a)}
+
+test path-4.4 {read_netlist: a constant on a pin fails} -body {
+    failure {elrig::path::read_netlist [string map {".B(b)" ".B(1'b1)"} $tiny] tiny}
+} -result {ELRIG PATH: netlist: u1.B connects '1'b1', which is no single net (a constant or a concatenation)}
+
+test path-4.5 {read_netlist: a missing module fails} -body {
+    failure {elrig::path::read_netlist $tiny other}
+} -result {ELRIG PATH: netlist holds no module other}
+
+test path-4.6 {read_netlist: buses are bits, low index first} -body {
+    dict get [elrig::path::read_netlist "module m(a, y);\n  input \[2:0\] a;\n  output y;\nendmodule\n" m] inputs
+} -result {{a[0]} {a[1]} {a[2]}}
+
+# ==============================================================================
+# Stages and sensitization
+# ==============================================================================
+
+set tinyPath [dict create start a end y arrival 3.0 pins [list \
+    [pin a rise in fanout 2] [pin u1/A rise sky130_fd_sc_hd__nand2_2] [pin u1/Y fall sky130_fd_sc_hd__nand2_2 fanout 1] \
+    [pin u2/A fall sky130_fd_sc_hd__inv_4] [pin u2/Y rise sky130_fd_sc_hd__inv_4 fanout 1] [pin y rise out]]]
+
+test path-5.1 {stages: nets and roles along the path} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    lmap stage [elrig::path::stages $tinyPath $netlist $nets] {list [dict get $stage net] [dict get $stage role]}
+} -result {{a start} {a input} {n1 output} {n1 input} {y output} {y end}}
+
+test path-5.2 {stages: a fanout that differs from the netlist fails} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    set pins [dict get $tinyPath pins]
+    lset pins 2 [dict replace [lindex $pins 2] fanout 3]
+    failure {elrig::path::stages [dict replace $tinyPath pins $pins] $netlist $nets}
+} -result {ELRIG PATH: net n1 has 1 sinks in the netlist but fanout 3 in report_checks}
+
+test path-5.3 {stages: pins of two cells in one stage fail} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    set pins [dict get $tinyPath pins]
+    lset pins 2 [dict replace [lindex $pins 2] pin u3/Y]
+    failure {elrig::path::stages [dict replace $tinyPath pins $pins] $netlist $nets}
+} -result {ELRIG PATH: path pins u1/A and u3/Y are not one cell's input and output}
+
+test path-5.4 {sensitize: the nand2 path needs b high, one vector} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    elrig::path::sensitize $netlist $nets [elrig::path::stages $tinyPath $netlist $nets]
+} -result {{vector 1 levels {a 0 b 1} side {u1/B 1}}}
+
+test path-5.5 {sensitize: a side input that moves with the start leaves no vector} -body {
+    set netlist [elrig::path::read_netlist $reconverging reconverging]
+    set nets [elrig::path::connect $netlist $hdCells]
+    set path [dict create start a end y arrival 2.0 pins [list [pin a rise in fanout 2] \
+        [pin u2/A rise sky130_fd_sc_hd__nand2_2] [pin u2/Y fall sky130_fd_sc_hd__nand2_2 fanout 1] [pin y fall out]]]
+    failure {elrig::path::sensitize $netlist $nets [elrig::path::stages $path $netlist $nets]}
+} -result {ELRIG PATH: no input vector carries the path from a with its side inputs held still}
+
+test path-5.6 {through: report_checks options pin every edge} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    elrig::path::through [elrig::path::stages $tinyPath $netlist $nets]
+} -result {-rise_from [get_ports a] -rise_through [get_pins u1/A] -fall_through [get_pins u1/Y] -fall_through [get_pins u2/A] -rise_through [get_pins u2/Y] -rise_to [get_ports y]}
+
+# ==============================================================================
+# ngspice figures
+# ==============================================================================
+
+set header {slew_derate_from_library 1.0}
+set figures {{arrival a0 slew s0 before b0 final f0 node n1} {arrival a1 slew s1 before b1 final f1 node n2}}
+set stagePair {{pin a edge rise} {pin y edge fall}}
+set values {a0 1.0e-10 s0 5.0e-11 b0 0.0 f0 1.8 a1 3.5e-10 s1 8.0e-11 b1 1.8 f1 0.001}
+
+test path-6.1 {timing: arrivals from the start's own crossing} -body {
+    lmap stage [elrig::path::timing $values $figures $stagePair $header 1.8 test] {
+        format "%.1f %.1f" [dict get $stage arrival] [dict get $stage slew]
+    }
+} -result {{0.0 50.0} {250.0 80.0}}
+
+test path-6.2 {timing: a missing measure fails} -body {
+    failure {elrig::path::timing [dict remove $values a1] $figures $stagePair $header 1.8 test}
+} -result {ELRIG SPICE: measure arrival at y failed for test}
+
+test path-6.3 {timing: a node that never settles fails} -body {
+    failure {elrig::path::timing [dict replace $values f1 0.05] $figures $stagePair $header 1.8 test}
+} -result {ELRIG SPICE: test: y is at 0.05 V final its edge, not at 0.0 V}
+
+# ==============================================================================
+# SPEF
+# ==============================================================================
+
+# Each net's capacitance sums to c_total times its wire load length, and each
+# branch's resistance to r times its own length.
+test path-7.1 {spef: totals of one net against the layer's r and c_total} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    set parts [elrig::ladder::components [elrig::ladder::record] met2]
+    set text [elrig::path::spef $netlist $nets $parts {1 120 2 260 4 520} 130.0]
+    # A non-greedy first group keeps the whole expression non-greedy
+    regexp {\*D_NET a (\S+?)\n\*CONN\n(.*?)\*CAP\n(.*?)\*RES\n(.*?)\*END} $text -> total conn caps resistors
+    set capacitance [tcl::mathop::+ {*}[lmap {- n node value} [regexp -all -inline -line {^(\d+) (\S+) (\S+)$} $caps] {set value}]]
+    set resistance [tcl::mathop::+ {*}[lmap {- n from to value} [regexp -all -inline -line {^(\d+) (\S+) (\S+) (\S+)$} $resistors] {set value}]]
+    set record [dict get [elrig::layers::record sky130A nom] met2]
+    list [format %.3f $total] [format %.3f $capacitance] [format %.3f [expr {260 * [dict get $record derived c_total value]}]] \
+        [format %.3f $resistance] [format %.3f [expr {260 * [dict get $record derived r value]}]] [string trim $conn]
+} -result {79.363 79.363 79.363 232.143 232.143 {*P a I
+*I u1:A I
+*I u3:A I}}
+
+# ==============================================================================
+# OpenSTA
+# ==============================================================================
+
+test path-8.1 {sta_problems: a warning or error line is a problem} -body {
+    elrig::path::sta_problems "read ok\nWarning 168: t.tcl line 1, unknown field nets.\nError: wire load elrig_met9 not found.\nend"
+} -result {{Warning 168: t.tcl line 1, unknown field nets.} {Error: wire load elrig_met9 not found.}}
+
+test path-8.2 {run_sta: a missing wire_load group fails with OpenSTA's message} -body {
+    set folder [file join [tcltest::temporaryDirectory] path-8.2]
+    file mkdir $folder
+    set wireload [file join $folder wl_met2.lib]
+    elrig::wireload -layer met2 -fanout {1 120 2 260 4 520} -out $wireload -library hd
+    set netlist [file join $here netlists small_design.hd__tt_025C_1v80.v]
+    failure {elrig::path::run_sta [elrig::path::sta_script $hdLib $wireload $netlist small_design met3 {{paths report_checks}}] $folder missing}
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {ELRIG PATH: OpenSTA (*missing.tcl): *elrig_wireload_met3*}
+
+# Hand checks on the committed hd library: the wire load capacitance of the
+# net _57_/Y (fanout 1, 120 um of met2 and the a21oi_2 B1 pin) and the inv_4
+# stage delay interpolated by hand at OpenSTA's slew and load. OpenSTA's own
+# delay uses the effective capacitance of the wire's pi model, so it may sit
+# a little under the table at the whole load.
+test path-9.1 {hand check: one net's wire load capacitance against report_checks} -body {
+    set written [elrig::liberty::read_tables $hdLib]
+    set record [dict get [elrig::layers::record sky130A nom] met2]
+    set length [elrig::path::wire_length {1 120 2 260 4 520} 130.0 1]
+    set pinCap [dict get $written cells sky130_fd_sc_hd__a21oi_2 inputs B1 fall_capacitance]
+    set path [lindex [elrig::path::read_report $report] 0]
+    format "%.1f um, %.3f fF by hand, %.3f fF reported" $length \
+        [expr {$length * [dict get $record derived c_total value] + $pinCap}] [dict get [lsearch -inline -regexp [dict get $path pins] {_57_/Y}] cap]
+} -result {120.0 um, 40.742 fF by hand, 40.742 fF reported}
+
+test path-9.2 {hand check: one stage's delay from the written table against report_checks} -body {
+    set written [elrig::liberty::read_tables $hdLib]
+    set arc [lindex [dict get $written cells sky130_fd_sc_hd__inv_4 outputs Y timing] 0]
+    set path [lindex [elrig::path::read_report $report] 0]
+    set input  [lsearch -inline -regexp [dict get $path pins] {_57_/A}]
+    set output [lsearch -inline -regexp [dict get $path pins] {_57_/Y}]
+    set slew [dict get $input slew]
+    set load [dict get $output cap]
+
+    # Bracketing entries and the four corners by hand
+    set index1 [dict get $arc index_1]
+    set index2 [dict get $arc index_2]
+    for {set i 0} {[lindex $index1 [expr {$i + 1}]] < $slew} {incr i} {}
+    for {set j 0} {[lindex $index2 [expr {$j + 1}]] < $load} {incr j} {}
+    set table [dict get $arc cell_fall]
+    set s0 [lindex $index1 $i]
+    set s1 [lindex $index1 $i+1]
+    set c0 [lindex $index2 $j]
+    set c1 [lindex $index2 $j+1]
+    set u [expr {($slew - $s0) / ($s1 - $s0)}]
+    set v [expr {($load - $c0) / ($c1 - $c0)}]
+    set hand [expr {(1 - $u) * (1 - $v) * [lindex $table $i $j] + $u * (1 - $v) * [lindex $table $i+1 $j]
+        + (1 - $u) * $v * [lindex $table $i $j+1] + $u * $v * [lindex $table $i+1 $j+1]}]
+    set reported [dict get $output delay]
+    list [dict get $output edge] [expr {abs($hand - $reported) / $reported < 0.02}] [format "%.1f by hand, %.1f reported" $hand $reported]
+} -result {fall 1 {140.2 by hand, 139.2 reported}}
+
+cleanupTests

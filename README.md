@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine of this kind:
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries, and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each, the wire sample against fresh ladder runs, `signoff run` on both configurations with the planted faults, and the pending list printed and held to its rules |
+| `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each and its timed path held to ngspice, the wire sample against fresh ladder runs, `signoff run` on both configurations with the planted faults, and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib from the
 committed models alone. The committed models were written by `make characterise JOBS=5` at commit
@@ -39,7 +39,7 @@ The tools below must be on PATH. They come with the machine and are not installe
 |---|---|
 | tclsh 8.6 with tcllib | the package (sha256, tcltest) |
 | ngspice 45 | every simulation, batch mode, one thread per run |
-| OpenSTA (`sta`) and Yosys | reading the written libraries in the tests |
+| OpenSTA (`sta`) and Yosys | reading the written libraries, mapping the small design and timing its path |
 | `signoff` | the project's sign-off (see section 5) |
 
 The kit is read from `$PDK_ROOT/sky130A` and `$PDK_ROOT/sky130_fd_sc_hdll`, with the combined
@@ -58,12 +58,12 @@ A usage error exits with status 2, a miss or a failed run with status 1.
 | `library -library hdll\|hd -cells {...} [-corner C]` | writes the arcs that passed check and lists the ones left out |
 | `twin CELL [-corner C]` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd [-corner C] [-liberty FILE] [-design FILE] [-top T]` | Yosys maps tests/cases/small_design.v (a 4-bit adder and a 4-to-1 multiplexer) with the written library; exit 1 on an error, a warning or an unmapped cell |
+| `path -library hdll\|hd [-corner C] [-layer met2] [-netlist FILE] [-jobs N]` | OpenSTA times the mapped netlist with the written library and the wire_load of the layer (fanout lengths 1: 120, 2: 260 and 4: 520 um); the longest path that an input vector carries is run in ngspice on the whole netlist with each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when the wire load model's path delay is more than 10 percent from ngspice |
 | `layers -kit sky130A [-corner nom\|min\|max]` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the hdll library's units; refused for li1 and for a withheld layer |
 | `wire -cell CELL -layer L -lengths {...} [-slews {35 430}] [-corner C]` | far-end delay and transition of every arc and output edge predicted from the written library and the committed wire model, beside ladder runs, as a share of max(5 percent, 2 ps); exit 1 on a miss, and a withheld layer is refused with its reason |
 
-The command path is not built yet and stands on signoff/pending. From the shell,
-a list such as the fanout pairs may be given in braces or quotes.
+From the shell, a list such as the fanout pairs may be given in braces or quotes.
 
 ## 3. Flow
 
@@ -76,11 +76,13 @@ Each stage writes a plain Tcl dict under build/ that the next stage reads.
 | predict | build/model/CELL/CORNER.GRID.tables |
 | check | build/check/CELL/CORNER.GRID.dict |
 | library | build/lib/CORNER/elrig_LIB__CORNER.lib and its .misses list |
-| map | build/map/small_design.LIB__CORNER.v and the Yosys log under build/map/run |
+| map | build/map/small_design.LIB__CORNER.v and the Yosys log under build/map/run; `make netlists` copies the netlists to netlists/, where they are committed and held equal to the build by signoff |
+| path | build/path/LIB__CORNER/: the wire_load file, the OpenSTA scripts and logs, the SPEF and result.dict |
 | twin | build/twin/CELL.CORNER.dict |
 | wire study | models/wire/CORNER.dict (the ideal-line curve and per layer and edge the kappa and sigma coefficients, or the reason a layer is withheld), and build/study/wire_fit and wire_check dicts (`make wire-study`) |
 
-ngspice decks are rendered from templates/arc.sp, templates/pincap.sp and templates/ladder.sp.
+ngspice decks are rendered from templates/arc.sp, templates/pincap.sp, templates/ladder.sp and
+templates/path.sp.
 A ladder is the driver cell, the wire in pi sections of at most 100 um built from the tech file's
 components (sheet, width, space, area, perimeter and sidewall capacitance), with coupling to two
 quiet neighbour lines at ground, and an inv_4 receiver of the same library. Results are cached in
@@ -115,5 +117,6 @@ file's components, so they do not move.
 | reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge, made by `make reports` |
 | reports/twin_tt_025C_1v80.md | the twin terms of all six cells and a hand check of one ratio, made by `make reports` |
 | reports/wire_study_tt.md | the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio and the wire hand checks, made by `make reports` after `make wire-study` |
+| reports/path_tt_025C_1v80.md | the timed path of both libraries, each stage beside ngspice and the SPEF figure, and the hand checks of one net and one stage, made by `make reports` after `make path` |
 | reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
 | libs/ | the two libraries written at tt_025C_1v80 and wl_met2.lib, as small samples |
