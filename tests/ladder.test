@@ -206,12 +206,13 @@ test ladder-2.8 {wire: a section count that is not a positive integer is an erro
 # 2 * 37.76 + 2 * 50 / (0.14 + 0.3)) * 4 = 1220.97 fF. The inv_4 receiver's
 # pin A is 9.004 fF in the kit's tt Liberty.
 test ladder-3.1 {elmore: driver, wire and receiver by hand} -body {
-    lassign [elrig::deck::drive $driver $corner] drive own
-    set plain [elrig::ladder::elmore $corner $point]
-    set cell  [elrig::ladder::elmore $corner [dict replace $point receiver $driver]]
+    lassign [elrig::deck::drive $driver $corner] drive own fast
+    lassign [elrig::ladder::elmore $corner $point] plain plainStep
+    lassign [elrig::ladder::elmore $corner [dict replace $point receiver $driver]] cell cellStep
     list [near 1e-5 [expr {$drive * (1220.97 + 5.0 + $own) + 3.57143 * (1220.97 / 2.0 + 5.0)}] $plain] \
-         [near 1e-5 [expr {$drive * (1220.97 + 9.004 + $own) + 3.57143 * (1220.97 / 2.0 + 9.004)}] $cell]
-} -result {1 1}
+         [near 1e-5 [expr {$drive * (1220.97 + 9.004 + $own) + 3.57143 * (1220.97 / 2.0 + 9.004)}] $cell] \
+         [near 1e-5 [expr {$fast * (1220.97 + 5.0 + $own) + 3.57143 * (1220.97 / 2.0 + 5.0)}] $plainStep]
+} -result {1 1 1}
 
 test ladder-3.2 {receiver: zero, garbled or two-input receivers are errors, a small one is not} -body {
     list [failure {elrig::ladder::receiver_load $corner 0}] \
@@ -230,7 +231,7 @@ test ladder-3.3 {check_point: a missing key, a bad id or follows, and li1 are er
 } -match glob -result {{ELRIG LADDER: ladder point 1 has no receiver} {ELRIG LADDER: ladder point id 'P1' must be lower-case letters, digits and underscores} {ELRIG LADDER: ladder point 1: follows must be 0 or 1, got '2'} {ELRIG LADDER: wire length must be a positive number of um, got '0'} {ELRIG LADDER: li1 is refused:*}}
 
 # A short wire at a 100 ps slew keeps the 2 ps step; 8 mm of met1 allows a
-# step of about 60 ps. The least of them is taken, in either order.
+# step of over 20 ps. The least of them is taken, in either order.
 test ladder-3.4 {deck: the largest step is the least of the points, in either order} -body {
     set short [dict replace $point id 1 layer met1 length 100]
     set long  [dict replace $point id 2 layer met1 length 8000]
@@ -240,9 +241,9 @@ test ladder-3.4 {deck: the largest step is the least of the points, in either or
         regexp -line {^\.tran \S+ \S+ 0 (\S+)$} $text -> step
         lappend steps $step
     }
-    lassign [elrig::ladder::scale $corner $long] ramp own
+    lassign [elrig::ladder::scale $corner $long] ramp - own
     list {*}[lrange $steps 0 1] [expr {[lindex $steps 2] eq [elrig::deck::nudge [elrig::deck::step $ramp $own]]}] \
-        [expr {$own / 250.0 > 50.0}]
+        [expr {$own / 250.0 > 20.0}]
 } -result {1.97530864p 1.97530864p 1 1}
 
 # The hold takes the largest Elmore sum (the 8 mm point at 10 ps) and the

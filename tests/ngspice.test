@@ -280,8 +280,28 @@ test ngspice-4.4a {drive: the own load holds the internal nodes of a light point
     # nodes: the Elmore sum must exceed the bare 0.5 fF times the resistance
     # several times over.
     lassign [elrig::deck::drive sky130_fd_sc_hdll__a21oi_2 tt_025C_1v80] resistance own
-    expr {[elrig::deck::elmore sky130_fd_sc_hdll__a21oi_2 tt_025C_1v80 0.5] > 10.0 * $resistance * 0.5}
+    expr {[lindex [elrig::deck::elmore sky130_fd_sc_hdll__a21oi_2 tt_025C_1v80 0.5] 0] > 10.0 * $resistance * 0.5}
 } -result 1
+
+test ngspice-4.4b {drive: the step's resistance is the least fast-slew delay slope, by hand} -body {
+    # hd inv_4 cell_fall at 10 ps, the last two loads: (490.9586 - 162.9306) ps
+    # over (563.059 - 174.565) fF is 0.84436 kohm, over ln 2 gives 1.2182 kohm,
+    # under the cell_rise row's 2.64 kohm.
+    format %.4f [lindex [elrig::deck::drive sky130_fd_sc_hd__inv_4 tt_025C_1v80] 2]
+} -result 1.2182
+
+# At ss the steepest slope (hd a21oi_2 cell_rise, 46 kohm) is six times the
+# falling edge's, so a light fast point keeps a twentieth of its ramp.
+test ngspice-4.4c {timing: the step follows the fast edge, the hold the slow one} -body {
+    set cell sky130_fd_sc_hd__a21oi_2
+    set corner ss_n40C_1v44
+    lassign [elrig::deck::drive $cell $corner] slowest own fastest
+    lassign [elrig::deck::elmore $cell $corner 5.2] slow fast
+    set ramp [elrig::deck::ramp [elrig::kit::header hd $corner] 10.0]
+    lassign [elrig::deck::timing [list [list $ramp $slow $fast]]] hold step
+    list [expr {$slowest > 5.0 * $fastest}] [format %.4f $step] [format %.4f [expr {$ramp / 20.0}]] \
+        [expr {abs($hold - [elrig::deck::hold $slow $ramp]) < 1e-9}]
+} -result {1 0.8333 0.8333 1}
 
 test ngspice-4.5 {groups: points sorted by hold, so light loads share short decks} -body {
     set points {}

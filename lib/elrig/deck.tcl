@@ -123,13 +123,16 @@ proc elrig::deck::pulse {source node start ramp hold} {
 # Deck frame
 # ==============================================================================
 
-# Drive resistance (kohm) and own load (fF) of a cell, used only to size the
-# hold as ten times resistance times the sum of the point's load and the own
-# load. The resistance is the one that the steepest load slope of the kit's
-# own tables implies (delay 0.69 R C, 20 to 80 percent transition 1.39 R C),
-# and the own load is the largest intercept over slope at the fastest slew,
-# which holds the internal nodes that dominate at the lightest loads. The
-# settle measures stop any run whose hold proves too short.
+# Drive resistances (kohm) and own load (fF) of a cell, used only to size the
+# hold and the step. The hold's resistance is the one that the steepest load
+# slope of the kit's own tables implies (delay 0.69 R C, 20 to 80 percent
+# transition 1.39 R C), so that the slowest edge settles. The step's is the
+# least delay slope at the fastest slew over every arc and edge, so that the
+# fastest edge gets a fine enough step: at ss the steepest slope is 4 to 10
+# times the falling edge's (Design review record, finding R19). The own load
+# is the largest intercept over slope at the fastest slew, which holds the
+# internal nodes that dominate at the lightest loads. The settle measures
+# stop any run whose hold proves too short.
 proc elrig::deck::drive {cell corner} {
     variable drives
     if {[info exists drives($cell,$corner)]} {
@@ -140,6 +143,7 @@ proc elrig::deck::drive {cell corner} {
     set tables [elrig::kit::cell_tables $library $corner $cell]
     set most 0.0
     set own 0.0
+    set least Inf
     dict for {output timings} [dict get $tables outputs] {
         foreach timing $timings {
             foreach figure {cell_rise cell_fall rise_transition fall_transition} {
@@ -157,6 +161,10 @@ proc elrig::deck::drive {cell corner} {
                     set most [expr {max($most, $factor * $slope)}]
                 }
                 set row [lindex [dict get $timing $figure values] 0]
+                set slope [expr {([lindex $row end] - [lindex $row end-1]) / $step}]
+                if {[string match cell_* $figure] && $slope > 0.0} {
+                    set least [expr {min($least, $factor * $slope)}]
+                }
                 set slope [expr {([lindex $row 1] - [lindex $row 0]) / ([lindex $loads 1] - [lindex $loads 0])}]
                 if {$slope > 0.0} {
                     set intercept [expr {[lindex $row 0] - $slope * [lindex $loads 0]}]
@@ -165,30 +173,32 @@ proc elrig::deck::drive {cell corner} {
             }
         }
     }
-    if {$most <= 0.0} {
-        elrig::fail DECK "$cell: the kit's $library tables at $corner give no load slope to size the hold"
+    if {$most <= 0.0 || !($least < Inf)} {
+        elrig::fail DECK "$cell: the kit's $library tables at $corner give no load slope to size the hold and step"
     }
-    set drives($cell,$corner) [list $most $own]
+    set drives($cell,$corner) [list $most $own $least]
     return $drives($cell,$corner)
 }
 
-# Elmore sum (ps) of one point of a cell.
+# Elmore sums (ps) of one point of a cell: {hold step}, from the hold's and
+# the step's drive resistance.
 proc elrig::deck::elmore {cell corner load} {
-    lassign [drive $cell $corner] resistance own
-    return [expr {$resistance * ($load + $own)}]
+    lassign [drive $cell $corner] slowest own fastest
+    return [list [expr {$slowest * ($load + $own)}] [expr {$fastest * ($load + $own)}]]
 }
 
-# Hold and largest step of a deck from its points' {ramp elmore} pairs: the
-# hold of the largest of each, the least step of any point.
+# Hold and largest step of a deck from its points' {ramp hold_elmore
+# step_elmore} triples: the hold of the largest ramp and hold Elmore sum, the
+# least step of any point.
 proc elrig::deck::timing {scales} {
     set elmore  0.0
     set longest 0.0
     set step    Inf
-    foreach pair $scales {
-        lassign $pair ramp own
-        set elmore  [expr {max($elmore, $own)}]
+    foreach scale $scales {
+        lassign $scale ramp slow fast
+        set elmore  [expr {max($elmore, $slow)}]
         set longest [expr {max($longest, $ramp)}]
-        set step    [expr {min($step, [step $ramp $own])}]
+        set step    [expr {min($step, [step $ramp $fast])}]
     }
     return [list [hold $elmore $longest] $step]
 }
@@ -201,7 +211,7 @@ proc elrig::deck::setup {cell corner points} {
     set header [elrig::kit::header [elrig::kit::library $cell] $corner]
     set facts  [elrig::kit::corner $corner]
     set scales [lmap point $points {
-        list [ramp $header [dict get $point slew]] [elmore $cell $corner [dict get $point load]]
+        list [ramp $header [dict get $point slew]] {*}[elmore $cell $corner [dict get $point load]]
     }]
     return [list $header $facts {*}[timing $scales]]
 }
@@ -369,8 +379,8 @@ proc elrig::deck::groups {cell corner points {size 24}} {
     set items {}
     foreach point $points {
         set ramp [ramp $header [dict get $point slew]]
-        set own  [elmore $cell $corner [dict get $point load]]
-        lappend items [list [hold $own $ramp] [step $ramp $own] $point]
+        lassign [elmore $cell $corner [dict get $point load]] slow fast
+        lappend items [list [hold $slow $ramp] [step $ramp $fast] $point]
     }
     return [pack $items $size]
 }

@@ -155,22 +155,26 @@ proc elrig::ladder::receiver_load {corner receiver} {
     return [dict get $inputs A capacitance]
 }
 
-# Elmore sum (ps) of the driver, the wire and the receiver. It sizes the hold
-# and the step only.
+# Elmore sums (ps) of the driver, the wire and the receiver, {hold step}, from
+# the hold's and the step's drive resistance. They size the hold and the step
+# only.
 proc elrig::ladder::elmore {corner point} {
-    lassign [elrig::deck::drive [dict get $point cell] $corner] drive own
+    lassign [elrig::deck::drive [dict get $point cell] $corner] slowest own fastest
     set wire [totals [components [record] [dict get $point layer]] [dict get $point length]]
     set resistance  [expr {[dict get $wire resistance] / 1000.0}]
     set capacitance [dict get $wire capacitance]
     set receiver    [receiver_load $corner [dict get $point receiver]]
-    return [expr {$drive * ($capacitance + $receiver + $own) + $resistance * ($capacitance / 2.0 + $receiver)}]
+    set line [expr {$resistance * ($capacitance / 2.0 + $receiver)}]
+    return [lmap drive [list $slowest $fastest] {
+        expr {$drive * ($capacitance + $receiver + $own) + $line}
+    }]
 }
 
-# Ramp (ps) and Elmore sum (ps) of one point.
+# Ramp (ps) and Elmore sums (ps) of one point.
 proc elrig::ladder::scale {corner point} {
     check_point $point
     set header [elrig::kit::header [elrig::kit::library [dict get $point cell]] $corner]
-    return [list [elrig::deck::ramp $header [dict get $point slew]] [elmore $corner $point]]
+    return [list [elrig::deck::ramp $header [dict get $point slew]] {*}[elmore $corner $point]]
 }
 
 proc elrig::ladder::describe {point} {
@@ -360,9 +364,9 @@ proc elrig::ladder::groups {corner points {size 6}} {
             elrig::fail LADDER "ladder point id $id is given twice"
         }
         lappend seen $id
-        lassign [scale $corner $point] ramp own
+        lassign [scale $corner $point] ramp slow fast
         dict lappend cells [dict get $point cell] \
-            [list [elrig::deck::hold $own $ramp] [elrig::deck::step $ramp $own] $point]
+            [list [elrig::deck::hold $slow $ramp] [elrig::deck::step $ramp $fast] $point]
     }
     set groups {}
     dict for {cell items} $cells {
