@@ -2,6 +2,7 @@
 # Makefile: chains elrig stages for the written libraries
 # ------------------------------------------------------------------------------
 CORNER  ?= tt_025C_1v80
+CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 JOBS    ?= auto
 BUDGET  ?= 9
 UNSEEN  ?= 32
@@ -14,8 +15,10 @@ HDLL_CELLS := $(addprefix sky130_fd_sc_hdll__,$(CELLS))
 HD_CELLS   := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
 # The sample that CI characterises afresh: one cell of each class (one stage,
-# two stages) in each library. It is a fixed list, never drawn per commit.
-SAMPLE := sky130_fd_sc_hdll__nand2_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+# two stages) in each library, at the slow corner. It is a fixed list, never
+# drawn per commit.
+SAMPLE        := sky130_fd_sc_hdll__nand2_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+SAMPLE_CORNER := ss_n40C_1v44
 
 # The wire sample that CI checks against fresh ladder runs: cell, layer and
 # lengths in um, at the unseen slews of elrig wire. A fixed list.
@@ -28,7 +31,7 @@ WIRE_SAMPLE := \
 WIRE_LENGTHS := 1500 6000
 WIRE_STUDY   := tclsh scripts/wire_study.tcl
 
-.PHONY: all characterise sample lib map netlists path wire wire-study unit signoff pending reports test clean
+.PHONY: all characterise sample lib map netlists path path-long wire wire-study unit signoff pending reports test clean
 
 all: lib
 
@@ -48,22 +51,25 @@ characterise:
 # fit must agree with the committed model within the interpolation share.
 sample:
 	@for cell in $(SAMPLE); do \
-	    $(STAGE) "probe $$cell" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $(CORNER) -jobs $(JOBS) || exit 1; \
-	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
-	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	    $(STAGE) "probe $$cell" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $(SAMPLE_CORNER) -jobs $(JOBS) || exit 1; \
+	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(SAMPLE_CORNER) || exit 1; \
+	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(SAMPLE_CORNER) -jobs $(JOBS) || exit 1; \
 	done
-	@$(STAGE) "compare models" $(MODELS) compare $(CORNER) $(SAMPLE)
+	@$(STAGE) "compare models" $(MODELS) compare $(SAMPLE_CORNER) $(SAMPLE)
 
-# Libraries from the committed models: each model is predicted afresh on its
-# own grid and written with the arcs that passed its check.
+# Libraries of every corner from the committed models: each model is
+# predicted afresh on its own grid and written with the arcs that passed its
+# check.
 lib:
-	@$(STAGE) "import models" $(MODELS) import $(CORNER) $(HDLL_CELLS) $(HD_CELLS)
-	@for cell in $(HDLL_CELLS) $(HD_CELLS); do \
-	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
+	@for corner in $(CORNERS); do \
+	    $(STAGE) "import models $$corner" $(MODELS) import $$corner $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
+	    for cell in $(HDLL_CELLS) $(HD_CELLS); do \
+	        $(STAGE) "predict $$cell $$corner" $(ELRIG) predict -cell $$cell -corner $$corner || exit 1; \
+	    done; \
+	    $(STAGE) "library hdll $$corner" $(ELRIG) library -library hdll -corner $$corner -cells "$(HDLL_CELLS)" || exit 1; \
+	    $(STAGE) "library hd $$corner" $(ELRIG) library -library hd -corner $$corner -cells "$(HD_CELLS)" || exit 1; \
 	done
 	@$(STAGE) "predict sky130_fd_sc_hdll__nand2_2 on the hd grid" $(ELRIG) predict -cell sky130_fd_sc_hdll__nand2_2 -grid hd -corner $(CORNER)
-	@$(STAGE) "library hdll" $(ELRIG) library -library hdll -corner $(CORNER) -cells "$(HDLL_CELLS)"
-	@$(STAGE) "library hd" $(ELRIG) library -library hd -corner $(CORNER) -cells "$(HD_CELLS)"
 
 map:
 	@$(STAGE) "map hdll" $(ELRIG) map -library hdll -corner $(CORNER)
@@ -74,14 +80,17 @@ map:
 netlists: map
 	cp build/map/small_design.hdll__$(CORNER).v build/map/small_design.hd__$(CORNER).v netlists/
 
-# The timed path of each library's mapped netlist against ngspice. A miss
-# of 10 percent fails.
+# Timed paths of the mapped small design and of the gate chain in each
+# library against ngspice. A miss of 10 percent on any endpoint fails.
 path:
-	@$(STAGE) "path hdll" $(ELRIG) path -library hdll -corner $(CORNER) -jobs $(JOBS)
-	@$(STAGE) "path hd" $(ELRIG) path -library hd -corner $(CORNER) -jobs $(JOBS)
+	@for design in small_design chain; do \
+	    for library in hdll hd; do \
+	        $(STAGE) "path $$design $$library" $(ELRIG) path -library $$library -design $$design -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	    done; \
+	done
 
 # Wire-loaded delays of the sample, predicted from the written libraries and
-# the committed wire model, against ladder runs. A miss fails. The last two
+# the committed wire model, against ladder runs. A miss fails. The last three
 # are the planted faults' own commands, run here on the clean build.
 wire:
 	@for item in $(WIRE_SAMPLE); do \
@@ -90,10 +99,16 @@ wire:
 	done
 	@$(STAGE) "wire fault arc met4" $(ELRIG) wire -cell sky130_fd_sc_hdll__buf_8 -layer met4 -lengths 8000
 	@$(STAGE) "wire fault arc met2" $(ELRIG) wire -cell sky130_fd_sc_hdll__inv_4 -layer met2 -lengths 8000
+	@$(STAGE) "wire fault arc met5" $(ELRIG) wire -cell sky130_fd_sc_hd__mux2_1 -layer met5 -lengths 2000
 
 # The wire study: terms fitted per layer on inv_4 and buf_8 ladders, then
 # every written cell on every layer at unseen lengths and slews. It runs
 # outside CI and rewrites models/wire.
+# The small design at four times the fanout lengths, for the report. It runs
+# outside CI.
+path-long:
+	@$(STAGE) "path small_design hd, four times the lengths" $(ELRIG) path -library hd -design small_design -corner $(CORNER) -fanout "1 480 2 1040 4 2080" -jobs $(JOBS)
+
 wire-study:
 	@$(STAGE) "wire fit" $(WIRE_STUDY) fit $(CORNER) $(JOBS)
 	@$(STAGE) "wire check" $(WIRE_STUDY) check $(CORNER) $(JOBS) $(HDLL_CELLS) $(HD_CELLS)
@@ -111,7 +126,9 @@ pending:
 # Reports from the built models and checks; they run ngspice for the twin
 # hand check, so they stay out of the test chain.
 reports:
-	tclsh scripts/accuracy_report.tcl $(CORNER) reports/accuracy_$(CORNER).md $(HDLL_CELLS) $(HD_CELLS)
+	for corner in $(CORNERS); do \
+	    tclsh scripts/accuracy_report.tcl $$corner reports/accuracy_$$corner.md $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
+	done
 	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
 	tclsh scripts/wire_report.tcl $(CORNER) reports/wire_study_tt.md
 	tclsh scripts/path_report.tcl $(CORNER) reports/path_$(CORNER).md

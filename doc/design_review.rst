@@ -50,8 +50,10 @@ taken into the architecture, and the test, run or pending row that covers it.
        wire dwarfs the driver.
      - high
      - Wire-loaded delays are computed from the written Liberty. The fault's arc
-       is a long met5 or met4 rise arc where the twins differ by twice the bound.
-     - Open: elrig:fault:twin_drive_resistance on signoff/pending.
+       is a met5 or met4 rise arc of 2 mm or more, chosen from the twin
+       comparison. The choice rule was changed by R28.
+     - The [[fault]] entry twin_drive_resistance in signoff/elrig_hd.toml
+       (hd mux2_1 A0 on 2 mm of met5).
    * - R4
      - Driver terms mix pF and fF, giving a time constant 1000 times too long.
      - medium
@@ -235,11 +237,16 @@ ran short ngspice cases on one core. Six findings were shown.
        0.86 percent and transition 1.24 percent off a 0.05 ps run, past the
        time-step share of 0.5 percent.
      - high
-     - Open for ss and ff: the step's Elmore sum takes the fast-slew slope.
-       At tt the light-load fast-slew points keep a twentieth of the ramp:
-       hd inv_4, nand2_2, a21oi_2 and clkbuf_16 and hdll nand2_2 at 10 ps
-       and 5 to 60 fF read within 0.27 percent of a 0.05 ps run.
-     - elrig:review:step_rule_corners on signoff/pending.
+     - The step's Elmore sum takes the least delay slope at the fastest slew
+       over every arc and edge, and the hold keeps the steepest slope. The
+       case as written did not reproduce in the current code (hd inv_4 at
+       5.2 fF and 10 ps already had a 0.83 ps step at ss), but the old rule
+       gave hd a21oi_2 A1 a 2.63 ps step and hdll mux2_1 A0 a 4.40 ps step
+       at 10 ps and ss. Against 0.05 ps runs they read -0.21 and -0.27
+       percent, inside the share, and under the new rule both get 0.83 ps.
+       The committed tt models were made with the earlier rule.
+     - tests/ngspice.test ngspice-4.4b and ngspice-4.4c; the ss and ff
+       models of ``make characterise``.
    * - R20
      - rho took the table's slope at the input slew, which grows with the
        ramp while the wire's spread does not: inv_4 falling on 1.5 mm of
@@ -280,3 +287,81 @@ ran short ngspice cases on one core. Six findings were shown.
      - low
      - Open, with R22.
      - elrig:review:refinement_edges on signoff/pending.
+
+3. Review of the timed path
+---------------------------
+
+The timed path as first built (one path of the mapped small design, its
+nets as OpenSTA's balanced trees of ladders, the SPEF figure beside it) and
+the planted twin fault were reviewed by one reviewer who had only the
+requirements and the architecture, who reran OpenSTA on the written
+libraries with scaled tables and wire loads and wrote a SPEF of the trees
+independently (4283.2 ps, as the build's). Five findings were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R25
+     - Only the longest path was held to the bound, so doubling mux2_1's
+       tables moved only the path to y (947 to 1941 ps) and passed. Yosys
+       maps the small design to inv_4, nand2_2, a21oi_2 and mux2_1 only,
+       so buf_8 and clkbuf_16 lay on no path.
+     - medium
+     - Every endpoint's longest path that an input vector carries is held
+       to the bound. A second netlist, the gate chain of inv_4, nand2_2,
+       a21oi_2, mux2_1, buf_8 and clkbuf_16 with nets of fanout 1, 2, 4 and
+       5 (tests/cases/chain.v), is timed in both libraries.
+     - ``make path`` in CI (four runs); tests/path.test path-5.7 to
+       path-5.11; reports/path_tt_025C_1v80.md.
+   * - R26
+     - At the brief's fanout lengths the wires' resistance is about 1
+       percent of a path: the wire_load resistance times 0 or 5 still
+       passes.
+     - medium
+     - None in the gate: the resistance of a met2 wire of 120 to 520 um is
+       small beside the drivers, and the wire model's resistance is held
+       by the wire checks of 0.5 to 8 mm in CI and in the wire study. The
+       small design was also run once at four times the lengths (480, 1040
+       and 2080 um): every path passed, worst +7.32 percent, with the far
+       ends' wire delays 444 ps of the 15.3 ns path in ngspice.
+     - reports/path_tt_025C_1v80.md, section on longer wires
+       (``make path-long``).
+   * - R27
+     - OpenSTA puts each balanced branch's capacitance, lumped, at its
+       sink, so its wire delays read higher than the ladders' (4.8 ps
+       against 2.85 ps on one net), and the gap grows with length.
+     - medium
+     - The report says so. At four times the lengths OpenSTA's wire
+       delays summed 826 ps against ngspice's 444 ps on the longest path,
+       and the path stayed within +3.31 percent.
+     - reports/path_tt_025C_1v80.md.
+   * - R28
+     - The fault's arc rule (twins' delays differ by twice the bound) finds
+       no arc at tt: the widest is hd nand2_2 A on 2 mm of met5 at -8.0
+       percent, whose Rd ratio is 1.035, so the planted fault moves it by
+       only 0.88 of the bound.
+     - high
+     - The arc is the met5 or met4 rise arc whose twins differ beyond the
+       bound on 2 mm and whose rise Rd ratio lies farthest from 1: hd
+       mux2_1 A0 on met5 (twins -6.2 percent apart, Rd ratio 0.872). On a
+       patched copy its rise arc read 2.98 and 2.80 of the bound at 35 and
+       430 ps, against 0.12 on the clean build, so the catch holds
+       whatever the clean error within the bound.
+     - [[fault]] twin_drive_resistance in signoff/elrig_hd.toml; section 4
+       of reports/twin_tt_025C_1v80.md; ``make wire`` runs the command on
+       the clean build.
+   * - R29
+     - No net had a fanout above 3, so the wire_load slope and the fanout-4
+       pair were never read, and with the brief's pairs the last-pair slope
+       equals the last length over its fanout.
+     - low
+     - The chain has nets of fanout 4 and 5 (past the last pair, by the
+       slope), and the slope is checked on pairs where the two readings
+       differ (120 against 125).
+     - tests/path.test path-5.11 and path-5.12; ``make path``.

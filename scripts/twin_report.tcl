@@ -73,57 +73,56 @@ set handRows [list \
 # Wire-loaded rise delays of both twins from their written libraries, at one
 # measured input slew so that both see the same ramp
 set wireModel   [elrig::wire::load_model $corner]
-set boundShare  2.0
 set wireSlew    35.0
 set wireLayers  {met5 met4}
-set wireLengths {2000 4000 8000}
+set wireLength  2000
 set written [dict create hdll [elrig::wire::written hdll $corner] hd [elrig::wire::written hd $corner]]
 set derates [dict create hdll [elrig::twin::derate hdll $corner] hd [elrig::twin::derate hd $corner]]
 set wireRows {}
-set widest {}
-set reached {}
-foreach length $wireLengths {
-    foreach layer $wireLayers {
-        set terms [elrig::wire::terms $wireModel $layer $corner]
-        foreach cell $cells {
-            set twin [elrig::kit::twin $cell]
-            foreach related [dict keys [dict get [elrig::twin::compare $cell $corner] arcs]] {
-                set delays {}
-                foreach library {hdll hd} name [list $cell $twin] {
-                    set slew [expr {$wireSlew / [dict get $derates $library]}]
-                    lappend delays [dict get [elrig::wire::estimate [dict get $written $library] $name $related rise \
-                        $slew $layer $length $terms] far_delay]
-                }
-                lassign $delays hdllDelay hdDelay
-                set share [elrig::fit::share $hdllDelay $hdDelay $elrig::wire::bound_percent $elrig::wire::bound_ps]
-                set row [dict create cell $cell twin $twin related $related layer $layer length $length \
-                    hdll $hdllDelay hd $hdDelay difference [expr {100.0 * ($hdllDelay - $hdDelay) / $hdDelay}] share $share]
-                lappend wireRows [format "| %s | %s | %s | %d | %.1f | %.1f | %+.1f%% | %.2f |" $cell $related $layer $length \
-                    $hdllDelay $hdDelay [dict get $row difference] [expr {abs($share)}]]
-                if {$widest eq "" || abs($share) > abs([dict get $widest share])} {
-                    set widest $row
-                }
-                if {abs($share) >= $boundShare && ($reached eq "" || abs($share) > abs([dict get $reached share]))} {
-                    set reached $row
-                }
+set candidates {}
+foreach layer $wireLayers {
+    set terms [elrig::wire::terms $wireModel $layer $corner]
+    foreach cell $cells {
+        set twin [elrig::kit::twin $cell]
+        set compared [elrig::twin::compare $cell $corner]
+        foreach related [dict keys [dict get $compared arcs]] {
+            set delays {}
+            foreach library {hdll hd} name [list $cell $twin] {
+                set slew [expr {$wireSlew / [dict get $derates $library]}]
+                lappend delays [dict get [elrig::wire::estimate [dict get $written $library] $name $related rise \
+                    $slew $layer $wireLength $terms] far_delay]
+            }
+            lassign $delays hdllDelay hdDelay
+            set share [elrig::fit::share $hdllDelay $hdDelay $elrig::wire::bound_percent $elrig::wire::bound_ps]
+            set ratio [lindex [dict get $compared arcs $related edges rise Rd] 2]
+            set row [dict create cell $cell twin $twin related $related layer $layer length $wireLength \
+                hdll $hdllDelay hd $hdDelay difference [expr {100.0 * ($hdllDelay - $hdDelay) / $hdDelay}] share $share ratio $ratio]
+            lappend wireRows [format "| %s | %s | %s | %d | %.1f | %.1f | %+.1f%% | %.2f | %.3f |" $cell $related $layer $wireLength \
+                $hdllDelay $hdDelay [dict get $row difference] [expr {abs($share)}] $ratio]
+            if {abs($share) > 1.0} {
+                lappend candidates $row
             }
         }
     }
-    if {$reached ne ""} {
-        break
-    }
 }
 
-# Arc for the twin drive-resistance fault
-if {$reached ne ""} {
-    set choice [format "The twin drive-resistance fault is fixed on %s arc %s, rise edge, on %d um of %s, where the
-twins differ by %+.1f percent (%.2f times the bound)." [dict get $reached twin] [dict get $reached related] \
-        [dict get $reached length] [dict get $reached layer] [dict get $reached difference] [expr {abs([dict get $reached share])}]]
+# Arc for the twin drive-resistance fault: of the rise arcs whose twins
+# differ beyond the bound, the one whose drive resistances differ most
+set chosen {}
+foreach row $candidates {
+    if {$chosen eq "" || abs(1.0 - [dict get $row ratio]) > abs(1.0 - [dict get $chosen ratio])} {
+        set chosen $row
+    }
+}
+if {$chosen ne ""} {
+    set choice [format "Of the rise arcs whose twins differ beyond the bound on %d um, the twin drive-resistance
+fault takes the one whose rise Rd ratio (section 2) lies farthest from 1: %s arc %s on %s,
+with twins %+.1f percent apart (%.2f times the bound) and an Rd ratio of %.3f." $wireLength \
+        [dict get $chosen twin] [dict get $chosen related] [dict get $chosen layer] [dict get $chosen difference] \
+        [expr {abs([dict get $chosen share])}] [dict get $chosen ratio]]
 } else {
-    set choice [format "No rise arc differs by at least twice the bound at [join [lrange $wireLengths 0 end-1] {, }] or [lindex $wireLengths end] um.
-The widest is %s arc %s on %d um of %s, at %+.1f percent (%.2f times the bound).
-No arc is named for the twin drive-resistance fault." [dict get $widest twin] [dict get $widest related] [dict get $widest length] \
-        [dict get $widest layer] [dict get $widest difference] [expr {abs([dict get $widest share])}]]
+    set choice "No rise arc on $wireLength um of met5 or met4 has twins that differ beyond the bound, so no arc
+is named for the twin drive-resistance fault."
 }
 
 set text "# Twin comparison, $corner
@@ -167,15 +166,14 @@ is given for comparison.
 The rise delay at the far end of a met5 and a met4 wire is predicted by the wire model for each
 arc of both twins, from each twin's written library and the committed wire terms, with the
 library's own inv_4 as receiver. The input slew is [format %.0f $wireSlew] ps of measured time on both twins
-(table slews [format %.2f [expr {$wireSlew / [dict get $derates hdll]}]] ps hdll and [format %.2f [expr {$wireSlew / [dict get $derates hd]}]] ps hd). Wires are [expr {[lindex $wireLengths 0] / 1000}] mm long, and longer
-wires are taken only when no arc differs by [format %.0f $boundShare] times the bound of [format %.0f $elrig::wire::bound_percent] percent or [format %.0f $elrig::wire::bound_ps] ps at
-the shorter length. The difference is hdll over hd less one, and its share is taken of the bound
-on the hd delay.
+(table slews [format %.2f [expr {$wireSlew / [dict get $derates hdll]}]] ps hdll and [format %.2f [expr {$wireSlew / [dict get $derates hd]}]] ps hd), and the wires are [expr {$wireLength / 1000}] mm long.
+The difference is hdll over hd less one, and its share is taken of the bound of [format %.0f $elrig::wire::bound_percent] percent or
+[format %.0f $elrig::wire::bound_ps] ps on the hd delay. The rise Rd ratio of section 2 is repeated beside it.
 
-The delays and their difference are given below for every length taken.
+The delays and their difference are given below.
 
-| hdll cell | arc | layer | length (um) | hdll delay (ps) | hd delay (ps) | difference | share of the bound |
-|---|---|---|---|---|---|---|---|
+| hdll cell | arc | layer | length (um) | hdll delay (ps) | hd delay (ps) | difference | share of the bound | Rd ratio, rise |
+|---|---|---|---|---|---|---|---|---|
 [join $wireRows \n]
 
 $choice

@@ -226,6 +226,51 @@ test path-5.6 {through: report_checks options pin every edge} -body {
     elrig::path::through [elrig::path::stages $tinyPath $netlist $nets]
 } -result {-rise_from [get_ports a] -rise_through [get_pins u1/A] -fall_through [get_pins u1/Y] -fall_through [get_pins u2/A] -rise_through [get_pins u2/Y] -rise_to [get_ports y]}
 
+test path-5.7 {choose: every endpoint gets its longest carried path} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    set toZ [dict create start a end z arrival 2.0 pins [list [pin a rise in fanout 2] \
+        [pin u3/A rise sky130_fd_sc_hd__inv_4] [pin u3/Y fall sky130_fd_sc_hd__inv_4 fanout 1] [pin z fall out]]]
+    lassign [elrig::path::choose [elrig::path::longest [list $toZ $tinyPath]] $netlist $nets] chosen unreached
+    list [lmap entry $chosen {dict get $entry path end}] $unreached
+} -result {{y z} {}}
+
+test path-5.8 {choose: an endpoint with no carried path is named, the rest are timed} -body {
+    set netlist [elrig::path::read_netlist $tiny tiny]
+    set nets [elrig::path::connect $netlist $hdCells]
+    # A rising a never raises the nand2's output, so the listed path to y is false
+    set falseY [dict create start a end y arrival 9.0 pins [list [pin a rise in fanout 2] \
+        [pin u1/A rise sky130_fd_sc_hd__nand2_2] [pin u1/Y rise sky130_fd_sc_hd__nand2_2 fanout 1] \
+        [pin u2/A rise sky130_fd_sc_hd__inv_4] [pin u2/Y fall sky130_fd_sc_hd__inv_4 fanout 1] [pin y fall out]]]
+    set toZ [dict create start a end z arrival 2.0 pins [list [pin a rise in fanout 2] \
+        [pin u3/A rise sky130_fd_sc_hd__inv_4] [pin u3/Y fall sky130_fd_sc_hd__inv_4 fanout 1] [pin z fall out]]]
+    lassign [elrig::path::choose [list $falseY $toZ] $netlist $nets] chosen unreached
+    list [lmap entry $chosen {dict get $entry path end}] $unreached
+} -result {z {{y: none of its 1 listed paths is carried by an input vector}}}
+
+test path-5.9 {choose: no carried path at all fails} -body {
+    set netlist [elrig::path::read_netlist $reconverging reconverging]
+    set nets [elrig::path::connect $netlist $hdCells]
+    set path [dict create start a end y arrival 2.0 pins [list [pin a rise in fanout 2] \
+        [pin u2/A rise sky130_fd_sc_hd__nand2_2] [pin u2/Y fall sky130_fd_sc_hd__nand2_2 fanout 1] [pin y fall out]]]
+    failure {elrig::path::choose [list $path] $netlist $nets}
+} -result {ELRIG PATH: none of the 1 reported paths is carried by an input vector}
+
+test path-5.10 {netlist_text: the chain takes each cell's twin in hdll} -body {
+    set text [elrig::path::netlist_text chain hdll tt_025C_1v80]
+    list [regexp {sky130_fd_sc_hd__} $text] [lsort -unique [regexp -all -inline {sky130_fd_sc_hdll__\w+} $text]]
+} -result {0 {sky130_fd_sc_hdll__a21oi_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hdll__clkbuf_16 sky130_fd_sc_hdll__inv_4 sky130_fd_sc_hdll__mux2_1 sky130_fd_sc_hdll__nand2_2}}
+
+test path-5.11 {chain: fanouts 1, 2, 4 and 5 on its path nets} -body {
+    set netlist [elrig::path::read_netlist [elrig::path::netlist_text chain hd tt_025C_1v80] chain]
+    set nets [elrig::path::connect $netlist [concat $hdCells sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_16]]
+    lmap net {n1 n2 n3 n4 n5 y} {llength [dict get $nets $net sinks]}
+} -result {1 2 4 5 1 1}
+
+test path-5.12 {wireload_slope: the last two pairs, where it differs from length over fanout} -body {
+    list [elrig::layers::wireload_slope {1 100 2 260 4 500}] [elrig::layers::wireload_slope {1 120 2 260 4 520}]
+} -result {120.0 130.0}
+
 # ==============================================================================
 # ngspice figures
 # ==============================================================================

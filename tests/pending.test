@@ -60,7 +60,16 @@ test pending-3.1 {a miss with its row is in order} -body {
 test pending-3.2 {a miss without a row, and a row without a miss, are both problems} -body {
     set rows [elrig::check::pending_rows "elrig:arc:c/B/tt   model misses by a little"]
     elrig::check::miss_rows $rows {"c/A/tt: worst 1.12 of the bound"}
-} -result {{elrig:arc:c/A/tt misses (worst 1.12 of the bound) and is not on the pending list} {elrig:arc:c/B/tt stands on the pending list but the arc no longer misses}}
+} -result {{elrig:arc:c/A/tt misses (worst 1.12 of the bound) and is not on the pending list} {elrig:arc:c/B/tt stands on the pending list but no longer misses}}
+
+test pending-3.2a {a cell left out stands as its configuration's present row} -body {
+    set rows [elrig::check::pending_rows "elrig_hd:liberty:sky130_fd_sc_hd__mux2_1/ff/present   left out at ff\nelrig_hdll:liberty:sky130_fd_sc_hdll__inv_4/ss/present   left out at ss"]
+    elrig::check::miss_rows $rows {"sky130_fd_sc_hd__mux2_1/ff: not predicted and checked on the hd grid"}
+} -result {{elrig_hdll:liberty:sky130_fd_sc_hdll__inv_4/ss/present stands on the pending list but no longer misses}}
+
+test pending-3.2b {a cell left out without its row is a problem} -body {
+    elrig::check::miss_rows {} {"sky130_fd_sc_hdll__mux2_1/ss: no arc passed its check, so the cell is left out"}
+} -result {{elrig_hdll:liberty:sky130_fd_sc_hdll__mux2_1/ss/present misses (no arc passed its check, so the cell is left out) and is not on the pending list}}
 
 test pending-3.3 {a garbled miss line is an error} -body {
     elrig::check::miss_rows {} {"c-A-tt worst 1.12"}

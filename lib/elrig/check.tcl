@@ -147,6 +147,7 @@ proc elrig::check {args} {
     set options [options check {-cell REQUIRED -unseen 16 -corner tt_025C_1v80 -seed 1 -jobs auto -grid {}} $args]
     set cell   [dict get $options -cell]
     set corner [dict get $options -corner]
+    elrig::kit::corner $corner
     set count  [integer check -unseen [dict get $options -unseen] 1 200]
     set seed   [integer check -seed [dict get $options -seed] 1 2147483647]
     set grid   [dict get $options -grid]
@@ -319,17 +320,22 @@ proc elrig::check::miss_rows {rows misses} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^(\S+/\S+/\S+): (.+)$} $line -> item text]} {
+        if {[regexp {^([^/\s]+)/([^/\s]+)/([^/\s]+): (.+)$} $line -> cell arc corner text]} {
+            set key elrig:arc:$cell/$arc/$corner
+        } elseif {[regexp {^([^/\s]+)/([^/\s]+): (.+)$} $line -> cell corner text]} {
+            set key elrig_[elrig::kit::library $cell]:liberty:$cell/$corner/present
+        } else {
             elrig::fail CHECK "unreadable miss line: $line"
         }
-        dict set wanted elrig:arc:$item $text
-        if {![dict exists $rows elrig:arc:$item]} {
-            lappend problems "elrig:arc:$item misses ($text) and is not on the pending list"
+        dict set wanted $key $text
+        if {![dict exists $rows $key]} {
+            lappend problems "$key misses ($text) and is not on the pending list"
         }
     }
-    foreach key [dict keys $rows elrig:arc:*] {
-        if {![dict exists $wanted $key]} {
-            lappend problems "$key stands on the pending list but the arc no longer misses"
+    foreach key [dict keys $rows] {
+        if {([string match elrig:arc:* $key] || [regexp {^elrig_\w+:liberty:[^/]+/[^/]+/present$} $key])
+                && ![dict exists $wanted $key]} {
+            lappend problems "$key stands on the pending list but no longer misses"
         }
     }
     return $problems

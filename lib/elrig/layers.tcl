@@ -671,6 +671,7 @@ proc elrig::wireload {args} {
     if {$library ni {hdll hd}} {
         fail USAGE "wireload: -library must be hdll or hd, got '$library'"
     }
+    elrig::kit::corner [dict get $options -lib_corner]
 
     # A layer without a wire model, or whose wire model is withheld, gets no
     # wire_load group

@@ -653,6 +653,7 @@ proc elrig::library {args} {
     set options [options library {-library REQUIRED -corner tt_025C_1v80 -cells REQUIRED -out {}} $args]
     set library [dict get $options -library]
     set corner  [dict get $options -corner]
+    elrig::kit::corner $corner
     if {$library ni {hdll hd}} {
         fail USAGE "library: -library must be hdll or hd, got '$library'"
     }
@@ -719,6 +720,7 @@ proc elrig::liberty::cell_record {cell library corner} {
             rise_transition [dict get $arc rise_transition] fall_transition [dict get $arc fall_transition]]
     }
     if {![dict size $outputs]} {
+        lappend misses "$cell/$corner: no arc passed its check, so the cell is left out"
         return [list {} $misses]
     }
 

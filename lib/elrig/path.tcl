@@ -2,7 +2,7 @@
 # path.tcl: timed path of a mapped netlist against ngspice
 # ------------------------------------------------------------------------------
 namespace eval elrig::path {
-    variable top          small_design
+    variable designs      {small_design mapped chain tests/cases/chain.v}
     variable fanout       {1 120 2 260 4 520}
     variable transition   100.0
     variable load         10.0
@@ -795,44 +795,75 @@ proc elrig::path::spef_pin {entry} {
 # ==============================================================================
 
 proc elrig::path {args} {
-    variable path::top
-    set options [options path {-library REQUIRED -corner tt_025C_1v80 -layer met2 -netlist {} -jobs auto} $args]
+    set options [options path {-library REQUIRED -corner tt_025C_1v80 -layer met2 -design small_design -fanout {} -jobs auto} $args]
     set library [dict get $options -library]
     set corner  [dict get $options -corner]
     set layer   [dict get $options -layer]
+    set design  [dict get $options -design]
     if {$library ni {hdll hd}} {
         fail USAGE "path: -library must be hdll or hd, got '$library'"
     }
+    if {![dict exists $elrig::path::designs $design]} {
+        fail USAGE "path: -design must be one of [join [dict keys $elrig::path::designs] {, }], got '$design'"
+    }
     elrig::kit::corner $corner
+    set fanout [dict get $options -fanout]
+    if {$fanout eq ""} {
+        set fanout $elrig::path::fanout
+    }
+    set pairs [elrig::layers::fanout_pairs $fanout]
     set liberty [elrig::wire::library_path $library $corner]
-    set netlistPath [dict get $options -netlist]
-    if {$netlistPath eq ""} {
-        set netlistPath [file join $elrig::root build map $top.${library}__$corner.v]
+    if {![file readable $liberty]} {
+        fail INPUT "path: cannot read $liberty (run 'make lib' first)"
     }
-    foreach path [list $liberty $netlistPath] {
-        if {![file readable $path]} {
-            fail INPUT "path: cannot read $path (run 'make lib map' first)"
-        }
-    }
-    set result [elrig::path::run $library $corner $layer $liberty $netlistPath [dict get $options -jobs]]
+    set result [elrig::path::run $library $corner $layer $design $pairs $liberty [dict get $options -jobs]]
     set lines [elrig::path::report $result]
     if {![dict get $result pass]} {
-        fail MISS "[join $lines \n]\npath: the path delay misses the bound of 10 percent"
+        fail MISS "[join $lines \n]\npath: a path delay misses the bound of 10 percent"
     }
     return [join $lines \n]
 }
 
-proc elrig::path::run {library corner layer liberty netlistPath jobs} {
-    variable top
-    variable fanout
+# The netlist of a design in the library's cells: the mapped netlist of the
+# build, or a test netlist written in hd cells with each cell's twin taken
+# for hdll.
+proc elrig::path::netlist_text {design library corner} {
+    variable designs
+    set source [dict get $designs $design]
+    if {$source eq "mapped"} {
+        set path [file join $elrig::root build map $design.${library}__$corner.v]
+        if {![file readable $path]} {
+            elrig::fail INPUT "path: cannot read $path (run 'make map' first)"
+        }
+        return [elrig::read_text $path]
+    }
+    set text [elrig::read_text [file join $elrig::root $source]]
+    if {$library eq "hd"} {
+        return $text
+    }
+    set names {}
+    foreach cell [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]] {
+        lappend names $cell [elrig::kit::twin $cell]
+    }
+    return [string map $names $text]
+}
+
+proc elrig::path::run {library corner layer design pairs liberty jobs} {
     variable group_count
     variable per_endpoint
     variable transition
     variable load
-    set folder [elrig::build path ${library}__$corner]
+    variable fanout
+    set tag $design.${library}__$corner
+    if {$pairs ne [elrig::layers::fanout_pairs $fanout]} {
+        append tag .[join [lmap {f l} $pairs {set l}] _]
+    }
+    set folder [elrig::build path $tag]
 
     # Netlist and wire load
-    set netlist [read_netlist [elrig::read_text $netlistPath] $top]
+    set netlistPath [file join $folder $design.v]
+    elrig::write_text $netlistPath [netlist_text $design $library $corner]
+    set netlist [read_netlist [elrig::read_text $netlistPath] $design]
     set nets [connect $netlist [elrig::mapping::library_cells $liberty]]
     set text [elrig::read_text $liberty]
     foreach {- tree} [regexp -all -inline {tree_type\s*:\s*"?(\w+)"?} $text] {
@@ -841,85 +872,135 @@ proc elrig::path::run {library corner layer liberty netlistPath jobs} {
         }
     }
     set wireload [file join $folder wl_$layer.lib]
-    elrig::wireload -layer $layer -fanout $fanout -out $wireload -library $library -lib_corner $corner
-    set pairs [elrig::layers::fanout_pairs $fanout]
+    elrig::wireload -layer $layer -fanout $pairs -out $wireload -library $library -lib_corner $corner
     set slope [elrig::layers::wireload_slope $pairs]
     set parts [elrig::ladder::components [elrig::ladder::record] $layer]
 
     # Paths by OpenSTA with the wire load model
     set report [list paths "report_checks -path_delay max -group_path_count $group_count -endpoint_path_count $per_endpoint\
         -unique_paths_to_endpoint -fields {slew cap input_pins fanout} -digits 3"]
-    set log [run_sta [sta_script $liberty $wireload $netlistPath $top $layer [list $report]] $folder paths]
+    set log [run_sta [sta_script $liberty $wireload $netlistPath $design $layer [list $report]] $folder paths]
     set paths [longest [read_report [dict get [sections $log] paths]]]
+    lassign [choose $paths $netlist $nets] chosen unreached
 
-    # The longest path that a vector carries
-    set skipped {}
-    set chosen {}
-    set rank 0
-    foreach path $paths {
-        incr rank
-        set stages [stages $path $netlist $nets]
-        if {[catch {sensitize $netlist $nets $stages} states options]} {
-            if {[lindex [dict get $options -errorcode] 1] ne "PATH" || ![string match "no input vector*" $states]} {
-                return -options $options $states
-            }
-            lappend skipped [format "%s to %s, %.1f ps: %s" [dict get $path start] [dict get $path end] [dict get $path arrival] $states]
-            continue
-        }
-        set chosen $path
-        break
-    }
-    if {$chosen eq ""} {
-        elrig::fail PATH "none of the [llength $paths] reported paths is carried by an input vector"
-    }
-
-    # The chosen path again with its edges pinned, then from SPEF
-    set spefPath [file join $folder $top.spef]
+    # The chosen paths again with their edges pinned, then from SPEF
+    set spefPath [file join $folder $design.spef]
     elrig::write_text $spefPath [spef $netlist $nets $parts $pairs $slope]
-    set pin "report_checks -path_delay max [through $stages] -fields {slew cap input_pins fanout} -digits 3"
-    set log [run_sta [sta_script $liberty $wireload $netlistPath $top $layer [list \
-        [list wire_load $pin] \
-        [list spef "read_spef [list $spefPath]" $pin]]] $folder chosen]
-    set reports [sections $log]
-    set wirePath [lindex [read_report [dict get $reports wire_load]] 0]
-    set spefStages [lindex [read_report [dict get $reports spef]] 0]
-    if {abs([dict get $wirePath arrival] - [dict get $chosen arrival]) > 0.002} {
-        elrig::fail PATH "the pinned path's arrival [dict get $wirePath arrival] ps differs from the listed [dict get $chosen arrival] ps"
+    set reports {}
+    set index 0
+    foreach entry $chosen {
+        lappend reports [list wire_load$index "report_checks -path_delay max [through [dict get $entry stages]] -fields {slew cap input_pins fanout} -digits 3"]
+        incr index
     }
-    if {[llength [dict get $spefStages pins]] != [llength $stages]} {
-        elrig::fail PATH "the SPEF report lists [llength [dict get $spefStages pins]] pins, the path [llength $stages]"
+    lappend reports [list read_spef "read_spef [list $spefPath]"]
+    set index 0
+    foreach entry $chosen {
+        lappend reports [list spef$index "report_checks -path_delay max [through [dict get $entry stages]] -fields {slew cap input_pins fanout} -digits 3"]
+        incr index
+    }
+    set sections [sections [run_sta [sta_script $liberty $wireload $netlistPath $design $layer $reports] $folder chosen]]
+    set index 0
+    set entries {}
+    foreach entry $chosen {
+        set wirePath [lindex [read_report [dict get $sections wire_load$index]] 0]
+        set spefPath [lindex [read_report [dict get $sections spef$index]] 0]
+        if {abs([dict get $wirePath arrival] - [dict get $entry path arrival]) > 0.002} {
+            elrig::fail PATH "the pinned path to [dict get $entry path end] arrives at [dict get $wirePath arrival] ps, listed at [dict get $entry path arrival] ps"
+        }
+        if {[llength [dict get $spefPath pins]] != [llength [dict get $entry stages]]} {
+            elrig::fail PATH "the SPEF report to [dict get $entry path end] lists [llength [dict get $spefPath pins]] pins, the path [llength [dict get $entry stages]]"
+        }
+        lappend entries [dict merge $entry [dict create spef_path $spefPath]]
+        incr index
     }
 
-    # ngspice of every side state
+    # ngspice of every side state of every path
     set header [elrig::kit::header $library $corner]
     set vdd [dict get [elrig::kit::corner $corner] vdd]
     set ramp [elrig::deck::ramp $header $transition]
-    set stop [expr {$elrig::path::start_ps + $ramp + 3.0 * [dict get $chosen arrival] + 1000.0}]
     set decks {}
-    set figureSets {}
-    foreach state $states {
-        lassign [deck $corner $library $netlist $nets $stages $state $parts $pairs $slope $stop] text figures
-        lappend decks [dict create label "$top $library $corner path vector [dict get $state vector]" text $text]
-        lappend figureSets $figures
+    set plans {}
+    set stagesOf {}
+    foreach entry $entries {
+        dict set stagesOf [dict get $entry path end] [dict get $entry stages]
+        set stop [expr {$elrig::path::start_ps + $ramp + 2.0 * [dict get $entry path arrival] + 1000.0}]
+        foreach state [dict get $entry states] {
+            lassign [deck $corner $library $netlist $nets [dict get $entry stages] $state $parts $pairs $slope $stop] text figures
+            lappend decks [dict create label "$design $library $corner path to [dict get $entry path end], vector [dict get $state vector]" text $text]
+            lappend plans [list [dict get $entry path end] $state $figures]
+        }
     }
     set results [elrig::ngspice::run $decks $jobs]
     set runs {}
-    foreach state $states figures $figureSets values $results {
-        set what "path deck of vector [dict get $state vector]"
-        lappend runs [dict merge $state [dict create stages [timing $values $figures $stages $header $vdd $what]]]
+    foreach plan $plans values $results {
+        lassign $plan end state figures
+        set stages [dict get $stagesOf $end]
+        set what "path deck to $end, vector [dict get $state vector]"
+        dict lappend runs $end [dict merge $state [dict create stages [timing $values $figures $stages $header $vdd $what]]]
     }
-    set slowest [slowest $runs]
-    set measured [dict get [lindex [dict get $slowest stages] end] arrival]
-    set predicted [dict get $chosen arrival]
-    lassign [judge $predicted $measured] error pass
 
-    set result [dict create library $library corner $corner layer $layer top $top liberty $liberty netlist $netlistPath \
-        fanout $fanout slope $slope transition $transition load $load \
-        stages $stages spef_stages [dict get $spefStages pins] runs $runs slowest [dict get $slowest vector] \
-        predicted $predicted spef [dict get $spefStages arrival] measured $measured error $error \
-        pass $pass rank $rank listed [llength $paths] skipped $skipped decks [llength $decks]]
+    # Errors
+    set results {}
+    set worst 0.0
+    set pass 1
+    foreach entry $entries {
+        set path [dict get $entry path]
+        set end [dict get $path end]
+        set slowest [slowest [dict get $runs $end]]
+        set measured [dict get [lindex [dict get $slowest stages] end] arrival]
+        lassign [judge [dict get $path arrival] $measured] error ok
+        set worst [expr {abs($error) > abs($worst) ? $error : $worst}]
+        set pass [expr {$pass && $ok}]
+        set spefPath [dict get $entry spef_path]
+        lappend results [dict create start [dict get $path start] end $end rank [dict get $entry rank] \
+            skipped [dict get $entry skipped] stages [dict get $entry stages] spef_stages [dict get $spefPath pins] \
+            runs [dict get $runs $end] slowest [dict get $slowest vector] predicted [dict get $path arrival] \
+            spef [dict get $spefPath arrival] measured $measured error $error pass $ok]
+    }
+    set result [dict create library $library corner $corner layer $layer design $design liberty $liberty netlist $netlistPath \
+        fanout $pairs slope $slope transition $transition load $load listed [llength $paths] unreached $unreached \
+        decks [llength $decks] paths $results worst $worst pass $pass]
     elrig::write_text [file join $folder result.dict] $result
     return $result
+}
+
+# For every endpoint, the longest of its listed paths that an input vector
+# carries, endpoints in the order of their longest path. Returns {chosen
+# unreached}; each chosen entry holds the path, its stages, its side states,
+# its rank among the endpoint's paths and the paths passed over.
+proc elrig::path::choose {paths netlist nets} {
+    set byEnd {}
+    foreach path $paths {
+        dict lappend byEnd [dict get $path end] $path
+    }
+    set chosen {}
+    set unreached {}
+    dict for {end list} $byEnd {
+        set skipped {}
+        set rank 0
+        set found 0
+        foreach path $list {
+            incr rank
+            set stages [stages $path $netlist $nets]
+            if {[catch {sensitize $netlist $nets $stages} states options]} {
+                if {[lindex [dict get $options -errorcode] 1] ne "PATH" || ![string match "no input vector*" $states]} {
+                    return -options $options $states
+                }
+                lappend skipped [format "%s to %s, %.1f ps" [dict get $path start] $end [dict get $path arrival]]
+                continue
+            }
+            lappend chosen [dict create path $path stages $stages states $states rank $rank skipped $skipped]
+            set found 1
+            break
+        }
+        if {!$found} {
+            lappend unreached "$end: none of its [llength $list] listed paths is carried by an input vector"
+        }
+    }
+    if {![llength $chosen]} {
+        elrig::fail PATH "none of the [llength $paths] reported paths is carried by an input vector"
+    }
+    return [list $chosen $unreached]
 }
 
 # Error of the wire load model's path delay against ngspice, and whether it
@@ -951,36 +1032,41 @@ proc elrig::path::slowest {runs} {
 
 proc elrig::path::report {result} {
     set lines [list [format "%s in %s at %s: wire_load elrig_%s, fanout lengths %s um, input transition %s ps, output load %s fF" \
-        [dict get $result top] [dict get $result library] [dict get $result corner] [dict get $result layer] \
+        [dict get $result design] [dict get $result library] [dict get $result corner] [dict get $result layer] \
         [dict get $result fanout] [dict get $result transition] [dict get $result load]]]
-    lappend lines [format "path %d of %d listed by report_checks, the longest that an input vector carries" \
-        [dict get $result rank] [dict get $result listed]]
-    foreach skip [dict get $result skipped] {
-        lappend lines "  passed over: $skip"
+    lappend lines [format "%d paths listed by report_checks; for each endpoint the longest that an input vector carries" \
+        [dict get $result listed]]
+    foreach line [dict get $result unreached] {
+        lappend lines "  not timed: $line"
     }
-    foreach run [dict get $result runs] {
-        set mark [expr {[dict get $run vector] == [dict get $result slowest] ? " (slowest)" : ""}]
-        lappend lines [format "  vector %d%s: side inputs %s" [dict get $run vector] $mark \
-            [join [lmap {pin value} [dict get $run side] {string cat $pin=$value}] " "]]
-    }
-    foreach run [dict get $result runs] {
-        if {[dict get $run vector] == [dict get $result slowest]} {
-            set measured [dict get $run stages]
+    foreach path [dict get $result paths] {
+        lappend lines "" [format "path to %s: from %s, number %d of its endpoint's paths" \
+            [dict get $path end] [dict get $path start] [dict get $path rank]]
+        foreach skip [dict get $path skipped] {
+            lappend lines "  passed over (no vector carries it): $skip"
         }
+        foreach run [dict get $path runs] {
+            set mark [expr {[dict get $run vector] == [dict get $path slowest] ? " (slowest)" : ""}]
+            lappend lines [format "  vector %d%s: side inputs %s" [dict get $run vector] $mark \
+                [join [lmap {pin value} [dict get $run side] {string cat $pin=$value}] " "]]
+            if {[dict get $run vector] == [dict get $path slowest]} {
+                set measured [dict get $run stages]
+            }
+        }
+        lappend lines [format "  %-34s %-4s %9s %9s %9s %9s %9s %9s %9s" pin edge "sta incr" "spice" "sta time" "spice" "sta slew" "spice" "spef time"]
+        set previous 0.0
+        foreach stage [dict get $path stages] spice $measured spef [dict get $path spef_stages] {
+            lappend lines [format "  %-34s %-4s %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f" \
+                "[dict get $stage pin] ([dict get $stage kind])" [dict get $stage edge] \
+                [dict get $stage delay] [expr {[dict get $spice arrival] - $previous}] \
+                [dict get $stage time] [dict get $spice arrival] [dict get $stage slew] [dict get $spice slew] [dict get $spef time]]
+            set previous [dict get $spice arrival]
+        }
+        set measured [dict get $path measured]
+        lappend lines [format "  path delay: wire load model %.1f ps, SPEF %.1f ps, ngspice %.1f ps; error %+.2f%% (bound 10%%), SPEF %+.2f%% (compared only)" \
+            [dict get $path predicted] [dict get $path spef] $measured \
+            [expr {100.0 * [dict get $path error]}] [expr {100.0 * ([dict get $path spef] - $measured) / $measured}]]
     }
-    lappend lines [format "%-26s %-4s %10s %10s %10s %10s %9s %9s %10s" pin edge "sta incr" "spice incr" "sta time" "spice time" "sta slew" "spice slew" "spef time"]
-    set previous 0.0
-    foreach stage [dict get $result stages] spice $measured spef [dict get $result spef_stages] {
-        lappend lines [format "%-26s %-4s %10.1f %10.1f %10.1f %10.1f %9.1f %9.1f %10.1f" \
-            "[dict get $stage pin] ([dict get $stage kind])" [dict get $stage edge] \
-            [dict get $stage delay] [expr {[dict get $spice arrival] - $previous}] \
-            [dict get $stage time] [dict get $spice arrival] [dict get $stage slew] [dict get $spice slew] [dict get $spef time]]
-        set previous [dict get $spice arrival]
-    }
-    set measured [dict get $result measured]
-    lappend lines [format "path delay: wire load model %.1f ps, SPEF %.1f ps, ngspice %.1f ps" \
-        [dict get $result predicted] [dict get $result spef] $measured]
-    lappend lines [format "error: wire load model %+.2f%% (bound 10%%), SPEF %+.2f%% (compared only)" \
-        [expr {100.0 * [dict get $result error]}] [expr {100.0 * ([dict get $result spef] - $measured) / $measured}]]
+    lappend lines "" [format "worst path error %+.2f%% over %d paths (bound 10%%)" [expr {100.0 * [dict get $result worst]}] [llength [dict get $result paths]]]
     return $lines
 }

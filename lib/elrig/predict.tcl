@@ -230,6 +230,7 @@ proc elrig::predict {args} {
     set options [options predict {-cell REQUIRED -grid {} -corner tt_025C_1v80} $args]
     set cell   [dict get $options -cell]
     set corner [dict get $options -corner]
+    elrig::kit::corner $corner
     set grid   [dict get $options -grid]
     if {$grid eq ""} {
         set grid [elrig::kit::library $cell]

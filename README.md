@@ -58,7 +58,7 @@ A usage error exits with status 2, a miss or a failed run with status 1.
 | `library -library hdll\|hd -cells {...} [-corner C]` | writes the arcs that passed check and lists the ones left out |
 | `twin CELL [-corner C]` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd [-corner C] [-liberty FILE] [-design FILE] [-top T]` | Yosys maps tests/cases/small_design.v (a 4-bit adder and a 4-to-1 multiplexer) with the written library; exit 1 on an error, a warning or an unmapped cell |
-| `path -library hdll\|hd [-corner C] [-layer met2] [-netlist FILE] [-jobs N]` | OpenSTA times the mapped netlist with the written library and the wire_load of the layer (fanout lengths 1: 120, 2: 260 and 4: 520 um); the longest path that an input vector carries is run in ngspice on the whole netlist with each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when the wire load model's path delay is more than 10 percent from ngspice |
+| `path -library hdll\|hd [-design small_design\|chain] [-corner C] [-layer met2] [-fanout {F LENGTH ...}] [-jobs N]` | OpenSTA times the design with the written library and the layer's wire_load (fanout lengths 1: 120, 2: 260 and 4: 520 um by default); for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll |
 | `layers -kit sky130A [-corner nom\|min\|max]` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the hdll library's units; refused for li1 and for a withheld layer |
 | `wire -cell CELL -layer L -lengths {...} [-slews {35 430}] [-corner C]` | far-end delay and transition of every arc and output edge predicted from the written library and the committed wire model, beside ladder runs, as a share of max(5 percent, 2 ps); exit 1 on a miss, and a withheld layer is refused with its reason |
@@ -102,12 +102,17 @@ signoff/elrig_hd.toml (kind models) and run whole by `make signoff`. Only a last
 signoff/pending, which lists every cell, corner, arc, command and fault not built yet, and every
 arc whose model misses with its measured error. No release is made while it holds a row.
 
-Two planted faults are `[[fault]]` entries of signoff/elrig_hdll.toml. Each is a patch in
-tests/faults/ that says in its first lines that it is a deliberate test bug, and each moves only
-the derived per-um values that the wire model reads: met1's sheet resistance used for met4
-(caught by `elrig wire` on 8 mm of met4 with hdll buf_8) and the coupling capacitance dropped from
-c_total (caught on 8 mm of met2 with hdll inv_4). The reference ladders are built from the tech
-file's components, so they do not move.
+Three planted faults are `[[fault]]` entries. Each is a patch in tests/faults/ that says in its
+first lines that it is a deliberate test bug, and each moves only the prediction, never the
+reference ladders, which are built from the tech file's components and the kit's netlists.
+
+| fault | configuration | patch | caught by |
+|---|---|---|---|
+| met1's sheet resistance used for met4 | signoff/elrig_hdll.toml | derived r of met4 | `elrig wire` on 8 mm of met4 with hdll buf_8 |
+| coupling capacitance dropped from c_total | signoff/elrig_hdll.toml | derived c_total | `elrig wire` on 8 mm of met2 with hdll inv_4 |
+| hdll drive resistance written under the hd twin | signoff/elrig_hd.toml | Rd of each hd arc in the model lookup before the written tables | `elrig wire` on 2 mm of met5 with hd mux2_1, whose A0 rise arc was chosen from section 4 of the twin comparison |
+
+`make wire` runs the three commands on the clean build, where they must pass.
 
 ## 6. Reports
 
