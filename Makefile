@@ -29,42 +29,56 @@ WIRE_SAMPLE := \
     sky130_fd_sc_hd__nand2_2:met2    sky130_fd_sc_hd__nand2_2:met4 \
     sky130_fd_sc_hdll__buf_8:met5    sky130_fd_sc_hd__buf_8:met5
 WIRE_LENGTHS := 1500 6000
+
+# The wire sample at the slow and fast corners, against their own wire terms
+WIRE_CORNER_SAMPLE := sky130_fd_sc_hd__inv_4:met2 sky130_fd_sc_hdll__buf_8:met4
+WIRE_CORNERS       := ss_n40C_1v44 ff_100C_1v95
 WIRE_STUDY   := tclsh scripts/wire_study.tcl
 
 .PHONY: all characterise sample lib map netlists path path-long wire wire-study unit signoff pending reports test clean
 
 all: lib
 
-# Characterisation of every cell: probe, predict and check, then the fitted
-# models and their checks written to models/. A miss is left out of the
-# library by the library step, so it does not stop the chain here.
+# Characterisation of every cell at every corner: probe, predict and check,
+# then the fitted models and their checks written to models/. A miss, or a
+# model whose tables cannot be predicted, is left out of the library by the
+# library step, so it does not stop the chain here. CORNERS=... narrows it.
 characterise:
-	@for cell in $(HDLL_CELLS) $(HD_CELLS); do \
-	    $(STAGE) "probe $$cell" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $(CORNER) -jobs $(JOBS) || exit 1; \
-	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(CORNER) || exit 1; \
-	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(CORNER) -jobs $(JOBS); \
-	    status=$$?; [ $$status -le 1 ] || exit $$status; \
+	@for corner in $(CORNERS); do \
+	    for cell in $(HDLL_CELLS) $(HD_CELLS); do \
+	        $(STAGE) "probe $$cell $$corner" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $$corner -jobs $(JOBS) || exit 1; \
+	        $(STAGE) "predict $$cell $$corner" $(ELRIG) predict -cell $$cell -corner $$corner; \
+	        status=$$?; [ $$status -le 1 ] || exit $$status; \
+	        [ $$status -eq 1 ] && continue; \
+	        $(STAGE) "check $$cell $$corner" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $$corner -jobs $(JOBS); \
+	        status=$$?; [ $$status -le 1 ] || exit $$status; \
+	    done; \
+	    $(STAGE) "export models $$corner" $(MODELS) export $$corner $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
 	done
-	@$(STAGE) "export models" $(MODELS) export $(CORNER) $(HDLL_CELLS) $(HD_CELLS)
 
-# The fixed sample afresh. Its unseen check is a gate here, and the fresh
-# fit must agree with the committed model within the interpolation share.
+# The fixed sample afresh. The fresh fit must agree with the committed model
+# within the interpolation share, and its unseen check must pass and miss on
+# exactly the arcs of the committed check: the misses are left out of the
+# libraries and stand on signoff/pending.
 sample:
 	@for cell in $(SAMPLE); do \
 	    $(STAGE) "probe $$cell" $(ELRIG) probe -cell $$cell -budget $(BUDGET) -corner $(SAMPLE_CORNER) -jobs $(JOBS) || exit 1; \
 	    $(STAGE) "predict $$cell" $(ELRIG) predict -cell $$cell -corner $(SAMPLE_CORNER) || exit 1; \
-	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(SAMPLE_CORNER) -jobs $(JOBS) || exit 1; \
+	    $(STAGE) "check $$cell" $(ELRIG) check -cell $$cell -unseen $(UNSEEN) -corner $(SAMPLE_CORNER) -jobs $(JOBS); \
+	    status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
 	@$(STAGE) "compare models" $(MODELS) compare $(SAMPLE_CORNER) $(SAMPLE)
 
 # Libraries of every corner from the committed models: each model is
 # predicted afresh on its own grid and written with the arcs that passed its
-# check.
+# check. A model that cannot be predicted is left out and listed by the
+# library step, and the pending check holds it to its row.
 lib:
 	@for corner in $(CORNERS); do \
 	    $(STAGE) "import models $$corner" $(MODELS) import $$corner $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
 	    for cell in $(HDLL_CELLS) $(HD_CELLS); do \
-	        $(STAGE) "predict $$cell $$corner" $(ELRIG) predict -cell $$cell -corner $$corner || exit 1; \
+	        $(STAGE) "predict $$cell $$corner" $(ELRIG) predict -cell $$cell -corner $$corner; \
+	        status=$$?; [ $$status -le 1 ] || exit $$status; \
 	    done; \
 	    $(STAGE) "library hdll $$corner" $(ELRIG) library -library hdll -corner $$corner -cells "$(HDLL_CELLS)" || exit 1; \
 	    $(STAGE) "library hd $$corner" $(ELRIG) library -library hd -corner $$corner -cells "$(HD_CELLS)" || exit 1; \
@@ -96,6 +110,12 @@ wire:
 	@for item in $(WIRE_SAMPLE); do \
 	    cell=$${item%%:*}; layer=$${item##*:}; \
 	    $(STAGE) "wire $$cell $$layer" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	done
+	@for corner in $(WIRE_CORNERS); do \
+	    for item in $(WIRE_CORNER_SAMPLE); do \
+	        cell=$${item%%:*}; layer=$${item##*:}; \
+	        $(STAGE) "wire $$cell $$layer $$corner" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $$corner -jobs $(JOBS) || exit 1; \
+	    done; \
 	done
 	@$(STAGE) "wire fault arc met4" $(ELRIG) wire -cell sky130_fd_sc_hdll__buf_8 -layer met4 -lengths 8000
 	@$(STAGE) "wire fault arc met2" $(ELRIG) wire -cell sky130_fd_sc_hdll__inv_4 -layer met2 -lengths 8000
@@ -130,7 +150,9 @@ reports:
 	    tclsh scripts/accuracy_report.tcl $$corner reports/accuracy_$$corner.md $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
 	done
 	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
-	tclsh scripts/wire_report.tcl $(CORNER) reports/wire_study_tt.md
+	for corner in $(CORNERS); do \
+	    tclsh scripts/wire_report.tcl $$corner reports/wire_study_$$corner.md || exit 1; \
+	done
 	tclsh scripts/path_report.tcl $(CORNER) reports/path_$(CORNER).md
 
 test: clean

@@ -42,7 +42,7 @@ taken into the architecture, and the test, run or pending row that covers it.
      - Wire term as a function of the ratio of driver to wire time constants,
        shaped to the ideal-line curve and bounded to 0.30 to 0.70 (see R12),
        trained with two drivers.
-     - Wire study (``make wire-study``, reports/wire_study_tt.md): kappa and
+     - Wire study (``make wire-study``, reports/wire_study_tt_025C_1v80.md): kappa and
        sigma per layer and edge from inv_4 and buf_8 ladders of both
        libraries; ``make wire`` in CI; tests/wire.test.
    * - R3
@@ -141,7 +141,7 @@ taken into the architecture, and the test, run or pending row that covers it.
        resistance. The bound of 0.30 to 0.70 stays (see R21).
      - tests/wire.test (wire-3.1 to 3.3, the bound just inside and just
        past both ends); tests/ladder.test (the ideal line at rho 0.7 and 0);
-       the hand check in reports/wire_study_tt.md.
+       the hand check in reports/wire_study_tt_025C_1v80.md.
    * - R13
      - A wire-loaded miss (nand2_2 on 3 mm of met2, 12 percent) was only
        listed, so CI stayed green.
@@ -187,7 +187,7 @@ taken into the architecture, and the test, run or pending row that covers it.
        transition is up to three times short on long met1 and met2 lines,
        and no sigma held the bound (worst 3.7 of it on the training set).
      - tests/wire.test wire-6.1 (the finding's case against a 40-section
-       ladder); reports/wire_study_tt.md.
+       ladder); reports/wire_study_tt_025C_1v80.md.
    * - R17
      - A slow point (a21oi_2 at ss on a 2.49 pF load) stretches its deck to
        about 1.6 us at a sub-ps step, about 32 minutes and 6 GB.
@@ -254,7 +254,7 @@ ran short ngspice cases on one core. Six findings were shown.
        reviewer's case.
      - high
      - rho takes the fastest slew's slope near the effective capacitance.
-     - reports/wire_study_tt.md (every written cell on met1 to met5 at
+     - reports/wire_study_tt_025C_1v80.md (every written cell on met1 to met5 at
        unseen lengths and slews).
    * - R21
      - The ideal curve spans 0.379 to 0.596, so the 0.30 to 0.70 bound can

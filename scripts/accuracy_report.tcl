@@ -21,7 +21,12 @@ foreach cell $cells {
     set header [elrig::kit::header $library $corner]
     set model [elrig::predict::load_model $cell $corner]
     set result [elrig::read_text [file join $here build check $cell $corner.$library.dict]]
-    set tables [elrig::read_text [file join $here build model $cell $corner.$library.tables]]
+    set tablesPath [file join $here build model $cell $corner.$library.tables]
+    if {![file exists $tablesPath]} {
+        lappend rows "| $cell | every arc | - | - | - | - | - | - | - | - | left out: its tables could not be predicted |"
+        continue
+    }
+    set tables [elrig::read_text $tablesPath]
     foreach arc [dict get $model arcs] {
         set related [dict get $arc related]
         set checked [dict get $result arcs $related]

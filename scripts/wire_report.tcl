@@ -96,6 +96,11 @@ foreach cell [dict get $check cells] {
         [expr {abs([dict get $worst share])}] [dict get $worst related] [dict get $worst edge] [dict get $worst figure] \
         [dict get $worst length] [dict get $worst layer] [dict get $worst slew] [dict get $worst model] [dict get $worst ngspice]]
 }
+if {[dict exists $check absent]} {
+    foreach cell [dict get $check absent] {
+        lappend lines "| $cell | not checked | left out of the written library at $corner |"
+    }
+}
 
 # Doubling
 lappend lines "" "## 4. Delay per doubling" ""
@@ -106,6 +111,9 @@ lappend lines "The ratio d(2L) / d(L) of buf_8 driving met1 into an inv_4 receiv
 set modelled {}
 foreach library {hdll hd} {
     set written [elrig::wire::written $library $corner]
+    if {![dict exists $written cells sky130_fd_sc_${library}__buf_8]} {
+        continue
+    }
     set terms [elrig::wire::terms $model met1 $corner]
     foreach length {1000 2000 4000 8000} {
         set sum 0.0
@@ -119,9 +127,16 @@ lappend lines "The wire model's own ratio, from the written library and the term
 lappend lines "| L | hdll ladders | hdll model | hd ladders | hd model | reference |" "|---|---|---|---|---|---|"
 foreach length {1000 2000 4000} reference {2.76 3.28 3.61} {
     set twice [expr {2 * $length}]
-    lappend lines [format "| %g mm | %.2f | %.2f | %.2f | %.2f | %.2f |" [expr {$length / 1000.0}] \
-        [dict get $check ratios hdll $length] [expr {[dict get $modelled hdll $twice] / [dict get $modelled hdll $length]}] \
-        [dict get $check ratios hd $length] [expr {[dict get $modelled hd $twice] / [dict get $modelled hd $length]}] $reference]
+    set cells {}
+    foreach library {hdll hd} {
+        if {[dict exists $check ratios $library $length] && [dict exists $modelled $library]} {
+            lappend cells [format %.2f [dict get $check ratios $library $length]] \
+                [format %.2f [expr {[dict get $modelled $library $twice] / [dict get $modelled $library $length]}]]
+        } else {
+            lappend cells "not run (buf_8 left out)" "not run"
+        }
+    }
+    lappend lines [format "| %g mm | %s | %.2f |" [expr {$length / 1000.0}] [join $cells " | "] $reference]
 }
 
 # Hand checks
@@ -153,6 +168,36 @@ lappend lines [format "| effective capacitance, hd inv_4 rise at 35 ps on 4 mm m
     $near $direct $ceff [expr {100.0 * ($direct - $near) / $near}]]
 lappend lines "" "The effective capacitance matches charge to the 50 percent point under a ramp, so it misses the" \
     "near end's resistive shielding on long lines, and the fitted kappa takes up the difference."
+
+# Resistance blocks: the tech file's min and max blocks against the nominal
+# one that the wire model and the ladders use, on 8 mm of each layer
+lappend lines "" "## 6. Resistance and capacitance blocks" ""
+lappend lines "The wire model and the reference ladders use the tech file's nominal block. The table below" \
+    "gives r and c_total of the min and max blocks beside it, and the far-end rise delay that the" \
+    "model predicts for hd buf_8 A at 35 ps on 8 mm with each block's values. A block matters where" \
+    "it moves the delay by more than the bound of 5 percent. These are predictions only, never set" \
+    "beside ladder runs of the min and max blocks." ""
+lappend lines "| layer | r min, nom, max (ohm/um) | c_total min, nom, max (fF/um) | delay min, nom, max (ps) | change min, max | matters |" \
+    "|---|---|---|---|---|---|"
+set written [elrig::wire::written hd $corner]
+set records [dict create]
+foreach rc {min nom max} {
+    dict set records $rc [elrig::layers::record sky130A $rc]
+}
+foreach layer $elrig::wire::layers {
+    set terms [elrig::wire::terms $model $layer $corner]
+    set delays {}
+    foreach rc {min nom max} {
+        dict set delays $rc [dict get [elrig::wire::estimate $written sky130_fd_sc_hd__buf_8 A rise 35.0 $layer 8000 $terms {} $rc] far_delay]
+    }
+    set changes [lmap rc {min max} {expr {100.0 * ([dict get $delays $rc] - [dict get $delays nom]) / [dict get $delays nom]}}]
+    set matters [expr {max(abs([lindex $changes 0]), abs([lindex $changes 1])) > $elrig::wire::bound_percent ? "yes" : "no"}]
+    lappend lines [format "| %s | %s | %s | %s | %s | %s |" $layer \
+        [join [lmap rc {min nom max} {format %.4f [dict get $records $rc $layer derived r value]}] ", "] \
+        [join [lmap rc {min nom max} {format %.4f [dict get $records $rc $layer derived c_total value]}] ", "] \
+        [join [lmap rc {min nom max} {format %.1f [dict get $delays $rc]}] ", "] \
+        [join [lmap change $changes {format %+.1f%% $change}] ", "] $matters]
+}
 
 elrig::write_text $out "[join $lines \n]\n"
 puts "wrote $out"

@@ -40,19 +40,30 @@ proc study::write_model {corner curve layers} {
     elrig::write_text [elrig::wire::model_path $corner] $text
 }
 
+# Drivers left out of the written library at the corner are named and not
+# used; at least two must remain.
 proc study::training_points {corner} {
     variable drivers
     variable train_lengths
     variable train_slews
     set points {}
     set id 0
+    set used {}
     foreach library {hdll hd} {
         foreach name $drivers {
             set cell sky130_fd_sc_${library}__$name
+            if {![dict exists [elrig::wire::written $library $corner] cells $cell]} {
+                puts "not a training driver: $cell is not in the written library at $corner"
+                continue
+            }
+            lappend used $cell
             foreach layer $elrig::wire::layers {
                 lappend points {*}[elrig::wire::ladder_points $cell $corner $layer $train_lengths $train_slews id]
             }
         }
+    }
+    if {[llength $used] < 2} {
+        elrig::fail WIRE "wire fit at $corner: only [llength $used] training driver is in the written libraries ([join $used {, }])"
     }
     return $points
 }
@@ -168,6 +179,21 @@ proc study::check {corner jobs cells} {
     variable doubling
     set model [elrig::wire::load_model $corner]
     set start [clock seconds]
+
+    # Cells left out of the written library at this corner are named in the
+    # report, not checked
+    set absent {}
+    set present {}
+    foreach cell $cells {
+        if {[dict exists [elrig::wire::written [elrig::kit::library $cell] $corner] cells $cell]} {
+            lappend present $cell
+        } else {
+            lappend absent $cell
+            puts "not checked: $cell is not in the written library at $corner"
+        }
+    }
+    set cells $present
+
     # One batch of ladders for every cell and layer, so that the runs share
     # the cores
     set id 0
@@ -193,6 +219,9 @@ proc study::check {corner jobs cells} {
     set ratios {}
     foreach library {hdll hd} {
         set cell sky130_fd_sc_${library}__buf_8
+        if {$cell in $absent} {
+            continue
+        }
         set id 0
         set doubled [elrig::wire::ladder_points $cell $corner met1 $doubling {35.0} id]
         set delays {}
@@ -225,7 +254,7 @@ proc study::check {corner jobs cells} {
     }
     write_model $corner [dict get $model curve] $layers
     elrig::write_text [file join [elrig::build study] wire_check.$corner.dict] \
-        [dict create rows $rows ratios $ratios cells $cells runs [llength $points] seconds $seconds]
+        [dict create rows $rows ratios $ratios cells $cells absent $absent runs [llength $points] seconds $seconds]
     puts "checked [llength $cells] cells in $seconds s"
 }
 

@@ -43,8 +43,12 @@ proc commit {model} {
         "# test model\nmodel [list $model]\ncheck [list [check_result]]\n"
 }
 
-proc fresh {model} {
+proc fresh {model {check {}}} {
+    if {$check eq ""} {
+        set check [check_result]
+    }
     elrig::write_text [file join $elrig::root build model $::cell $::corner.dict] $model
+    elrig::write_text [file join $elrig::root build check $::cell $::corner.hd.dict] $check
 }
 
 proc failure {script} {
@@ -140,5 +144,48 @@ test models-2.3 {compare: a difference in either direction counts} -setup {
 } -cleanup {
     leave_root
 } -match glob -result "ELRIG MISS: *"
+
+test models-2.4 {compare: a fresh check that misses where the committed one passed fails} -setup {
+    enter_root
+    commit [model 20.0]
+    fresh [model 20.0] [dict create pass 0 grid hd arcs {A {pass 0}}]
+} -body {
+    failure {elrig::models::compare $corner [list $cell]}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG MISS: *sky130_fd_sc_hd__inv_4 arc A at tt_025C_1v80 misses afresh but passes in the committed check"
+
+test models-2.5 {compare: a fresh check that passes where the committed one missed fails} -setup {
+    enter_root
+    elrig::write_text [elrig::models::path $::cell $::corner] \
+        "# test model\nmodel [list [model 20.0]]\ncheck [list [dict create pass 0 grid hd arcs {A {pass 0}}]]\n"
+    fresh [model 20.0]
+} -body {
+    failure {elrig::models::compare $corner [list $cell]}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG MISS: *sky130_fd_sc_hd__inv_4 arc A at tt_025C_1v80 passes afresh but misses in the committed check"
+
+test models-2.6 {compare: equal misses in both checks pass} -setup {
+    enter_root
+    elrig::write_text [elrig::models::path $::cell $::corner] \
+        "# test model\nmodel [list [model 20.0]]\ncheck [list [dict create pass 0 grid hd arcs {A {pass 0}}]]\n"
+    fresh [model 20.0] [dict create pass 0 grid hd arcs {A {pass 0}}]
+} -body {
+    string match "*0.000 of the interpolation share*" [elrig::models::compare $corner [list $cell]]
+} -cleanup {
+    leave_root
+} -result 1
+
+test models-2.7 {compare: a missing fresh check fails with its path} -setup {
+    enter_root
+    commit [model 20.0]
+    fresh [model 20.0]
+    file delete [file join $elrig::root build check $::cell $::corner.hd.dict]
+} -body {
+    failure {elrig::models::compare $corner [list $cell]}
+} -cleanup {
+    leave_root
+} -match glob -result "ELRIG MISS: sky130_fd_sc_hd__inv_4 at tt_025C_1v80: no fresh check (*build/check/sky130_fd_sc_hd__inv_4/tt_025C_1v80.hd.dict)"
 
 cleanupTests

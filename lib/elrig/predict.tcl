@@ -238,9 +238,12 @@ proc elrig::predict {args} {
     if {$grid ni {hdll hd}} {
         fail USAGE "predict: -grid must be hdll or hd, got '$grid'"
     }
+    # Old tables go first, so that a failed prediction never leaves them to
+    # the library step
+    set path [file join [elrig::build model $cell] $corner.$grid.tables]
+    file delete -force $path
     set model [elrig::predict::load_model $cell $corner]
     set tables [elrig::predict::tables $model $grid]
-    set path [file join [elrig::build model $cell] $corner.$grid.tables]
     elrig::write_text $path $tables
 
     set lines [list "$cell at $corner on the $grid grid: $path"]

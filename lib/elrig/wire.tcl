@@ -239,13 +239,13 @@ proc elrig::wire::drive_resistance {arc figure slew load context} {
 # The driver's part of a wire estimate, from the written Liberty and the
 # layer record's derived r and c_total: the near end at the effective
 # capacitance, rho, and the transition at the whole load.
-proc elrig::wire::driver_part {written cell related edge slew layer length {receiver {}}} {
+proc elrig::wire::driver_part {written cell related edge slew layer length {receiver {}} {rc nom}} {
     variable layers
     set context "$cell $related $edge on $length um of $layer at $slew ps"
     if {$layer ni $layers} {
         elrig::fail WIRE "$context: no wire model for layer $layer (wire models cover [join $layers {, }])"
     }
-    set record [dict get [elrig::layers::record sky130A nom] $layer derived]
+    set record [dict get [elrig::layers::record sky130A $rc] $layer derived]
     set resistance  [expr {[dict get $record r value] * $length / 1000.0}]
     set capacitance [expr {[dict get $record c_total value] * $length}]
     set library [elrig::kit::library $cell]
@@ -293,8 +293,9 @@ proc elrig::wire::apply_terms {part terms} {
     return [dict merge $part [dict create far_delay $far far_transition $farTransition kappa $kappa sigma [expr {sqrt($spread)}]]]
 }
 
-proc elrig::wire::estimate {written cell related edge slew layer length terms {receiver {}}} {
-    return [apply_terms [driver_part $written $cell $related $edge $slew $layer $length $receiver] $terms]
+# rc names the tech file's resistance block (nom, min or max) of the layer's r.
+proc elrig::wire::estimate {written cell related edge slew layer length terms {receiver {}} {rc nom}} {
+    return [apply_terms [driver_part $written $cell $related $edge $slew $layer $length $receiver $rc] $terms]
 }
 
 # ==============================================================================

@@ -121,7 +121,7 @@ reference ladders, which are built from the tech file's components and the kit's
 | reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
 | reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge, made by `make reports` |
 | reports/twin_tt_025C_1v80.md | the twin terms of all six cells and a hand check of one ratio, made by `make reports` |
-| reports/wire_study_tt.md | the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio and the wire hand checks, made by `make reports` after `make wire-study` |
+| reports/wire_study_tt_025C_1v80.md | the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio and the wire hand checks, made by `make reports` after `make wire-study` |
 | reports/path_tt_025C_1v80.md | the timed path of both libraries, each stage beside ngspice and the SPEF figure, and the hand checks of one net and one stage, made by `make reports` after `make path` |
 | reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
 | libs/ | the two libraries written at tt_025C_1v80 and wl_met2.lib, as small samples |
