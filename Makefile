@@ -31,7 +31,7 @@ WIRE_SAMPLE := \
 WIRE_LENGTHS := 1500 6000
 
 # The wire sample at the slow and fast corners, against their own wire terms
-WIRE_CORNER_SAMPLE := sky130_fd_sc_hd__inv_4:met2 sky130_fd_sc_hdll__buf_8:met4
+WIRE_CORNER_SAMPLE := sky130_fd_sc_hd__inv_4:met2 sky130_fd_sc_hdll__nand2_2:met4
 WIRE_CORNERS       := ss_n40C_1v44 ff_100C_1v95
 WIRE_STUDY   := tclsh scripts/wire_study.tcl
 

@@ -12,22 +12,17 @@ Two commands do all the work on a fresh machine of this kind:
 
 | command | does |
 |---|---|
-| `make characterise` | the main job: probes, predicts and checks every cell of both libraries, and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the test command: unit tests, a fixed sample of four cells characterised afresh and held to its unseen check and to the committed models, both libraries written from the committed models, the small design mapped by Yosys with each and its timed path held to ngspice, the wire sample against fresh ladder runs, `signoff run` on both configurations with the planted faults, and the pending list printed and held to its rules |
+| `make characterise` | the main job: probes, predicts and checks every cell of both libraries at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`CORNERS=...` narrows it), and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
+| `make test` | the test command: unit tests; a fixed sample of four cells characterised afresh at ss_n40C_1v44 and held to the committed models and to the verdicts of their unseen checks; both libraries written at all three corners from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs at all three corners; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
 
-`make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib from the
-committed models alone. The committed models were written by `make characterise JOBS=5` at commit
-8feb1fb in 72 minutes on a machine of 8 cores shared with other runs (stage times 5436 s in all,
-part of the training decks found in the cache of an earlier run at c113d1c). Its hd mux2_1 stages
-ran beside it in a second clone of the same commit, by the same commands. This is more than CI has
-on two cores, so CI characterises the sample afresh and predicts every library from the committed
-models (architecture section 13). `.ci/run` on a clean clone, pinned to two cores, took 1881 s
-at commit 43cae2f, of which the four sample cells took 1430 s and the wire sample 262 s.
+`make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib for every
+corner from the committed models alone. Characterising every cell at three corners takes hours
+of processor time, more than CI has on two cores, so CI characterises the sample afresh and
+predicts every library from the committed models (architecture section 13). The runs behind the
+committed models, the wire studies and the CI times are given in section 7.
 
-`make wire-study` fits the wire terms and checks every written cell on met1 to met5 at unseen
-lengths and slews. Its ladder decks (180 training points, 8 for the doubling ratio and 1120 check
-points) were first run three at a time in 586 s, 69 s and 1779 s by the study's own point lists,
-and the committed run found them in the cache.
+`make wire-study CORNER=C` fits the wire terms at a corner and checks every written cell on met1
+to met5 at unseen lengths and slews.
 
 `.ci/run` installs what is missing (tcl, tcllib, make, patch through apt-get), runs `make test`
 with an empty HOME, and prints the time of each stage. `JOBS=N` sets the number of ngspice runs at
