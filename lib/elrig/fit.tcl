@@ -916,7 +916,7 @@ namespace eval elrig::fit {
     variable figures        {cell_rise cell_fall rise_transition fall_transition}
     variable model_percent  3.5
     variable model_ps       1.4
-    variable budget_most    40
+    variable budget_most    25
     variable refinement     48
 }
 
