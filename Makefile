@@ -30,9 +30,11 @@ WIRE_SAMPLE := \
     sky130_fd_sc_hdll__buf_8:met5    sky130_fd_sc_hd__buf_8:met5
 WIRE_LENGTHS := 1500 6000
 
-# The wire sample at the slow and fast corners, against their own wire terms
+# The wire sample at the slow corner, against its own wire terms. ff has no
+# wire terms: its libraries leave out inv_4 and buf_8, the training drivers
+# and the receiver.
 WIRE_CORNER_SAMPLE := sky130_fd_sc_hd__inv_4:met2 sky130_fd_sc_hdll__nand2_2:met4
-WIRE_CORNERS       := ss_n40C_1v44 ff_100C_1v95
+WIRE_CORNERS       := ss_n40C_1v44
 WIRE_STUDY   := tclsh scripts/wire_study.tcl
 
 .PHONY: all characterise sample lib map netlists path path-long wire wire-study unit signoff pending reports test clean
@@ -150,7 +152,7 @@ reports:
 	    tclsh scripts/accuracy_report.tcl $$corner reports/accuracy_$$corner.md $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
 	done
 	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
-	for corner in $(CORNERS); do \
+	for corner in tt_025C_1v80 $(WIRE_CORNERS); do \
 	    tclsh scripts/wire_report.tcl $$corner reports/wire_study_$$corner.md || exit 1; \
 	done
 	tclsh scripts/path_report.tcl $(CORNER) reports/path_$(CORNER).md

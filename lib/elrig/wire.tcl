@@ -381,8 +381,23 @@ proc elrig::wire::ladder_points {cell corner layer lengths slews firstName} {
     upvar 1 $firstName id
     set model [elrig::predict::load_model $cell $corner]
     set library [elrig::kit::library $cell]
+
+    # Arcs left out of the written library have no prediction to check
+    set written [written $library $corner]
+    set arcs {}
+    if {[dict exists $written cells $cell]} {
+        dict for {output values} [dict get $written cells $cell outputs] {
+            lappend arcs {*}[lmap arc [dict get $values timing] {dict get $arc related_pin}]
+        }
+    }
+    if {![llength $arcs]} {
+        elrig::fail WIRE "$cell has no arc in [dict get $written path]"
+    }
     set points {}
     foreach branch [dict get $model branches] {
+        if {[dict get $branch related] ni $arcs} {
+            continue
+        }
         foreach length $lengths {
             foreach slew $slews {
                 lappend points [dict create id w[incr id] cell $cell related [dict get $branch related] \
