@@ -365,3 +365,57 @@ independently (4283.2 ps, as the build's). Five findings were shown.
        slope), and the slope is checked on pairs where the two readings
        differ (120 against 125).
      - tests/path.test path-5.11 and path-5.12; ``make path``.
+
+4. Review of the corners
+------------------------
+
+Two changes made for the ss and ff corners were reviewed by one reviewer
+who had only the requirements and the architecture and who ran ngspice on
+the kit's plain hd netlists: the step rule of R19, and a cap of 40 training
+points per arc in place of 25, tried because six cells at ff stopped at 25
+with the refinement error over the model's share. Four findings were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R30
+     - With the step's Elmore sum taken at a deck's heaviest load, a light
+       point that shares the deck with a 5 pF point gets a 7.8 ps step:
+       hd buf_8 at ff, 10 ps and 0.5 fF reads rise transition 2.25 ps off.
+     - high
+     - None needed: the deck takes the least step of its points, each from
+       its own load, so the light point keeps a twentieth of its ramp. At
+       four ff miss points (hdll inv_4, hd inv_4, hd buf_8 and hd nand2_2)
+       the step of the rule and a 0.05 ps step agree within 0.15 ps.
+     - tests/ladder.test ladder-3.4 (least step of a deck, in either order);
+       tests/ngspice.test ngspice-4.4c.
+   * - R31
+     - The ff misses behind the higher cap look like step noise, which more
+       training points would only fit.
+     - high
+     - Not reproduced (see R30). The cap went back to 25: with 40, hdll
+       inv_4, hd inv_4 and hd buf_8 at ff still missed their unseen checks
+       (1.16, 1.19 and 1.80 of the bound) while passing the refinement set.
+     - The ff rows on signoff/pending.
+   * - R32
+     - Each moved point leaves the refinement set, and the residual
+       correction passes through it, so a fit can pass its refinement set
+       once few points remain over the share: the worst refinement error
+       was 0.98 of the share where the unseen check found 2.36 of the
+       bound (hd buf_8 at ss).
+     - medium
+     - Open: a fixed group of refinement points that is never moved into
+       training, and a branch at the cap that fails.
+     - elrig:review:refinement_judge on signoff/pending.
+   * - R33
+     - "At least 17 refinement points remain" miscounts: 48 plus the corner
+       points less the moved ones.
+     - low
+     - Moot with the cap at 25.
+     - None.

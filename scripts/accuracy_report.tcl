@@ -148,7 +148,16 @@ foreach name {elrig_hdll elrig_hd} {
         lappend medians "| $name | no reference figure at $corner in $path | | |"
         continue
     }
-    set item [lindex [dict get $report checks reference items] 0]
+    set item {}
+    foreach candidate [dict get $report checks reference items] {
+        if {[dict get $candidate name] eq "$corner/plain"} {
+            set item $candidate
+        }
+    }
+    if {$item eq ""} {
+        lappend medians "| $name | no reference item $corner/plain in $path | | |"
+        continue
+    }
     lappend medians [format "| %s | %.2f %% | %s | signoff %s |" $name [dict get $report figures $key] \
         [dict get $item text] [dict get $report version]]
 }

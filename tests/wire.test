@@ -247,3 +247,29 @@ test wire-6.1 {R16: hd inv_4 fall at 100 ps on 4 mm of met2 into 5 fF, far-end t
     puts [outputChannel] [format "R16 case: far-end fall transition %.1f ps against the ladder's %.1f ps (%.2f of the bound)" $model $actual $share]
     expr {abs($share) <= 1.0}
 } -result 1
+
+# ==============================================================================
+# Ladder points
+# ==============================================================================
+
+# A model of nand2_2 with branches for A and B, and a written library that
+# holds only arc B: the points of arc A are not made, and a cell with no
+# written arc fails.
+test wire-7.1 {ladder_points: only the arcs of the written library} -setup {
+    set savedRoot $elrig::root
+    set elrig::root [file join [temporaryDirectory] wire-7.1]
+    file mkdir [file join $elrig::root build model sky130_fd_sc_hd__nand2_2]
+    elrig::write_text [file join $elrig::root build model sky130_fd_sc_hd__nand2_2 nokit_case.dict] \
+        {branches {{related A output Y side {B 1} follows 0} {related B output Y side {A 1} follows 0}}}
+    set elrig::wire::written_cache(hd,nokit_case) {path written.lib cells {sky130_fd_sc_hd__nand2_2 {outputs {Y {timing {{related_pin B}}}}}}}
+} -body {
+    set id 0
+    set points [elrig::wire::ladder_points sky130_fd_sc_hd__nand2_2 nokit_case met2 {1000 2000} {35.0} id]
+    set elrig::wire::written_cache(hd,nokit_case) {path written.lib cells {}}
+    list [lsort -unique [lmap point $points {dict get $point related}]] [llength $points] \
+        [failure {elrig::wire::ladder_points sky130_fd_sc_hd__nand2_2 nokit_case met2 {1000} {35.0} id}]
+} -cleanup {
+    file delete -force $elrig::root
+    set elrig::root $savedRoot
+    unset -nocomplain elrig::wire::written_cache(hd,nokit_case)
+} -result {B 2 {ELRIG WIRE: sky130_fd_sc_hd__nand2_2 has no arc in written.lib}}

@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine of this kind:
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`CORNERS=...` narrows it), and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the test command: unit tests; a fixed sample of four cells characterised afresh at ss_n40C_1v44 and held to the committed models and to the verdicts of their unseen checks; both libraries written at all three corners from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs at all three corners; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
+| `make test` | the test command: unit tests; a fixed sample of four cells characterised afresh at ss_n40C_1v44 and held to the committed models and to the verdicts of their unseen checks; both libraries written at all three corners from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs at tt and ss; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib for every
 corner from the committed models alone. Characterising every cell at three corners takes hours
@@ -114,9 +114,32 @@ reference ladders, which are built from the tech file's components and the kit's
 | report | contents |
 |---|---|
 | reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
-| reports/accuracy_tt_025C_1v80.md | worst and median error at unseen points per arc and edge, made by `make reports` |
-| reports/twin_tt_025C_1v80.md | the twin terms of all six cells and a hand check of one ratio, made by `make reports` |
-| reports/wire_study_tt_025C_1v80.md | the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio and the wire hand checks, made by `make reports` after `make wire-study` |
-| reports/path_tt_025C_1v80.md | the timed path of both libraries, each stage beside ngspice and the SPEF figure, and the hand checks of one net and one stage, made by `make reports` after `make path` |
+| reports/accuracy_CORNER.md | per corner: worst and median error at unseen points per arc and edge, and the kit median per library from signoff, made by `make reports` |
+| reports/twin_tt_025C_1v80.md | the twin terms of all six cells, a hand check of one ratio and the twins' wire-loaded rise delays that choose the twin fault's arc, made by `make reports` |
+| reports/wire_study_CORNER.md | at tt and ss: the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio, the wire hand checks and the tech file's resistance blocks, made by `make reports` after `make wire-study` |
+| reports/path_tt_025C_1v80.md | the timed paths of both designs in both libraries, each stage beside ngspice and the SPEF figure, the longer-wire run and the hand checks of one net and one stage, made by `make reports` after `make path path-long` |
 | reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
-| libs/ | the two libraries written at tt_025C_1v80 and wl_met2.lib, as small samples |
+| libs/ | the libraries written at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 and wl_met2.lib, as samples; signoff holds them equal to the build |
+| netlists/ | the small design mapped with each library at tt_025C_1v80 |
+
+## 7. Runs
+
+The committed models come from these runs, each by the commands of `make characterise`:
+
+| corner | commit | how | result |
+|---|---|---|---|
+| tt_025C_1v80 | 8feb1fb | `make characterise JOBS=5`, 72 minutes on 8 shared cores; hd mux2_1 in a second clone | all 22 arcs pass |
+| ss_n40C_1v44 | 30ae68c | one process per cell, three at a time with two ngspice runs each, about 55 minutes | 8 of 12 cells written, 2 arcs of hdll mux2_1 left out |
+| ff_100C_1v95 | 30ae68c | one process per cell, two at a time with two ngspice runs each, about 60 minutes | 6 of 12 cells written, 3 arcs of written cells left out |
+
+The tt models were made before the step rule of the design review's finding R19, which changed
+the largest step of heavy-load points. Their decks are no longer rendered by the current code, and
+CI characterises its sample at ss, where the models and the code agree. Every cell and arc left
+out stands on signoff/pending with its measured error. Kit medians from `signoff run` on the
+libraries of `make lib` are, in percent, hdll 16.36, 18.97 and 13.48 and hd 7.04, 16.74 and 11.20
+at tt, ss and ff.
+
+The wire terms at tt come from `make wire-study` at commit 512b39e (180 training points, 1120
+check points). At ss both buf_8 are left out, so the fit used the two inv_4 as drivers (90
+training points). At ff no wire terms are fitted, because inv_4 and buf_8 are left out of both
+libraries.
