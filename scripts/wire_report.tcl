@@ -170,11 +170,11 @@ lappend lines "" "The effective capacitance matches charge to the 50 percent poi
     "near end's resistive shielding on long lines, and the fitted kappa takes up the difference."
 
 # Resistance blocks: the tech file's min and max blocks against the nominal
-# one that the wire model and the ladders use, on 8 mm of each layer
+# one that the wire model and the ladders use, on 4 mm of each layer
 lappend lines "" "## 6. Resistance and capacitance blocks" ""
 lappend lines "The wire model and the reference ladders use the tech file's nominal block. The table below" \
     "gives r and c_total of the min and max blocks beside it, and the far-end rise delay that the" \
-    "model predicts for hd buf_8 A at 35 ps on 8 mm with each block's values. A block matters where" \
+    "model predicts for hd inv_4 A at 35 ps on 8 mm with each block's values. A block matters where" \
     "it moves the delay by more than the bound of 5 percent. These are predictions only, never set" \
     "beside ladder runs of the min and max blocks." ""
 lappend lines "| layer | r min, nom, max (ohm/um) | c_total min, nom, max (fF/um) | delay min, nom, max (ps) | change min, max | matters |" \
@@ -188,7 +188,7 @@ foreach layer $elrig::wire::layers {
     set terms [elrig::wire::terms $model $layer $corner]
     set delays {}
     foreach rc {min nom max} {
-        dict set delays $rc [dict get [elrig::wire::estimate $written sky130_fd_sc_hd__buf_8 A rise 35.0 $layer 8000 $terms {} $rc] far_delay]
+        dict set delays $rc [dict get [elrig::wire::estimate $written sky130_fd_sc_hd__inv_4 A rise 35.0 $layer 4000 $terms {} $rc] far_delay]
     }
     set changes [lmap rc {min max} {expr {100.0 * ([dict get $delays $rc] - [dict get $delays nom]) / [dict get $delays nom]}}]
     set matters [expr {max(abs([lindex $changes 0]), abs([lindex $changes 1])) > $elrig::wire::bound_percent ? "yes" : "no"}]
