@@ -30,11 +30,12 @@ WIRE_SAMPLE := \
     sky130_fd_sc_hdll__buf_8:met5    sky130_fd_sc_hd__buf_8:met5
 WIRE_LENGTHS := 1500 6000
 
-# The wire sample at the slow corner, against its own wire terms. ff has no
-# wire terms: its libraries leave out inv_4 and buf_8, the training drivers
-# and the receiver.
-WIRE_CORNER_SAMPLE := sky130_fd_sc_hd__inv_4:met2 sky130_fd_sc_hdll__nand2_2:met4
-WIRE_CORNERS       := ss_n40C_1v44
+# The wire sample at the slow and fast corners, against their own wire
+# terms: cell, layer and corner, of the cells and layers written there.
+WIRE_CORNER_SAMPLE := \
+    sky130_fd_sc_hd__inv_4:met2:ss_n40C_1v44    sky130_fd_sc_hdll__nand2_2:met4:ss_n40C_1v44 \
+    sky130_fd_sc_hd__clkbuf_16:met3:ff_100C_1v95 sky130_fd_sc_hdll__nand2_2:met4:ff_100C_1v95
+WIRE_CORNERS       := ss_n40C_1v44 ff_100C_1v95
 WIRE_STUDY   := tclsh scripts/wire_study.tcl
 
 .PHONY: all characterise sample lib map netlists path path-long wire wire-study unit signoff pending reports test clean
@@ -73,15 +74,14 @@ sample:
 
 # Libraries of every corner from the committed models: each model is
 # predicted afresh on its own grid and written with the arcs that passed its
-# check. A model that cannot be predicted is left out and listed by the
-# library step, and the pending check holds it to its row.
+# check, two predictions at a time. A model that cannot be predicted is left
+# out and listed by the library step, and the pending check holds it to its
+# row.
 lib:
 	@for corner in $(CORNERS); do \
 	    $(STAGE) "import models $$corner" $(MODELS) import $$corner $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
-	    for cell in $(HDLL_CELLS) $(HD_CELLS); do \
-	        $(STAGE) "predict $$cell $$corner" $(ELRIG) predict -cell $$cell -corner $$corner; \
-	        status=$$?; [ $$status -le 1 ] || exit $$status; \
-	    done; \
+	    printf '%s\n' $(HDLL_CELLS) $(HD_CELLS) | xargs -P 2 -I{} sh -c \
+	        "$(STAGE) 'predict {} $$corner' $(ELRIG) predict -cell {} -corner $$corner; [ \$$? -le 1 ] || exit 255" || exit 1; \
 	    $(STAGE) "library hdll $$corner" $(ELRIG) library -library hdll -corner $$corner -cells "$(HDLL_CELLS)" || exit 1; \
 	    $(STAGE) "library hd $$corner" $(ELRIG) library -library hd -corner $$corner -cells "$(HD_CELLS)" || exit 1; \
 	done
@@ -113,11 +113,9 @@ wire:
 	    cell=$${item%%:*}; layer=$${item##*:}; \
 	    $(STAGE) "wire $$cell $$layer" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $(CORNER) -jobs $(JOBS) || exit 1; \
 	done
-	@for corner in $(WIRE_CORNERS); do \
-	    for item in $(WIRE_CORNER_SAMPLE); do \
-	        cell=$${item%%:*}; layer=$${item##*:}; \
-	        $(STAGE) "wire $$cell $$layer $$corner" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $$corner -jobs $(JOBS) || exit 1; \
-	    done; \
+	@for item in $(WIRE_CORNER_SAMPLE); do \
+	    cell=$${item%%:*}; rest=$${item#*:}; layer=$${rest%%:*}; corner=$${rest#*:}; \
+	    $(STAGE) "wire $$cell $$layer $$corner" $(ELRIG) wire -cell $$cell -layer $$layer -lengths "$(WIRE_LENGTHS)" -corner $$corner -jobs $(JOBS) || exit 1; \
 	done
 	@$(STAGE) "wire fault arc met4" $(ELRIG) wire -cell sky130_fd_sc_hdll__buf_8 -layer met4 -lengths 8000
 	@$(STAGE) "wire fault arc met2" $(ELRIG) wire -cell sky130_fd_sc_hdll__inv_4 -layer met2 -lengths 8000
@@ -152,7 +150,7 @@ reports:
 	    tclsh scripts/accuracy_report.tcl $$corner reports/accuracy_$$corner.md $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
 	done
 	tclsh scripts/twin_report.tcl $(CORNER) reports/twin_$(CORNER).md sky130_fd_sc_hdll__buf_8 A rise $(HDLL_CELLS)
-	for corner in tt_025C_1v80 $(WIRE_CORNERS); do \
+	for corner in $(CORNERS); do \
 	    tclsh scripts/wire_report.tcl $$corner reports/wire_study_$$corner.md || exit 1; \
 	done
 	tclsh scripts/path_report.tcl $(CORNER) reports/path_$(CORNER).md

@@ -202,8 +202,10 @@ taken into the architecture, and the test, run or pending row that covers it.
        2493 fF with both side states at table slews of 10, 122.5 and
        1500 ps (six points, 636 ns simulated, 120 ps largest step), ran in
        12.4 s and 95 MB on one thread (``ngspice -b`` under
-       ``/usr/bin/time`` on the deck that elrig::deck::arc renders). The
-       budget table at ss is measured with the ss corner.
+       ``/usr/bin/time`` on the deck that elrig::deck::arc renders). At ss,
+       with two ngspice runs per cell on 8 shared cores, the probes took 79
+       s (hdll inv_4) to 1432 s (hd mux2_1) and the unseen checks 50 to
+       448 s.
    * - R18
      - 8 mm of li1 (602 kohm) costs minutes and gigabytes per point.
      - medium

@@ -155,17 +155,33 @@ lappend lines [format "| kappa of an ideal line at rho 0.7 | %.4f (400 sections,
 
 # Effective capacitance: the near-end delay on the ladder against the same
 # driver into a lumped capacitor of Ceff
-set cell sky130_fd_sc_hd__inv_4
+# The hd driver of these checks: inv_4, or clkbuf_16 where inv_4 is left out
 set written [elrig::wire::written hd $corner]
+set cell {}
+foreach candidate {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_16} {
+    if {[dict exists $written cells $candidate]} {
+        set cell $candidate
+        break
+    }
+}
+if {$cell eq ""} {
+    puts stderr "wire_report: neither hd inv_4 nor hd clkbuf_16 is written at $corner"
+    exit 1
+}
+set driverArc [lindex [elrig::kit::arcs $cell] 0]
+set output [dict get $driverArc output]
+set follows [dict get [lindex [dict get $driverArc states] 0] follows]
+set name [string range $cell [string length sky130_fd_sc_hd__] end]
+
 set part [elrig::wire::driver_part $written $cell A rise 35.0 met2 4000]
 set ceff [dict get $part ceff]
 set id 0
 set ladder [elrig::wire::ladder_points $cell $corner met2 {4000} {35.0} id]
 set near [dict get [lindex [elrig::ladder::simulate $corner $ladder 2] 0] near_delay rise]
-set lumped [elrig::ngspice::simulate $cell $corner [list [dict create id 1 related A output Y side {} follows 0 slew 35.0 load $ceff]] 1]
+set lumped [elrig::ngspice::simulate $cell $corner [list [dict create id 1 related A output $output side {} follows $follows slew 35.0 load $ceff]] 1]
 set direct [dict get [lindex $lumped 0] cell_rise]
-lappend lines [format "| effective capacitance, hd inv_4 rise at 35 ps on 4 mm met2 | near-end delay on the ladder %.1f ps | %.1f ps into a lumped %.1f fF, direct run (%+.1f%%) |" \
-    $near $direct $ceff [expr {100.0 * ($direct - $near) / $near}]]
+lappend lines [format "| effective capacitance, hd %s rise at 35 ps on 4 mm met2 | near-end delay on the ladder %.1f ps | %.1f ps into a lumped %.1f fF, direct run (%+.1f%%) |" \
+    $name $near $direct $ceff [expr {100.0 * ($direct - $near) / $near}]]
 lappend lines "" "The effective capacitance matches charge to the 50 percent point under a ramp, so it misses the" \
     "near end's resistive shielding on long lines, and the fitted kappa takes up the difference."
 
@@ -174,7 +190,7 @@ lappend lines "" "The effective capacitance matches charge to the 50 percent poi
 lappend lines "" "## 6. Resistance and capacitance blocks" ""
 lappend lines "The wire model and the reference ladders use the tech file's nominal block. The table below" \
     "gives r and c_total of the min and max blocks beside it, and the far-end rise delay that the" \
-    "model predicts for hd inv_4 A at 35 ps on 8 mm with each block's values. A block matters where" \
+    "model predicts for hd $name A at 35 ps on 4 mm with each block's values. A block matters where" \
     "it moves the delay by more than the bound of 5 percent. These are predictions only, never set" \
     "beside ladder runs of the min and max blocks." ""
 lappend lines "| layer | r min, nom, max (ohm/um) | c_total min, nom, max (fF/um) | delay min, nom, max (ps) | change min, max | matters |" \
@@ -185,13 +201,20 @@ foreach rc {min nom max} {
     dict set records $rc [elrig::layers::record sky130A $rc]
 }
 foreach layer $elrig::wire::layers {
-    set terms [elrig::wire::terms $model $layer $corner]
+    # A withheld layer is shown with its fitted terms all the same
+    set entry [dict get $model layers $layer]
+    set withheld [expr {[dict get $entry status] eq "withheld"}]
+    dict set entry status pass
+    set terms [elrig::wire::terms [dict replace $model layers [dict replace [dict get $model layers] $layer $entry]] $layer $corner]
     set delays {}
     foreach rc {min nom max} {
-        dict set delays $rc [dict get [elrig::wire::estimate $written sky130_fd_sc_hd__inv_4 A rise 35.0 $layer 4000 $terms {} $rc] far_delay]
+        dict set delays $rc [dict get [elrig::wire::estimate $written $cell A rise 35.0 $layer 4000 $terms {} $rc] far_delay]
     }
     set changes [lmap rc {min max} {expr {100.0 * ([dict get $delays $rc] - [dict get $delays nom]) / [dict get $delays nom]}}]
     set matters [expr {max(abs([lindex $changes 0]), abs([lindex $changes 1])) > $elrig::wire::bound_percent ? "yes" : "no"}]
+    if {$withheld} {
+        set matters "$matters (layer withheld)"
+    }
     lappend lines [format "| %s | %s | %s | %s | %s | %s |" $layer \
         [join [lmap rc {min nom max} {format %.4f [dict get $records $rc $layer derived r value]}] ", "] \
         [join [lmap rc {min nom max} {format %.4f [dict get $records $rc $layer derived c_total value]}] ", "] \

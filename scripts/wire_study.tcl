@@ -7,6 +7,7 @@ package require elrig
 
 namespace eval study {
     variable drivers        {inv_4 buf_8}
+    variable stand_ins      {clkbuf_16 nand2_2}
     variable train_lengths  {1000 4000 8000}
     variable train_slews    {10.0 122.474 1500.0}
     variable check_lengths  {500 1500 3000 6000}
@@ -41,29 +42,39 @@ proc study::write_model {corner curve layers} {
 }
 
 # Drivers left out of the written library at the corner are named and not
-# used; at least two must remain.
+# used. Where fewer than two remain, the stand-ins that are written take
+# their place; at least two drivers must train.
 proc study::training_points {corner} {
     variable drivers
+    variable stand_ins
     variable train_lengths
     variable train_slews
-    set points {}
-    set id 0
     set used {}
-    foreach library {hdll hd} {
-        foreach name $drivers {
-            set cell sky130_fd_sc_${library}__$name
-            if {![dict exists [elrig::wire::written $library $corner] cells $cell]} {
-                puts "not a training driver: $cell is not in the written library at $corner"
-                continue
-            }
-            lappend used $cell
-            foreach layer $elrig::wire::layers {
-                lappend points {*}[elrig::wire::ladder_points $cell $corner $layer $train_lengths $train_slews id]
+    foreach names [list $drivers $stand_ins] {
+        if {[llength $used] >= 2} {
+            break
+        }
+        foreach library {hdll hd} {
+            foreach name $names {
+                set cell sky130_fd_sc_${library}__$name
+                if {![dict exists [elrig::wire::written $library $corner] cells $cell]} {
+                    puts "not a training driver: $cell is not in the written library at $corner"
+                    continue
+                }
+                lappend used $cell
             }
         }
     }
     if {[llength $used] < 2} {
         elrig::fail WIRE "wire fit at $corner: only [llength $used] training driver is in the written libraries ([join $used {, }])"
+    }
+    puts "training drivers at $corner: [join $used {, }]"
+    set points {}
+    set id 0
+    foreach cell $used {
+        foreach layer $elrig::wire::layers {
+            lappend points {*}[elrig::wire::ladder_points $cell $corner $layer $train_lengths $train_slews id]
+        }
     }
     return $points
 }

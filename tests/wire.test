@@ -273,3 +273,20 @@ test wire-7.1 {ladder_points: only the arcs of the written library} -setup {
     set elrig::root $savedRoot
     unset -nocomplain elrig::wire::written_cache(hd,nokit_case)
 } -result {B 2 {ELRIG WIRE: sky130_fd_sc_hd__nand2_2 has no arc in written.lib}}
+
+test wire-7.2 {receiver_capacitance: the model's pin when the written library leaves inv_4 out, else a failure} -setup {
+    set savedRoot $elrig::root
+    set elrig::root [file join [temporaryDirectory] wire-7.2]
+    file mkdir [file join $elrig::root build model sky130_fd_sc_hd__inv_4]
+    elrig::write_text [file join $elrig::root build model sky130_fd_sc_hd__inv_4 nokit_case.dict] \
+        {capacitance {A {rise_capacitance 8.86 fall_capacitance 8.85 capacitance 8.855}}}
+} -body {
+    set written {path written.lib corner nokit_case cells {sky130_fd_sc_hd__inv_4 {inputs {A {capacitance 9.004}}}}}
+    set own [elrig::wire::receiver_capacitance $written hd]
+    set model [elrig::wire::receiver_capacitance [dict replace $written cells {}] hd]
+    file delete [file join $elrig::root build model sky130_fd_sc_hd__inv_4 nokit_case.dict]
+    list $own $model [failure {elrig::wire::receiver_capacitance [dict replace $written cells {}] hd}]
+} -cleanup {
+    file delete -force $elrig::root
+    set elrig::root $savedRoot
+} -result {9.004 8.855 {ELRIG INPUT: sky130_fd_sc_hd__inv_4 at nokit_case has no model: run 'elrig probe -cell sky130_fd_sc_hd__inv_4 -corner nokit_case' first}}

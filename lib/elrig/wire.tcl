@@ -109,6 +109,7 @@ proc elrig::wire::written {library corner} {
     set tables [elrig::liberty::read_tables $path]
     dict set tables header [elrig::kit::header $library $corner]
     dict set tables path $path
+    dict set tables corner $corner
     set written_cache($library,$corner) $tables
     return $tables
 }
@@ -146,12 +147,20 @@ proc elrig::wire::receiver {library} {
     return sky130_fd_sc_${library}__inv_4
 }
 
+# A receiver left out of the written library for its timing still has the
+# pin capacitance of its model, measured by its own pin-capacitance deck.
 proc elrig::wire::receiver_capacitance {written library} {
     set cell [receiver $library]
-    if {![dict exists $written cells $cell inputs A capacitance]} {
-        elrig::fail WIRE "[dict get $written path] has no input capacitance of $cell A, the receiver of every wire"
+    if {[dict exists $written cells $cell inputs A capacitance]} {
+        return [dict get $written cells $cell inputs A capacitance]
     }
-    return [dict get $written cells $cell inputs A capacitance]
+    if {[dict exists $written corner]} {
+        set model [elrig::predict::load_model $cell [dict get $written corner]]
+        if {[dict exists $model capacitance A capacitance]} {
+            return [dict get $model capacitance A capacitance]
+        }
+    }
+    elrig::fail WIRE "[dict get $written path] has no input capacitance of $cell A, the receiver of every wire, nor has its model"
 }
 
 # ==============================================================================

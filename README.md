@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine of this kind:
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`CORNERS=...` narrows it), and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the test command: unit tests; a fixed sample of four cells characterised afresh at ss_n40C_1v44 and held to the committed models and to the verdicts of their unseen checks; both libraries written at all three corners from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs at tt and ss; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
+| `make test` | the test command: unit tests; a fixed sample of four cells characterised afresh at ss_n40C_1v44 and held to the committed models and to the verdicts of their unseen checks; both libraries written at all three corners from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs at all three corners; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib for every
 corner from the committed models alone. Characterising every cell at three corners takes hours
@@ -116,7 +116,7 @@ reference ladders, which are built from the tech file's components and the kit's
 | reports/form_study_tt.md | the choice of surface form on full 13 by 13 sweeps |
 | reports/accuracy_CORNER.md | per corner: worst and median error at unseen points per arc and edge, and the kit median per library from signoff, made by `make reports` |
 | reports/twin_tt_025C_1v80.md | the twin terms of all six cells, a hand check of one ratio and the twins' wire-loaded rise delays that choose the twin fault's arc, made by `make reports` |
-| reports/wire_study_CORNER.md | at tt and ss: the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio, the wire hand checks and the tech file's resistance blocks, made by `make reports` after `make wire-study` |
+| reports/wire_study_CORNER.md | per corner: the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio, the wire hand checks and the tech file's resistance blocks, made by `make reports` after `make wire-study` |
 | reports/path_tt_025C_1v80.md | the timed paths of both designs in both libraries, each stage beside ngspice and the SPEF figure, the longer-wire run and the hand checks of one net and one stage, made by `make reports` after `make path path-long` |
 | reports/layers.md | the layer table with sources, made by scripts/layers_report.tcl |
 | libs/ | the libraries written at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 and wl_met2.lib, as samples; signoff holds them equal to the build |
@@ -141,5 +141,9 @@ at tt, ss and ff.
 
 The wire terms at tt come from `make wire-study` at commit 512b39e (180 training points, 1120
 check points). At ss both buf_8 are left out, so the fit used the two inv_4 as drivers (90
-training points). At ff no wire terms are fitted, because inv_4 and buf_8 are left out of both
-libraries.
+training points, 720 check points on the 8 written cells, every layer passed). At ff inv_4 and
+buf_8 are left out of both libraries, so clkbuf_16 and nand2_2 of both stood in (225 training
+points) and the receiver's pin capacitance came from the inv_4 model. The check (360 points on
+the 6 written cells) passed met3 to met5 and withheld met1 and met2 at 1.04 of the bound. Both
+ran by scripts/wire_study.tcl in clones of commit 661198d (ss) and of the working tree after
+commit e1aeb4e (ff), six ladder runs at a time.
