@@ -421,3 +421,51 @@ with the refinement error over the model's share. Four findings were shown.
      - low
      - Moot with the cap at 25.
      - None.
+
+5. Review of the wire terms at ss and ff
+----------------------------------------
+
+The wire terms at ff are fitted on stand-in drivers (clkbuf_16 and nand2_2
+of both libraries), because inv_4 and buf_8 are left out there, and the
+prediction reads the receiver's pin capacitance from the inv_4 model where
+the written library leaves inv_4 out. One reviewer with only the
+requirements and the architecture ran one ff ladder deck of its own and
+showed three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R34
+     - met2 is withheld at ff (1.04 of the bound, hd nand2_2 B rise on
+       3 mm at 35 ps), and the miss lies on a training driver between the
+       1 and 4 mm training lengths.
+     - high
+     - Open: a 2 mm training length. The gates that need met2 (the timed
+       path and the dropped-coupling fault) run at tt, where met2 passes,
+       so no gate is left unable to run.
+     - elrig:wire:met1/ff_100C_1v95 and elrig:wire:met2/ff_100C_1v95 on
+       signoff/pending.
+   * - R35
+     - A receiver capacitance taken from the model is read by no other
+       check: twice the inv_4 pin moves a weak driver's far-end delay by
+       only 1.1 of the bound on 0.5 mm.
+     - medium
+     - The wire report sets the figure the prediction reads beside the
+       kit's shipped pin capacitance at each corner: 8.855 fF from the
+       model against 9.395 fF at ff (-5.7 percent), 8.226 against 9.004 fF
+       at tt, so a factor of 2 shows.
+     - Section 5 of reports/wire_study_CORNER.md.
+   * - R36
+     - The cells of the fault arcs and of the timed path (buf_8, inv_4,
+       mux2_1) are left out at ss or ff.
+     - medium
+     - None needed: the faults, the timed paths and their gates run at tt,
+       where every cell is written.
+     - signoff/elrig_hdll.toml and signoff/elrig_hd.toml [[fault]]
+       entries; ``make path``.

@@ -182,6 +182,14 @@ set lumped [elrig::ngspice::simulate $cell $corner [list [dict create id 1 relat
 set direct [dict get [lindex $lumped 0] cell_rise]
 lappend lines [format "| effective capacitance, hd %s rise at 35 ps on 4 mm met2 | near-end delay on the ladder %.1f ps | %.1f ps into a lumped %.1f fF, direct run (%+.1f%%) |" \
     $name $near $direct $ceff [expr {100.0 * ($direct - $near) / $near}]]
+# Receiver pin: the figure the prediction reads (the written library's, or
+# the inv_4 model's where inv_4 is left out) beside the kit's shipped value
+set receiverCell [elrig::wire::receiver hd]
+set receiverSource [expr {[dict exists $written cells $receiverCell] ? "written library" : "inv_4 model, inv_4 left out"}]
+set receiverCap [elrig::wire::receiver_capacitance $written hd]
+set shipped [dict get [elrig::kit::cell_tables hd $corner $receiverCell] inputs A capacitance]
+lappend lines [format "| receiver pin capacitance, hd inv_4 A | %.3f fF in the kit's shipped library (compared only) | %.3f fF from the %s (%+.1f%%) |" \
+    $shipped $receiverCap $receiverSource [expr {100.0 * ($receiverCap - $shipped) / $shipped}]]
 lappend lines "" "The effective capacitance matches charge to the 50 percent point under a ramp, so it misses the" \
     "near end's resistive shielding on long lines, and the fitted kappa takes up the difference."
 
