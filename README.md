@@ -139,6 +139,12 @@ out stands on signoff/pending with its measured error. Kit medians from `signoff
 libraries of `make lib` are, in percent, hdll 16.36, 18.97 and 13.48 and hd 7.04, 16.74 and 11.20
 at tt, ss and ff.
 
+`.ci/run` on a clean clone, pinned to two cores, was green in 2888 s at commit e1aeb4e (before
+the ff wire sample was added). The stages were: unit tests 78 s; the ss sample 1836 s (hdll
+nand2_2 243 s, hdll buf_8 289 s, hd inv_4 339 s, hd buf_8 892 s) and its comparison 43 s; the
+libraries of three corners 319 s; the timed paths 363 s; the wire sample and the fault
+commands 292 s; and signoff 24 s and 37 s.
+
 The wire terms at tt come from `make wire-study` at commit 512b39e (180 training points, 1120
 check points). At ss both buf_8 are left out, so the fit used the two inv_4 as drivers (90
 training points, 720 check points on the 8 written cells, every layer passed). At ff inv_4 and
