@@ -73,6 +73,14 @@ proc elrig::models::import {corner cells} {
 # Comparison
 # ==============================================================================
 
+# Verdict of one arc in an unseen check.
+proc elrig::models::verdict {check related} {
+    if {![dict exists $check arcs $related pass]} {
+        return "has no result"
+    }
+    return [expr {[dict get $check arcs $related pass] ? "passes" : "misses"}]
+}
+
 # The fresh model of a cell (in build/model) against its committed model:
 # both are evaluated at every entry of the written grid, and the largest
 # difference must stay within the interpolation share (1 percent or 0.4 ps).
@@ -95,9 +103,10 @@ proc elrig::models::compare {corner cells} {
             elrig::fail MISS "$cell at $corner: no fresh check ($checkPath)"
         }
         set freshCheck [elrig::read_text $checkPath]
-        foreach related [lsort -unique [concat [dict keys [dict get $entry check arcs]] [dict keys [dict get $freshCheck arcs]]]] {
-            set was [expr {[dict exists $entry check arcs $related pass] ? ([dict get $entry check arcs $related pass] ? "passes" : "misses") : "has no result"}]
-            set now [expr {[dict exists $freshCheck arcs $related pass] ? ([dict get $freshCheck arcs $related pass] ? "passes" : "misses") : "has no result"}]
+        set committedCheck [dict get $entry check]
+        foreach related [lsort -unique [concat [dict keys [dict get $committedCheck arcs]] [dict keys [dict get $freshCheck arcs]]]] {
+            set was [verdict $committedCheck $related]
+            set now [verdict $freshCheck $related]
             if {$was ne $now} {
                 lappend verdicts "$cell arc $related at $corner $now afresh but $was in the committed check"
             }

@@ -287,7 +287,7 @@ proc elrig::path::sections {log} {
 # driver, fanout and cap.
 proc elrig::path::read_report {text} {
     set paths {}
-    set blocks [lrange [regexp -all -inline -indices -line {^Startpoint: } $text] 0 end]
+    set blocks [regexp -all -inline -indices -line {^Startpoint: } $text]
     if {![llength $blocks]} {
         elrig::fail PATH "report_checks gave no path"
     }
@@ -557,7 +557,7 @@ proc elrig::path::sensitize {netlist nets stages} {
 # ngspice
 # ==============================================================================
 
-proc elrig::path::node_names {netlist nets} {
+proc elrig::path::node_names {nets} {
     set result {}
     set index 0
     dict for {net record} $nets {
@@ -577,7 +577,7 @@ proc elrig::path::deck {corner library netlist nets stages state parts pairs slo
     set facts  [elrig::kit::corner $corner]
     set vdd    [dict get $facts vdd]
     set ramp   [elrig::deck::ramp $header $transition]
-    set index  [node_names $netlist $nets]
+    set index  [node_names $nets]
 
     # Nets
     set lines {}
@@ -903,14 +903,14 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     set entries {}
     foreach entry $chosen {
         set wirePath [lindex [read_report [dict get $sections wire_load$index]] 0]
-        set spefPath [lindex [read_report [dict get $sections spef$index]] 0]
+        set spefReport [lindex [read_report [dict get $sections spef$index]] 0]
         if {abs([dict get $wirePath arrival] - [dict get $entry path arrival]) > 0.002} {
             elrig::fail PATH "the pinned path to [dict get $entry path end] arrives at [dict get $wirePath arrival] ps, listed at [dict get $entry path arrival] ps"
         }
-        if {[llength [dict get $spefPath pins]] != [llength [dict get $entry stages]]} {
-            elrig::fail PATH "the SPEF report to [dict get $entry path end] lists [llength [dict get $spefPath pins]] pins, the path [llength [dict get $entry stages]]"
+        if {[llength [dict get $spefReport pins]] != [llength [dict get $entry stages]]} {
+            elrig::fail PATH "the SPEF report to [dict get $entry path end] lists [llength [dict get $spefReport pins]] pins, the path [llength [dict get $entry stages]]"
         }
-        lappend entries [dict merge $entry [dict create spef_path $spefPath]]
+        lappend entries [dict merge $entry [dict create spef_report $spefReport]]
         incr index
     }
 
@@ -951,11 +951,11 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
         lassign [judge [dict get $path arrival] $measured] error ok
         set worst [expr {abs($error) > abs($worst) ? $error : $worst}]
         set pass [expr {$pass && $ok}]
-        set spefPath [dict get $entry spef_path]
+        set spefReport [dict get $entry spef_report]
         lappend results [dict create start [dict get $path start] end $end rank [dict get $entry rank] \
-            skipped [dict get $entry skipped] stages [dict get $entry stages] spef_stages [dict get $spefPath pins] \
+            skipped [dict get $entry skipped] stages [dict get $entry stages] spef_stages [dict get $spefReport pins] \
             runs [dict get $runs $end] slowest [dict get $slowest vector] predicted [dict get $path arrival] \
-            spef [dict get $spefPath arrival] measured $measured error $error pass $ok]
+            spef [dict get $spefReport arrival] measured $measured error $error pass $ok]
     }
     set result [dict create library $library corner $corner layer $layer design $design liberty $liberty netlist $netlistPath \
         fanout $pairs slope $slope transition $transition load $load listed [llength $paths] unreached $unreached \

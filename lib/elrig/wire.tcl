@@ -154,11 +154,9 @@ proc elrig::wire::receiver_capacitance {written library} {
     if {[dict exists $written cells $cell inputs A capacitance]} {
         return [dict get $written cells $cell inputs A capacitance]
     }
-    if {[dict exists $written corner]} {
-        set model [elrig::predict::load_model $cell [dict get $written corner]]
-        if {[dict exists $model capacitance A capacitance]} {
-            return [dict get $model capacitance A capacitance]
-        }
+    set model [elrig::predict::load_model $cell [dict get $written corner]]
+    if {[dict exists $model capacitance A capacitance]} {
+        return [dict get $model capacitance A capacitance]
     }
     elrig::fail WIRE "[dict get $written path] has no input capacitance of $cell A, the receiver of every wire, nor has its model"
 }
