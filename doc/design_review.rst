@@ -579,7 +579,7 @@ here.
        tighter in reltol with the largest step halved.
      - scripts/convergence.tcl: arc decks at tt 0.062 and at ss 0.058 of
        the time step's share (0.5 percent or 0.2 ps), ladder decks at tt
-       0.009, path decks at tt 0.001 (the gate chain and the small design
+       0.078 (0.009 before the two R61 points joined), path decks at tt 0.001 (the gate chain and the small design
        in hd, every endpoint).
    * - R47
      - Committed models did not record the settings that made them.
@@ -588,7 +588,7 @@ here.
        start-up settings, the templates, the model library's top file, the
        stimulus rule, the reltol per deck kind and the ngspice version line;
        ``make lib`` and ``wire`` refuse one that differs. The CI sample keeps
-       hdll nand2_2, at tt until ss is characterised again.
+       hdll nand2_2 and runs at ss_n40C_1v44.
      - tests/models.test models-3.1 to models-3.6; tests/wire.test
        wire-4.4a; the ss and ff rows on signoff/pending.
    * - R48
@@ -762,7 +762,11 @@ reviewer's.
      - medium
      - The readings above 0.9 are run again a decade tighter in reltol
        with the step halved, and the converged values are given.
-     - @R61@
+     - scripts/convergence.tcl ladder tt_025C_1v80, which runs both
+       points: far-end fall 6847.1 ps against 6847.7 ps converged on met1
+       and 6821.0 against 6821.6 ps on met2 (0.009 percent, 0.002 of the
+       bound); the worst figure of the two points is the near-end fall on
+       met2, 0.078 of the time step's share.
    * - R62
      - The plan states a factor of 2.7 or more for the met1 sheet on met4,
        where it is 0.125 / 0.047 = 2.66. The fault is still refused (kappa

@@ -187,6 +187,13 @@ test ngspice-2.3b {simulate: a missing settle measure is an error} -setup {
     unfake
 } -result "ELRIG SPICE: settle measure 2e failed for $named"
 
+# The high rail: 1.8 V less 17 mV passes, less 19 mV is off.
+test ngspice-2.3c {off_rail: the high rail just inside and just past 1 percent, and a missing measure} -body {
+    set values {p1_1b 1.783 p1_1e 1.781}
+    list [elrig::ngspice::off_rail $values p1_1b 1 1.8] [elrig::ngspice::off_rail $values p1_1e 1 1.8] \
+        [elrig::ngspice::off_rail $values p1_2b 1 1.8]
+} -result {{} {1.781 V, rail 1.8 V} missing}
+
 test ngspice-2.4 {simulate: a run that exits 1 is an error naming the deck} -setup {
     fake fake_exit [measure_lines $good] 1
 } -body {

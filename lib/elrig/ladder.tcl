@@ -430,14 +430,11 @@ proc elrig::ladder::settled {point values vdd} {
         foreach end {n f} place {near far} {
             foreach check {b e} level [list [expr {!$after}] $after] \
                     moment [list "before the $output edge" "at the end of the run after the $output edge"] {
-                set name p${id}_$end$edge$check
-                if {![dict exists $values $name]} {
+                set off [elrig::ngspice::off_rail $values p${id}_$end$edge$check $level $vdd]
+                if {$off eq "missing"} {
                     elrig::fail SPICE "settle measure of the $place end $moment failed for [describe $point]"
-                }
-                set value [dict get $values $name]
-                set rail [expr {$level ? $vdd : 0.0}]
-                if {abs($value - $rail) > 0.01 * $vdd} {
-                    elrig::fail SPICE "$place end not settled $moment ($edge$check = $value V, rail $rail V) for [describe $point]"
+                } elseif {$off ne ""} {
+                    elrig::fail SPICE "$place end not settled $moment ($edge$check = $off) for [describe $point]"
                 }
             }
         }

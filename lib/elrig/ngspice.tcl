@@ -291,6 +291,21 @@ proc elrig::ngspice::figure {values name label derate what} {
     return $value
 }
 
+# How a settle measure sits against its rail: "missing" when the measure is
+# absent, its value and rail when it is more than 1 percent of the supply
+# away, and an empty string when it is settled.
+proc elrig::ngspice::off_rail {values name level vdd} {
+    if {![dict exists $values $name]} {
+        return missing
+    }
+    set value [dict get $values $name]
+    set rail [expr {$level ? $vdd : 0.0}]
+    if {abs($value - $rail) > 0.01 * $vdd} {
+        return "$value V, rail $rail V"
+    }
+    return ""
+}
+
 # Output of each instance within 1 percent of its rail before its edge and at
 # the end of the run.
 proc elrig::ngspice::settled {cell point values vdd} {
@@ -299,14 +314,11 @@ proc elrig::ngspice::settled {cell point values vdd} {
     foreach edge {1 2} rising {1 0} {
         set after [expr {$rising == $follows}]
         foreach check {b e} level [list [expr {!$after}] $after] moment {"before its edge" "at the end of the run"} {
-            set name p${id}_$edge$check
-            if {![dict exists $values $name]} {
+            set off [off_rail $values p${id}_$edge$check $level $vdd]
+            if {$off eq "missing"} {
                 elrig::fail SPICE "settle measure $edge$check failed for [describe $cell $point]"
-            }
-            set value [dict get $values $name]
-            set rail [expr {$level ? $vdd : 0.0}]
-            if {abs($value - $rail) > 0.01 * $vdd} {
-                elrig::fail SPICE "output of edge $edge not settled $moment ($edge$check = $value V, rail $rail V) for [describe $cell $point]"
+            } elseif {$off ne ""} {
+                elrig::fail SPICE "output of edge $edge not settled $moment ($edge$check = $off) for [describe $cell $point]"
             }
         }
     }

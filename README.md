@@ -13,7 +13,7 @@ Two commands do all the work on a fresh machine of this kind:
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`CORNERS=...` narrows it), PARALLEL cells at a time with CELL_JOBS ngspice runs each (4 and 2 by default), and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the test command: unit tests; each layer's capacitance against Magic's extraction; a fixed sample of four cells characterised afresh at tt_025C_1v80 and held to the committed models and to the verdicts of their unseen checks; both libraries written from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
+| `make test` | the test command: unit tests; each layer's capacitance against Magic's extraction; a fixed sample of four cells characterised afresh at ss_n40C_1v44 and held to the committed models and to the verdicts of their unseen checks; both libraries written from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
 
 `make lib` writes build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib for every
 corner from the committed models alone, and refuses a model whose stamp differs from the current
@@ -144,32 +144,17 @@ reference ladders, which are built from the tech file's components and the kit's
 
 ## 7. Runs
 
-The committed models come from these runs, each by the commands of `make characterise`:
+The committed models come from these runs, each by `make characterise` (probe, predict, check with
+seed 1, and for a cell whose check missed, resume and check with seed 2):
 
 | corner | commit | how | result |
 |---|---|---|---|
-| tt_025C_1v80 | 8feb1fb | `make characterise JOBS=5`, 72 minutes on 8 shared cores; hd mux2_1 in a second clone | all 22 arcs pass |
-| ss_n40C_1v44 | 30ae68c | one process per cell, three at a time with two ngspice runs each, about 55 minutes | 8 of 12 cells written, 2 arcs of hdll mux2_1 left out |
-| ff_100C_1v95 | 30ae68c | one process per cell, two at a time with two ngspice runs each, about 60 minutes | 6 of 12 cells written, 3 arcs of written cells left out |
+| tt_025C_1v80 | aca8adf | `make characterise CORNERS=tt_025C_1v80`, 41.8 minutes on 8 cores, 134.7 minutes of processor time; decks of an interrupted run at 65d57e9 (about 12 minutes) were answered from the cache, which is keyed by deck text | all 22 arcs of the 12 cells pass; 3 cells resumed (hdll nand2_2, hd nand2_2, hd mux2_1) |
+| ss_n40C_1v44 | b6386d9 | `make characterise CORNERS=ss_n40C_1v44`, 113.5 minutes on 8 cores shared with the ff run, 281.6 minutes of processor time | all 22 arcs pass; 2 cells resumed (hd a21oi_2, hd mux2_1) |
+| ff_100C_1v95 | b6386d9 | `make characterise CORNERS=ff_100C_1v95`, 92.7 minutes beside the ss run, 208.0 minutes of processor time | all 22 arcs pass; 4 cells resumed (hdll nand2_2, hd inv_4, hd clkbuf_16, hd nand2_2) |
 
-The tt models were made before the step rule of the design review's finding R19, which changed
-the largest step of heavy-load points. Their decks are no longer rendered by the current code, and
-CI characterises its sample at ss, where the models and the code agree. Every cell and arc left
-out stands on signoff/pending with its measured error. Kit medians from `signoff run` on the
-libraries of `make lib` are, in percent, hdll 16.36, 18.97 and 13.48 and hd 7.04, 16.74 and 11.20
-at tt, ss and ff.
+The worst unseen errors per arc are in reports/accuracy_CORNER.md. @KIT@
 
-`.ci/run` on a clean clone, pinned to two cores, was green in 2888 s at commit e1aeb4e (before
-the ff wire sample was added). The stages were: unit tests 78 s; the ss sample 1836 s (hdll
-nand2_2 243 s, hdll buf_8 289 s, hd inv_4 339 s, hd buf_8 892 s) and its comparison 43 s; the
-libraries of three corners 319 s; the timed paths 363 s; the wire sample and the fault
-commands 292 s; and signoff 24 s and 37 s.
+@WIRE@
 
-The wire terms at tt come from `make wire-study` at commit 512b39e (180 training points, 1120
-check points). At ss both buf_8 are left out, so the fit used the two inv_4 as drivers (90
-training points, 720 check points on the 8 written cells, every layer passed). At ff inv_4 and
-buf_8 are left out of both libraries, so clkbuf_16 and nand2_2 of both stood in (225 training
-points) and the receiver's pin capacitance came from the inv_4 model. The check (360 points on
-the 6 written cells) passed met3 to met5 and withheld met1 and met2 at 1.04 of the bound. Both
-ran by scripts/wire_study.tcl in clones of commit 661198d (ss) and of the working tree after
-commit e1aeb4e (ff), six ladder runs at a time.
+@CI@
