@@ -503,9 +503,9 @@ here.
        of its own input vector, two instances per point, with a settle
        measure before the edge and at the end of the run. Path decks
        already ran one edge from DC.
-     - tests/stimulus.test stimulus-1.1: 167.45 ps beside a 10 fF point and
-       beside a 2.49 pF point whose run is over a microsecond, within
-       0.014 percent; tests/ngspice.test ngspice-3.2a, ngspice-3.2b,
+     - tests/stimulus.test stimulus-1.1: 167.45 ps in a deck with a 10 fF
+       point and 167.47 ps in one deck with a 2.49 pF point whose run is
+       over a microsecond (0.014 percent); tests/ngspice.test ngspice-3.2a, ngspice-3.2b,
        ngspice-2.3 to ngspice-2.3b; tests/ladder.test ladder-3.5.
    * - R38
      - A 32-point check drawn over the whole box passed hdll a21oi_2 at ss,
