@@ -22,8 +22,9 @@ HD_CELLS   := $(addprefix sky130_fd_sc_hd__,$(CELLS))
 
 # The sample that CI characterises afresh: one cell of each class (one stage,
 # two stages) in each library, with the stacked hdll nand2_2 among them, at
-# the slow corner. It is a fixed list, never drawn per commit.
-SAMPLE        := sky130_fd_sc_hdll__nand2_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+# the slow corner. It is a fixed list, never drawn per commit, and the cell
+# that takes longest comes first, because two cells run at a time.
+SAMPLE        := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hdll__nand2_2 sky130_fd_sc_hdll__buf_8 sky130_fd_sc_hd__inv_4
 SAMPLE_CORNER := ss_n40C_1v44
 
 # The wire sample that CI checks against fresh ladder runs: cell, layer and
@@ -64,11 +65,12 @@ characterise:
 # The fixed sample afresh. The fresh fit must agree with the committed model
 # within the interpolation share, and its unseen check must pass and miss on
 # exactly the arcs of the committed check: the misses are left out of the
-# libraries and stand on signoff/pending.
+# libraries and stand on signoff/pending. Two cells run at a time, each with
+# JOBS ngspice runs, so that one cell's fitting and its heavy decks, which run
+# alone, leave no core idle.
 sample:
-	@for cell in $(SAMPLE); do \
-	    sh scripts/characterise.sh $$cell $(SAMPLE_CORNER) $(BUDGET) $(UNSEEN) $(JOBS) || exit 1; \
-	done
+	@printf '%s\n' $(SAMPLE) | xargs -P 2 -I{} \
+	    sh scripts/characterise.sh {} $(SAMPLE_CORNER) $(BUDGET) $(UNSEEN) $(JOBS)
 	@$(STAGE) "compare models" $(MODELS) compare $(SAMPLE_CORNER) $(SAMPLE)
 
 # Libraries of every corner from the committed models: each model is
