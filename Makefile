@@ -135,7 +135,7 @@ wire-study:
 	@$(STAGE) "wire check" $(WIRE_STUDY) check $(CORNER) $(JOBS) $(HDLL_CELLS) $(HD_CELLS)
 
 unit:
-	@$(STAGE) "unit tests" tclsh tests/all.tcl
+	@$(STAGE) "unit tests" sh scripts/unit.sh
 
 # Each layer's c_ground and c_couple against Magic's extraction of three
 # parallel lines; a layer more than 2 percent off is refused and fails.
