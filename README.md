@@ -107,7 +107,7 @@ model and wire model until `make characterise` and `make wire-study` make them a
 
 ## 4. Tests
 
-`make unit` runs the tcltest files in tests/. Inputs written by the project are in tests/cases.
+`make unit` runs the tcltest files in tests/ through scripts/unit.sh, which runs tests/stimulus.test (one deck of about four minutes) beside the other files. Inputs written by the project are in tests/cases.
 
 ## 5. Sign-off
 
