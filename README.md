@@ -153,7 +153,10 @@ seed 1, and for a cell whose check missed, resume and check with seed 2):
 | ss_n40C_1v44 | b6386d9 | `make characterise CORNERS=ss_n40C_1v44`, 113.5 minutes on 8 cores shared with the ff run, 281.6 minutes of processor time | all 22 arcs pass; 2 cells resumed (hd a21oi_2, hd mux2_1) |
 | ff_100C_1v95 | b6386d9 | `make characterise CORNERS=ff_100C_1v95`, 92.7 minutes beside the ss run, 208.0 minutes of processor time | all 22 arcs pass; 4 cells resumed (hdll nand2_2, hd inv_4, hd clkbuf_16, hd nand2_2) |
 
-The worst unseen errors per arc are in reports/accuracy_CORNER.md. @KIT@
+The worst unseen errors per arc are in reports/accuracy_CORNER.md. Kit medians from signoff's
+reference check (`make signoff` on the libraries of `make lib` at commit 2dfaf68, run at commit
+cffe609) are, in percent, hdll 16.54, 20.62 and 12.58 and hd 10.00, 18.89 and 11.13 at tt, ss and
+ff, each under signoff's limit of 25.
 
 @WIRE@
 
