@@ -61,6 +61,32 @@ test predict-1.2 {a curved surface gains points until every midpoint is within 1
         [expr {10.0 in $index1 && 1500.0 in $index1 && 0.5 in $index2 && 400.0 in $index2}]
 } -result {1 1 1}
 
+test predict-1.2a {insertion evaluates each value once, and every table entry is the model's own value} -body {
+    set model [curved_model]
+    set calls 0
+    rename elrig::predict::arc_value counted_arc_value
+    proc elrig::predict::arc_value {args} {
+        incr ::calls
+        counted_arc_value {*}$args
+    }
+    try {
+        lassign [elrig::predict::refine_grid $model A {10.0 100.0 1500.0} {0.5 20.0 400.0}] index1 index2 tables
+    } finally {
+        rename elrig::predict::arc_value {}
+        rename counted_arc_value elrig::predict::arc_value
+    }
+    set distinct [expr {(2 * [llength $index1] - 1) * (2 * [llength $index2] - 1) * [llength $elrig::fit::figures]}]
+    set same 1
+    foreach s $index1 row [dict get $tables fall_transition] {
+        foreach c $index2 value $row {
+            if {$value != [elrig::predict::arc_value $model A fall_transition $s $c]} {
+                set same 0
+            }
+        }
+    }
+    list [expr {$calls <= $distinct}] $same
+} -result {1 1}
+
 test predict-1.3 {insertion that does not settle within its passes is an error} -body {
     set saved $elrig::predict::insertion_passes
     set elrig::predict::insertion_passes 1

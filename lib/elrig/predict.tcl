@@ -176,8 +176,21 @@ proc elrig::predict::inside {box s c} {
 # Point insertion
 # ==============================================================================
 
-proc elrig::predict::table {model related figure index1 index2} {
-    return [lmap s $index1 {lmap c $index2 {arc_value $model $related $figure $s $c}}]
+# The values of one figure on a grid. 'seenName' names a dict in the
+# caller, keyed by figure, slew and load, that keeps every value evaluated, so
+# that a value is evaluated once however many passes ask for it.
+proc elrig::predict::table {model related figure index1 index2 seenName} {
+    upvar 1 $seenName seen
+    return [lmap s $index1 {lmap c $index2 {value_once $model $related $figure $s $c seen}}]
+}
+
+proc elrig::predict::value_once {model related figure s c seenName} {
+    upvar 1 $seenName seen
+    set key [list $figure $s $c]
+    if {![dict exists $seen $key]} {
+        dict set seen $key [arc_value $model $related $figure $s $c]
+    }
+    return [dict get $seen $key]
 }
 
 # Inserts the arithmetic middle of an interval wherever the bilinear value
@@ -187,10 +200,11 @@ proc elrig::predict::refine_grid {model related index1 index2} {
     variable interpolation_ps
     variable insertion_passes
     set figures $elrig::fit::figures
+    set seen {}
     for {set pass 0} {$pass < $insertion_passes} {incr pass} {
         set tables {}
         foreach figure $figures {
-            dict set tables $figure [table $model $related $figure $index1 $index2]
+            dict set tables $figure [table $model $related $figure $index1 $index2 seen]
             interpolate $index1 $index2 [dict get $tables $figure] [lindex $index1 0] [lindex $index2 0]
         }
         set add1 {}
@@ -204,7 +218,7 @@ proc elrig::predict::refine_grid {model related index1 index2} {
                     if {$s in $index1 && $c in $index2} {
                         continue
                     }
-                    set model_value [arc_value $model $related $figure $s $c]
+                    set model_value [value_once $model $related $figure $s $c seen]
                     set table_value [lookup $index1 $index2 $values $s $c]
                     if {abs([elrig::fit::share $table_value $model_value $interpolation_percent $interpolation_ps]) > 1.0} {
                         if {$s ni $index1} { lappend add1 $s }
