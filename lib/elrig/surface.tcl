@@ -283,8 +283,10 @@ proc elrig::fit::value {surface s c} {
     } else {
         set value [direct $form $s $c [dict get $surface theta]]
     }
+    # dict size keeps the correction a dict: llength would turn it into a
+    # list, and every later dict get would rebuild it
     set correction [dict get $surface correction]
-    if {[llength $correction]} {
+    if {[dict size $correction]} {
         set value [expr {$value + [spline_value $correction $s $c]}]
     }
     return $value
