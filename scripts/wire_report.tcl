@@ -114,12 +114,17 @@ lappend lines "The ratio d(2L) / d(L) of buf_8 driving met1 into an inv_4 receiv
     "Capacitance and Repeaters'. It is compared only." ""
 # The wire model's own ratio, as a second figure beside the ladders'
 set modelled {}
+set met1_withheld 0
 foreach library {hdll hd} {
     set written [elrig::wire::written $library $corner]
     if {![dict exists $written cells sky130_fd_sc_${library}__buf_8]} {
         continue
     }
-    set terms [elrig::wire::terms $model met1 $corner]
+    # A withheld met1 is shown with its fitted terms all the same, and marked
+    set entry [dict get $model layers met1]
+    set met1_withheld [expr {[dict get $entry status] eq "withheld"}]
+    dict set entry status pass
+    set terms [elrig::wire::terms [dict replace $model layers [dict replace [dict get $model layers] met1 $entry]] met1 $corner]
     foreach length {1000 2000 4000 8000} {
         set sum 0.0
         foreach edge {rise fall} {
@@ -134,11 +139,16 @@ foreach length {1000 2000 4000} reference {2.76 3.28 3.61} {
     set twice [expr {2 * $length}]
     set cells {}
     foreach library {hdll hd} {
-        if {[dict exists $check ratios $library $length] && [dict exists $modelled $library]} {
-            lappend cells [format %.2f [dict get $check ratios $library $length]] \
-                [format %.2f [expr {[dict get $modelled $library $twice] / [dict get $modelled $library $length]}]]
+        if {[dict exists $check ratios $library $length]} {
+            lappend cells [format %.2f [dict get $check ratios $library $length]]
         } else {
-            lappend cells "not run (buf_8 left out)" "not run"
+            lappend cells "not run (buf_8 left out)"
+        }
+        if {[dict exists $modelled $library]} {
+            set ratio [format %.2f [expr {[dict get $modelled $library $twice] / [dict get $modelled $library $length]}]]
+            lappend cells [expr {$met1_withheld ? "$ratio (met1 withheld)" : $ratio}]
+        } else {
+            lappend cells "not run"
         }
     }
     lappend lines [format "| %g mm | %s | %.2f |" [expr {$length / 1000.0}] [join $cells " | "] $reference]
