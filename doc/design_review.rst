@@ -747,7 +747,11 @@ reviewer's.
      - Open: a driver-shape input read from the written tables (the
        near-end transition at Ceff over R C, or Rd at the line's Ceff),
        fitted on inv_4 and buf_8 with clkbuf_16 held out as the proof.
-     - elrig:review:wire_driver_shape on signoff/pending.
+     - elrig:review:wire_driver_shape on signoff/pending. At ff the check
+       of the same terms withholds met1 and met2 at 1.29 and 1.30 of the
+       bound on hdll clkbuf_16 A rising at 500 um and 35 ps (far-end
+       transition 115.9 ps against 123.9 ps on met1), a strong driver on a
+       short line; both layers stand on signoff/pending.
    * - R60
      - The check stopped at 7 mm although the wires reach 8 mm; 8 mm at the
        unseen slews was never read.
