@@ -579,8 +579,8 @@ here.
        tighter in reltol with the largest step halved.
      - scripts/convergence.tcl: arc decks at tt 0.062 and at ss 0.058 of
        the time step's share (0.5 percent or 0.2 ps), ladder decks at tt
-       0.078 (0.009 before the two R61 points joined), path decks at tt 0.001 (the gate chain and the small design
-       in hd, every endpoint).
+       0.078 (0.009 before the two R61 points joined), path decks at tt
+       0.001 (the gate chain and the small design in hd, every endpoint).
    * - R47
      - Committed models did not record the settings that made them.
      - medium

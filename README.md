@@ -158,6 +158,17 @@ reference check (`make signoff` on the libraries of `make lib` at commit 2dfaf68
 cffe609) are, in percent, hdll 16.54, 20.62 and 12.58 and hd 10.00, 18.89 and 11.13 at tt, ss and
 ff, each under signoff's limit of 25.
 
-@WIRE@
+The wire terms come from scripts/wire_study.tcl (`make wire-study`), fitted on 270 ladder points
+(inv_4, buf_8 and clkbuf_16 of both libraries at 1, 4 and 8 mm and slews of 10, 122 and 1500 ps)
+and checked on 1680 ladder points (every written cell on met1 to met5 at 0.5, 1.5, 3, 6, 7 and
+8 mm and slews of 35 and 430 ps):
+
+| corner | fit | check | result |
+|---|---|---|---|
+| tt_025C_1v80 | in the tree committed as 2dfaf68, 1236 s | at e3ce6a9, 1605 s with 6 at a time (decks up to 7 mm came from the cache) | every layer passes: worst met1 0.97, met2 0.98, met3 0.69, met4 0.69, met5 0.71 of the bound |
+| ss_n40C_1v44 | at e3ce6a9, 91 s (the ladders came from the cache of an earlier fit) | @SSCHECK@ | @SSRESULT@ |
+| ff_100C_1v95 | at e3ce6a9, 1419 s | at f402323, 3416 s with 3 at a time beside the ss check | met1 and met2 withheld at 1.29 and 1.30 (hdll clkbuf_16 A rising far-end transition on 500 um at 35 ps); met3 0.75, met4 0.75, met5 0.84 |
+
+Each withheld layer stands on signoff/pending with its error.
 
 @CI@
