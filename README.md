@@ -139,7 +139,7 @@ reference ladders, which are built from the tech file's components and the kit's
 | reports/wire_study_CORNER.md | per corner: the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio, the wire hand checks and the r and c of the tech file's min and max blocks with the delay each gives, made by `make reports` after `make wire-study` |
 | reports/path_tt_025C_1v80.md | the timed paths of both designs in both libraries, each stage beside ngspice and the SPEF figure, the longer-wire run and the hand checks of one net and one stage, made by `make reports` after `make path path-long` |
 | reports/layers.md | the layer table with sources, the record against Magic's extraction per layer and a hand check of met1's shielded c_ground, made by scripts/layers_report.tcl |
-| libs/ | the libraries written at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 and wl_met2.lib, as samples; signoff holds them equal to the build |
+| libs/ | the libraries written at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, which signoff holds equal to the build, and wl_met2.lib, the output of the `wireload` command that its header names (not held to the build by any check) |
 | netlists/ | the small design mapped with each library at tt_025C_1v80 |
 
 ## 7. Runs
