@@ -166,7 +166,7 @@ and checked on 1680 ladder points (every written cell on met1 to met5 at 0.5, 1.
 | corner | fit | check | result |
 |---|---|---|---|
 | tt_025C_1v80 | in the tree committed as 2dfaf68, 1236 s | at e3ce6a9, 1605 s with 6 at a time (decks up to 7 mm came from the cache) | every layer passes: worst met1 0.97, met2 0.98, met3 0.69, met4 0.69, met5 0.71 of the bound |
-| ss_n40C_1v44 | at e3ce6a9, 91 s (the ladders came from the cache of an earlier fit) | at f402323, 1554 s with 6 at a time (restarted from the cache after a first run with 3 at a time, beside the ff check); 1440 points, as the ss models hold fewer side-state branches | every layer passes: worst met1 0.90, met2 0.90, met3 0.56, met4 0.56, met5 0.55 of the bound |
+| ss_n40C_1v44 | at e3ce6a9, 91 s (the ladders came from the cache of an earlier fit) | at 25a55f2, 1554 s with 6 at a time, restarted on the cache of a first run at f402323 with 3 at a time beside the ff check; 1440 points, as the ss models hold fewer side-state branches | every layer passes: worst met1 0.90, met2 0.90, met3 0.56, met4 0.56, met5 0.55 of the bound |
 | ff_100C_1v95 | at e3ce6a9, 1419 s | at f402323, 3416 s with 3 at a time beside the ss check | met1 and met2 withheld at 1.29 and 1.30 (hdll clkbuf_16 A rising far-end transition on 500 um at 35 ps); met3 0.75, met4 0.75, met5 0.84 |
 
 Each withheld layer stands on signoff/pending with its error.
