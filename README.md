@@ -160,7 +160,7 @@ ff, each under signoff's limit of 25.
 
 The wire terms come from scripts/wire_study.tcl (`make wire-study`), fitted on 270 ladder points
 (inv_4, buf_8 and clkbuf_16 of both libraries at 1, 4 and 8 mm and slews of 10, 122 and 1500 ps)
-and checked on 1680 ladder points (every written cell on met1 to met5 at 0.5, 1.5, 3, 6, 7 and
+and checked on up to 1680 ladder points (every branch of every written cell on met1 to met5 at 0.5, 1.5, 3, 6, 7 and
 8 mm and slews of 35 and 430 ps):
 
 | corner | fit | check | result |
@@ -171,4 +171,12 @@ and checked on 1680 ladder points (every written cell on met1 to met5 at 0.5, 1.
 
 Each withheld layer stands on signoff/pending with its error.
 
-@CI@
+`.ci/run` on a clean clone of commit e85d2f2, pinned to two cores (`taskset -c 2,3 bash .ci/run`),
+was green in 2673 s (44.6 minutes). Its stages, in seconds of each stage: unit tests 260 (the R37
+deck beside the other files); the Magic extractions 6; the ss sample about 1340 of wall time with
+two cells at a time (hd buf_8: probe 734, check 548; hdll nand2_2: probe 455, check 154; hdll buf_8:
+probe 272, check 106; hd inv_4: probe 295, check 109), each fresh fit within 0.000 of the
+interpolation share of its committed model, and the comparison 12; the libraries of three corners
+from the committed models 132 in all, two predictions at a time; the maps 1; the timed paths 372;
+the wire sample and the fault commands 469; signoff 31 (hdll) and 48 (hd), both SIGNOFF PASS; the
+pending check 0. The same command on cores 0 and 1 at commit 25a55f2 took 2769 s.
