@@ -160,8 +160,8 @@ ff, each under signoff's limit of 25.
 
 The wire terms come from scripts/wire_study.tcl (`make wire-study`), fitted on 270 ladder points
 (inv_4, buf_8 and clkbuf_16 of both libraries at 1, 4 and 8 mm and slews of 10, 122 and 1500 ps)
-and checked on up to 1680 ladder points (every branch of every written cell on met1 to met5 at 0.5, 1.5, 3, 6, 7 and
-8 mm and slews of 35 and 430 ps):
+and checked on up to 1680 ladder points (every branch of every written cell on met1 to met5 at
+0.5, 1.5, 3, 6, 7 and 8 mm and slews of 35 and 430 ps):
 
 | corner | fit | check | result |
 |---|---|---|---|
