@@ -209,6 +209,26 @@ set hand_rows [list \
 # Report
 # ==============================================================================
 
+# The min and max blocks against Magic's extraction with the same blocks
+set corner_worst 0.0
+set corner_refused {}
+foreach corner {min max} {
+    foreach layer $layers {
+        set result [elrig::extract::layer sky130A $corner $layer]
+        if {![dict get $result passes]} {
+            lappend corner_refused "[dict get $result message] ($corner)"
+        }
+        foreach figure {ground couple} {
+            set corner_worst [expr {max($corner_worst, abs([dict get $result $figure share]))}]
+        }
+    }
+}
+set corner_magic_text [format "Magic's extraction of the three lines with the min and max blocks (\`bin/elrig extract -corner\
+min|max\`) agrees with the record within %.4f percent on every layer." [expr {100.0 * $corner_worst}]]
+if {[llength $corner_refused]} {
+    set corner_magic_text "Magic's extraction with the min and max blocks refuses: [join $corner_refused {; }]."
+}
+
 set order_text "c_total is ordered min, nom, max on every layer."
 if {[llength $min_above] || [llength $max_below]} {
     set parts {}
@@ -311,6 +331,8 @@ sidewall offset in um that each corner reads.
 [join $total_rows \n]
 
 $order_text
+
+$corner_magic_text
 
 ## 7. OpenROAD flow values
 
