@@ -128,11 +128,20 @@ netlists: map
 	cp build/map/small_design.hdll__$(CORNER).v build/map/small_design.hd__$(CORNER).v netlists/
 
 # Timed paths of the mapped small design and of the gate chain in each
-# library against ngspice. A miss of 10 percent on any endpoint fails.
+# library against ngspice, and of the one-cell cases at every corner. A
+# miss of 10 percent on any path fails.
+CASES := select fanout8
 path:
 	@for design in small_design chain; do \
 	    for library in hdll hd; do \
 	        $(STAGE) "path $$design $$library" $(ELRIG) path -library $$library -design $$design -corner $(CORNER) -jobs $(JOBS) || exit 1; \
+	    done; \
+	done
+	@for corner in $(BUILT); do \
+	    for design in $(CASES); do \
+	        for library in hdll hd; do \
+	            $(STAGE) "path $$design $$library $$corner" $(ELRIG) path -library $$library -design $$design -corner $$corner -jobs $(JOBS) || exit 1; \
+	        done; \
 	    done; \
 	done
 

@@ -477,4 +477,48 @@ test path-10.4 {path: a drawn netlist with a left-out cell runs only while liste
     file delete -force $root
 } -result {1 1 1 {ELRIG TEST: timed}}
 
+test path-10.5 {left_out: a one-cell case needs its timed pin's arc and every other cell whole} -body {
+    set select [elrig::read_text [file join $here tests cases select.v]]
+    set path [misses_file {
+        "sky130_fd_sc_hd__mux2_1/A0/tt_025C_1v80: worst 1.348 of the bound"
+        ""}]
+    set result [list [elrig::path::left_out $select $path select u2/S]]
+    file delete $path
+
+    # The timed pin's own arc, and an arc of another cell, block it
+    set path [misses_file {
+        "sky130_fd_sc_hd__mux2_1/S/tt_025C_1v80: worst 1.072 of the bound"
+        "sky130_fd_sc_hd__inv_4/A/tt_025C_1v80: worst 1.100 of the bound"
+        ""}]
+    lappend result [llength [elrig::path::left_out $select $path select u2/S]]
+    file delete $path
+
+    # Without a timed pin every arc of a used cell blocks
+    set path [misses_file {"sky130_fd_sc_hd__mux2_1/A0/tt_025C_1v80: worst 1.348 of the bound" ""}]
+    lappend result [llength [elrig::path::left_out $select $path]]
+    lappend result [string match "ELRIG PATH: select: the timed pin u2/Q is not in the netlist" \
+        [failure {elrig::path::left_out $select $path select u2/Q}]]
+    file delete $path
+    set result
+} -result {{} 2 1 1}
+
+test path-10.6 {left_out: an arc of a cell drawn twice blocks a one-cell case} -body {
+    set twice [string map {endmodule "  wire n3;\n  sky130_fd_sc_hd__mux2_1 u4 (.A0(a0), .A1(a1), .S(s), .X(n3));\nendmodule"} \
+        [elrig::read_text [file join $here tests cases select.v]]]
+    set path [misses_file {"sky130_fd_sc_hd__mux2_1/A0/tt_025C_1v80: worst 1.348 of the bound" ""}]
+    set found [llength [elrig::path::left_out $twice $path select u2/S]]
+    file delete $path
+    set found
+} -result 1
+
+test path-10.7 {entry_name: a one-cell case names the endpoint edge and the pin edge} -body {
+    set entry [dict create path [dict create end y pins [list [pin s rise in] [pin y fall out]]]]
+    list [elrig::path::entry_name $entry] [elrig::path::entry_name [dict set entry through "u2/S rise"]]
+} -result {y {y fall through u2/S rise}}
+
+test path-10.8 {port_load: a one-cell case leaves its receivers open, the designs load their ports} -body {
+    list [elrig::path::port_load select] [elrig::path::port_load fanout8] [elrig::path::port_load chain] \
+        [elrig::path::port_load small_design]
+} -result {0.0 0.0 10.0 10.0}
+
 cleanupTests

@@ -2,7 +2,16 @@
 # path.tcl: timed path of a mapped netlist against ngspice
 # ------------------------------------------------------------------------------
 namespace eval elrig::path {
-    variable designs      {small_design mapped chain tests/cases/chain.v}
+    # Designs by name: the netlist's source, and for a one-cell case the
+    # pin whose two edges are timed, its own near-zero wire lengths, the
+    # layer of those wires (met3, whose wire terms every corner writes) and
+    # the load of its ports, whose receivers are left open
+    variable designs {
+        small_design {source mapped}
+        chain        {source tests/cases/chain.v}
+        select       {source tests/cases/select.v  through u2/S fanout {1 1 2 2} layer met3 load 0.0}
+        fanout8      {source tests/cases/fanout8.v through u2/Y fanout {1 1 2 2} layer met3 load 0.0}
+    }
     variable fanout       {1 120 2 260 4 520}
     variable transition   100.0
     variable load         10.0
@@ -208,10 +217,20 @@ proc elrig::path::branches {record pairs slope} {
 # OpenSTA
 # ==============================================================================
 
+# The load on every output port of a design.
+proc elrig::path::port_load {design} {
+    variable designs
+    variable load
+    if {[dict exists $designs $design load]} {
+        return [dict get $designs $design load]
+    }
+    return $load
+}
+
 proc elrig::path::sta_script {liberty wireload netlist top layer reports} {
     variable transition
-    variable load
     variable period
+    set load [port_load $top]
     set lines [list \
         "read_liberty [list $liberty]" \
         "read_liberty [list $wireload]" \
@@ -571,8 +590,8 @@ proc elrig::path::node_names {nets} {
 # level. Returns {text measures stop}.
 proc elrig::path::deck {corner library netlist nets stages state parts pairs slope stop} {
     variable start_ps
-    variable load
     variable transition
+    set load [port_load [dict get $netlist top]]
     set header [elrig::kit::header $library $corner]
     set facts  [elrig::kit::corner $corner]
     set vdd    [dict get $facts vdd]
@@ -796,10 +815,9 @@ proc elrig::path::spef_pin {entry} {
 # ==============================================================================
 
 proc elrig::path {args} {
-    set options [options path {-library REQUIRED -corner tt_025C_1v80 -layer met2 -design small_design -fanout {} -jobs auto} $args]
+    set options [options path {-library REQUIRED -corner tt_025C_1v80 -layer {} -design small_design -fanout {} -jobs auto} $args]
     set library [dict get $options -library]
     set corner  [elrig::corner_option path [dict get $options -corner]]
-    set layer   [elrig::wire::layer_option path [dict get $options -layer]]
     set design  [dict get $options -design]
     if {$library ni {hdll hd}} {
         fail USAGE "path: -library must be hdll or hd, got '$library'"
@@ -807,9 +825,19 @@ proc elrig::path {args} {
     if {![dict exists $elrig::path::designs $design]} {
         fail USAGE "path: -design must be one of [join [dict keys $elrig::path::designs] {, }], got '$design'"
     }
+    set layer [dict get $options -layer]
+    if {$layer eq "" && [dict exists $elrig::path::designs $design layer]} {
+        set layer [dict get $elrig::path::designs $design layer]
+    } elseif {$layer eq ""} {
+        set layer met2
+    }
+    set layer [elrig::wire::layer_option path $layer]
     set jobs [elrig::jobs path [dict get $options -jobs]]
+    set case [dict get $elrig::path::designs $design]
     set fanout [dict get $options -fanout]
-    if {$fanout eq ""} {
+    if {$fanout eq "" && [dict exists $case fanout]} {
+        set fanout [dict get $case fanout]
+    } elseif {$fanout eq ""} {
         set fanout $elrig::path::fanout
     }
     set pairs [elrig::layers::fanout_pairs $fanout path]
@@ -823,10 +851,14 @@ proc elrig::path {args} {
     set key elrig:case:$design/$library/$corner
     set listed 0
     set missing {}
-    if {[dict get $elrig::path::designs $design] ne "mapped"} {
+    if {[dict get $case source] ne "mapped"} {
+        set through {}
+        if {[dict exists $case through]} {
+            set through [dict get $case through]
+        }
         set listed [elrig::path::listed [file join $elrig::root signoff pending] $key]
         set missing [elrig::path::left_out [elrig::path::netlist_text $design $library $corner] \
-            [file rootname $liberty].misses]
+            [file rootname $liberty].misses $design $through]
     }
     if {[llength $missing] && $listed} {
         return "$design in $library at $corner is not timed, and stands on signoff/pending as $key:\n  [join $missing "\n  "]"
@@ -847,23 +879,38 @@ proc elrig::path {args} {
 }
 
 # The lines of the library step's misses list that name a cell of the
-# netlist, whole or by one of its arcs.
-proc elrig::path::left_out {text misses} {
+# netlist, whole or by one of its arcs. A case timed through one pin needs
+# only that pin's arc of its cell, with every other cell whole.
+proc elrig::path::left_out {text misses {design {}} {through {}}} {
     if {![file readable $misses]} {
         elrig::fail INPUT "path: cannot read $misses, the library's list of what it left out (run 'make lib' first)"
     }
     set cells [lsort -unique [regexp -all -inline {sky130_fd_sc_\w+} $text]]
+    set pinned {}
+    if {$through ne ""} {
+        lassign [split $through /] instance pin
+        set netlist [read_netlist $text $design]
+        if {![dict exists $netlist instances $instance pins $pin]} {
+            elrig::fail PATH "$design: the timed pin $through is not in the netlist"
+        }
+        set pinned [list [dict get $netlist instances $instance cell] $pin]
+    }
     set found {}
     foreach line [split [elrig::read_text $misses] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^(sky130_fd_sc_\w+)/} $line -> cell]} {
+        if {![regexp {^(sky130_fd_sc_\w+)/(?:([^/\s]+)/)?} $line -> cell arc]} {
             elrig::fail INPUT "path: $misses: unreadable line '$line'"
         }
-        if {$cell in $cells} {
-            lappend found $line
+        if {$cell ni $cells} {
+            continue
         }
+        if {$arc ne "" && [lindex $pinned 0] eq $cell && [lindex $pinned 1] ne $arc
+                && [llength [regexp -all -inline "\\m$cell\\M" $text]] == 1} {
+            continue
+        }
+        lappend found $line
     }
     return $found
 }
@@ -878,7 +925,7 @@ proc elrig::path::listed {pending key} {
 # for hdll.
 proc elrig::path::netlist_text {design library corner} {
     variable designs
-    set source [dict get $designs $design]
+    set source [dict get $designs $design source]
     if {$source eq "mapped"} {
         set path [file join $elrig::root build map $design.${library}__$corner.v]
         if {![file readable $path]} {
@@ -901,8 +948,8 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     variable group_count
     variable per_endpoint
     variable transition
-    variable load
     variable fanout
+    set load [port_load $design]
     set tag $design.${library}__$corner
     if {$pairs ne [elrig::layers::fanout_pairs $fanout]} {
         append tag .[join [lmap {f l} $pairs {set l}] _]
@@ -925,12 +972,51 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     set slope [elrig::layers::wireload_slope $pairs]
     set parts [elrig::ladder::components [elrig::ladder::record] $layer]
 
-    # Paths by OpenSTA with the wire load model
-    set report [list paths "report_checks -path_delay max -group_path_count $group_count -endpoint_path_count $per_endpoint\
-        -unique_paths_to_endpoint -fields {slew cap input_pins fanout} -digits 3"]
-    set log [run_sta [sta_script $liberty $wireload $netlistPath $design $layer [list $report]] $folder paths]
-    set paths [longest [read_report [dict get [sections $log] paths]]]
-    lassign [choose $paths $netlist $nets] chosen unreached
+    # Paths by OpenSTA with the wire load model: the longest per endpoint,
+    # or for a one-cell case the longest through each edge of its pin
+    set case [dict get $elrig::path::designs $design]
+    set options "-path_delay max -group_path_count $group_count -endpoint_path_count $per_endpoint\
+        -unique_paths_to_endpoint -fields {slew cap input_pins fanout} -digits 3"
+    if {[dict exists $case through]} {
+        set pin [dict get $case through]
+        set reports {}
+        foreach edge {rise fall} {
+            foreach end {rise fall} {
+                lappend reports [list ${edge}_$end \
+                    "report_checks $options -${edge}_through \[get_pins [list $pin]\] -${end}_to \[all_outputs\]"]
+            }
+        }
+    } else {
+        set reports [list [list paths "report_checks $options"]]
+    }
+    set log [sections [run_sta [sta_script $liberty $wireload $netlistPath $design $layer $reports] $folder paths]]
+    set chosen {}
+    set unreached {}
+    set listed 0
+    set carried {}
+    foreach report $reports {
+        set name [lindex $report 0]
+        set text [dict get $log $name]
+
+        # A pin edge carries only the endpoint edges that its cells' senses
+        # give, so a pair of edges with no path is passed over
+        if {[dict exists $case through] && [regexp -line {^No paths found\.$} [string trim $text]]} {
+            continue
+        }
+        set paths [longest [read_report $text]]
+        incr listed [llength $paths]
+        lassign [choose $paths $netlist $nets] found missed
+        if {[dict exists $case through]} {
+            set edge [lindex [split $name _] 0]
+            set found [lmap entry $found {dict set entry through "$pin $edge"}]
+            dict set carried $edge 1
+        }
+        lappend chosen {*}$found
+        lappend unreached {*}$missed
+    }
+    if {[dict exists $case through] && [dict size $carried] != 2} {
+        elrig::fail PATH "$design: report_checks finds no path through $pin with one of its edges"
+    }
 
     # The chosen paths again with their edges pinned, then from SPEF
     set spefPath [file join $folder $design.spef]
@@ -971,12 +1057,13 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     set plans {}
     set stagesOf {}
     foreach entry $entries {
-        dict set stagesOf [dict get $entry path end] [dict get $entry stages]
+        set name [entry_name $entry]
+        dict set stagesOf $name [dict get $entry stages]
         set stop [expr {$elrig::path::start_ps + $ramp + 2.0 * [dict get $entry path arrival] + 1000.0}]
         foreach state [dict get $entry states] {
             lassign [deck $corner $library $netlist $nets [dict get $entry stages] $state $parts $pairs $slope $stop] text figures
-            lappend decks [dict create label "$design $library $corner path to [dict get $entry path end], vector [dict get $state vector]" text $text]
-            lappend plans [list [dict get $entry path end] $state $figures]
+            lappend decks [dict create label "$design $library $corner path to $name, vector [dict get $state vector]" text $text]
+            lappend plans [list $name $state $figures]
         }
     }
     set results [elrig::ngspice::run $decks $jobs \
@@ -995,7 +1082,7 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     set pass 1
     foreach entry $entries {
         set path [dict get $entry path]
-        set end [dict get $path end]
+        set end [entry_name $entry]
         set slowest [slowest [dict get $runs $end]]
         set measured [dict get [lindex [dict get $slowest stages] end] arrival]
         lassign [judge [dict get $path arrival] $measured] error ok
@@ -1008,10 +1095,19 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
             spef [dict get $spefReport arrival] measured $measured error $error pass $ok]
     }
     set result [dict create library $library corner $corner layer $layer design $design liberty $liberty netlist $netlistPath \
-        fanout $pairs slope $slope transition $transition load $load listed [llength $paths] unreached $unreached \
+        fanout $pairs slope $slope transition $transition load $load listed $listed unreached $unreached \
         decks [llength $decks] paths $results worst $worst pass $pass]
     elrig::write_text [file join $folder result.dict] $result
     return $result
+}
+
+# An endpoint, with the pin and edge that a one-cell case pins its path to.
+proc elrig::path::entry_name {entry} {
+    set name [dict get $entry path end]
+    if {[dict exists $entry through]} {
+        append name " [dict get [lindex [dict get $entry path pins] end] edge] through [dict get $entry through]"
+    }
+    return $name
 }
 
 # For every endpoint, the longest of its listed paths that an input vector
@@ -1084,8 +1180,14 @@ proc elrig::path::report {result} {
     set lines [list [format "%s in %s at %s: wire_load elrig_%s, fanout lengths %s um, input transition %s ps, output load %s fF" \
         [dict get $result design] [dict get $result library] [dict get $result corner] [dict get $result layer] \
         [dict get $result fanout] [dict get $result transition] [dict get $result load]]]
-    lappend lines [format "%d paths listed by report_checks; for each endpoint the longest that an input vector carries" \
-        [dict get $result listed]]
+    set case [dict get $elrig::path::designs [dict get $result design]]
+    if {[dict exists $case through]} {
+        lappend lines [format "%d paths listed by report_checks; for each edge of %s and each endpoint the longest that an input vector carries" \
+            [dict get $result listed] [dict get $case through]]
+    } else {
+        lappend lines [format "%d paths listed by report_checks; for each endpoint the longest that an input vector carries" \
+            [dict get $result listed]]
+    }
     foreach line [dict get $result unreached] {
         lappend lines "  not timed: $line"
     }

@@ -43,7 +43,7 @@ Two commands do the work on a fresh machine.
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`CORNERS=...` narrows it), PARALLEL cells at a time with CELL_JOBS ngspice runs each (4 and 2 by default), and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the tests: unit tests; each layer's capacitance against Magic's extraction; a fixed sample of four cells characterised afresh (hd buf_8 at tt_025C_1v80, hdll nand2_2, hdll buf_8 and hd inv_4 at ss_n40C_1v44) and held to the committed models and to the verdicts of their unseen checks; both libraries written from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain held to ngspice; the wire sample against fresh ladder runs; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
+| `make test` | the tests: unit tests; each layer's capacitance against Magic's extraction; a fixed sample of four cells characterised afresh (hd buf_8 at tt_025C_1v80, hdll nand2_2, hdll buf_8 and hd inv_4 at ss_n40C_1v44) and held to the committed models and to the verdicts of their unseen checks; both libraries written from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain, and of the one-cell cases at every corner, held to ngspice; the wire sample against fresh ladder runs; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
 
 CI runs `make test` through `bash .ci/run`. It installs tcl, tcllib, make and patch through
 apt-get where they are missing, stops with one line when ngspice, magic, sta, yosys, openroad or
@@ -87,7 +87,7 @@ The commands and their results are these.
 | `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd` | Yosys maps the design (a 4-bit adder and a 4-to-1 multiplexer by default) with the written library; exit 1 on an error, a warning or an unmapped cell |
-| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always timed |
+| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always timed |
 | `layers -kit sky130A` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF; the fringe is given as the neighbours at minimum spacing shield it, beside the unshielded value. With `-format openroad -out FILE`, FILE holds one `set_layer_rc` line per layer with r at minimum width and c_total in kohm/um and pF/um, each after comments that name its source lines; OpenROAD takes these values in the units of the first Liberty library read, and the file stops with an error in a session whose units are not kohm, pF and um |
 | `extract -layer L` | Magic extracts three parallel lines of the layer at minimum width and spacing, 100 and 1000 um long, with the kit's tech file; the middle line's capacitance to substrate and to each neighbour per um (the difference of the two lengths over 900 um) beside the record's c_area + c_fringe and c_couple / 2; exit 1 when either is more than 2 percent off, which refuses the layer |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the units of the chosen library; refused for li1 and for a withheld layer |
@@ -131,10 +131,10 @@ core count or 1 to 256.
 | map | -top | small_design | the top module |
 | map | -out | build/map/TOP.LIB__C.v | the mapped netlist |
 | path | -library | required | hdll, hd |
-| path | -design | small_design | small_design, chain |
+| path | -design | small_design | small_design, chain, select, fanout8 |
 | path | -corner | tt_025C_1v80 | C |
-| path | -layer | met2 | met1 to met5 |
-| path | -fanout | {1 120 2 260 4 520} | fanout and length in um pairs, two or more, both increasing |
+| path | -layer | met2 (met3 for select and fanout8) | met1 to met5 |
+| path | -fanout | {1 120 2 260 4 520} ({1 1 2 2} for select and fanout8) | fanout and length in um pairs, two or more, both increasing |
 | path | -jobs | auto | auto, 1 to 256 |
 | layers | -kit | required | sky130A |
 | layers | -corner | nom | nom, min, max |
