@@ -289,7 +289,7 @@ test check-7.2 {written: predict's table on the kit's grid reads back within hal
     foreach figure $elrig::fit::figures {
         dict set surfaces $figure $surface
     }
-    set branch [dict create related A output Y follows 0 side {} figures $elrig::fit::figures surfaces $surfaces \
+    set branch [dict create related A output Y follows 0 side {} sense negative_unate figures $elrig::fit::figures surfaces $surfaces \
         training {{10.0 0.5} {10.0 2493.0} {1500.0 0.5} {1500.0 2493.0}} box {10.0 1500.0 0.5 2493.0}]
     set model [dict create cell sky130_fd_sc_hdll__inv_4 corner tt_025C_1v80 \
         arcs {{related A output Y sense negative_unate}} branches [list $branch]]

@@ -13,7 +13,7 @@ set corner tt_025C_1v80
 # over the corners of the kit grid.
 proc model {d0} {
     set surface [dict create form bilinear theta {} coefficients [list $d0 0.2 2.0 0.0] correction {}]
-    set branch [dict create related A output Y side {} follows 0 \
+    set branch [dict create related A output Y side {} follows 0 sense negative_unate \
         figures {cell_rise rise_transition cell_fall fall_transition} \
         surfaces [dict create cell_rise $surface cell_fall $surface rise_transition $surface fall_transition $surface] \
         training {{10.0 0.5} {10.0 2493.0} {1500.0 0.5} {1500.0 2493.0}}]

@@ -17,7 +17,7 @@ proc curved_model {} {
     foreach figure $elrig::fit::figures {
         dict set surfaces $figure $surface
     }
-    set branch [dict create related A output Y follows 0 side {} figures $elrig::fit::figures \
+    set branch [dict create related A output Y follows 0 side {} sense negative_unate figures $elrig::fit::figures \
         surfaces $surfaces training {{10.0 0.5} {10.0 400.0} {1500.0 0.5} {1500.0 400.0}} \
         box {10.0 1500.0 0.5 400.0}]
     return [dict create cell test_cell branches [list $branch]]

@@ -313,8 +313,25 @@ proc elrig::check::run {cell corner grid count seed jobs {cap 1}} {
         dict set plans $related [concat $stratified $extra]
     }
     lassign [measure $model $tables $header $plans $cell $corner $jobs] measured pass results
+    lassign [verdicts $measured $added] arcs pass
 
-    # Stratified and added verdicts apart
+    # Points of the added places judge only: a resume never trains on them
+    set kept [lmap point $results {
+        set extra {}
+        if {[dict exists $added [dict get $point related]]} {
+            set extra [dict get $added [dict get $point related] places]
+        }
+        dict replace [dict filter $point key related side follows slew load cell_rise cell_fall rise_transition fall_transition] \
+            added [expr {[list [dict get $point slew] [dict get $point load]] in $extra}]
+    }]
+    return [dict create cell $cell corner $corner grid $grid unseen $count seed $seed model [elrig::predict::stored_digest $cell $corner] \
+        pass $pass arcs $arcs \
+        runs [llength $results] points $kept]
+}
+
+# Stratified and added verdicts apart, per arc. 'added' holds the rounds
+# and places of each arc with added places. Returns {arcs pass}.
+proc elrig::check::verdicts {measured added} {
     set arcs {}
     set pass 1
     dict for {related arc} $measured {
@@ -347,19 +364,7 @@ proc elrig::check::run {cell corner grid count seed jobs {cap 1}} {
         set pass [expr {$pass && [dict get $result pass]}]
         dict set arcs $related $result
     }
-
-    # Points of the added places judge only: a resume never trains on them
-    set kept [lmap point $results {
-        set extra {}
-        if {[dict exists $added [dict get $point related]]} {
-            set extra [dict get $added [dict get $point related] places]
-        }
-        dict replace [dict filter $point key related side follows slew load cell_rise cell_fall rise_transition fall_transition] \
-            added [expr {[list [dict get $point slew] [dict get $point load]] in $extra}]
-    }]
-    return [dict create cell $cell corner $corner grid $grid unseen $count seed $seed model [elrig::predict::stored_digest $cell $corner] \
-        pass $pass arcs $arcs \
-        runs [llength $results] points $kept]
+    return [list $arcs $pass]
 }
 
 # Fresh ngspice at the given places per arc ('plans', related -> {slew load}
@@ -377,43 +382,63 @@ proc elrig::check::measure {model tables header plans cell corner jobs} {
     }
     set results [elrig::ngspice::simulate $cell $corner $points $jobs]
 
-    # Actual value per arc, figure and point: the worst over the branches
+    lassign [judge $model $tables $header $results] arcs pass
+    return [list $arcs $pass $results]
+}
+
+# Measured points against the written tables, per arc. Returns {arcs pass}.
+proc elrig::check::judge {model tables header results} {
+    # Actual value per arc, timing group, figure and point: the worst over
+    # the branches of the group
     set actual {}
     foreach point $results {
         set related [dict get $point related]
         set key [list [dict get $point slew] [dict get $point load]]
+        set found 0
         foreach branch [dict get $model branches] {
             if {[dict get $branch related] ne $related || [dict get $branch side] ne [dict get $point side]
                 || [dict get $branch follows] != [dict get $point follows]} {
                 continue
             }
+            set found 1
+            set sense [elrig::predict::group_sense $branch]
             foreach figure [dict get $branch figures] {
                 set value [dict get $point $figure]
-                if {[dict exists $actual $related $figure $key]} {
-                    set value [expr {max($value, [dict get $actual $related $figure $key])}]
+                if {[dict exists $actual $related $sense $figure $key]} {
+                    set value [expr {max($value, [dict get $actual $related $sense $figure $key])}]
                 }
-                dict set actual $related $figure $key $value
+                dict set actual $related $sense $figure $key $value
             }
+        }
+        if {!$found} {
+            elrig::fail CHECK "a measured point of arc $related ([dict get $point side]) belongs to no branch of the model"
         }
     }
 
     set arcs {}
     set pass 1
-    dict for {related figures} $actual {
+    dict for {related senses} $actual {
         set items {}
-        dict for {figure values} $figures {
-            dict for {key value} $values {
-                lassign $key s c
-                set table [written $header [dict get $tables $related] $figure $s $c]
-                lappend items [dict create figure $figure slew $s load $c table $table ngspice $value \
-                    share [error_share $table $value]]
+        dict for {sense figures} $senses {
+            set arc [elrig::predict::group [dict get $tables $related] $sense]
+            dict for {figure values} $figures {
+                dict for {key value} $values {
+                    lassign $key s c
+                    set table [written $header $arc $figure $s $c]
+                    set item [dict create figure $figure slew $s load $c table $table ngspice $value \
+                        share [error_share $table $value]]
+                    if {$sense ne ""} {
+                        dict set item sense $sense
+                    }
+                    lappend items $item
+                }
             }
         }
         set result [summary $items]
         set pass [expr {$pass && [dict get $result pass]}]
         dict set arcs $related $result
     }
-    return [list $arcs $pass $results]
+    return [list $arcs $pass]
 }
 
 # Verdict of a list of items: the worst, the median magnitude and the items.

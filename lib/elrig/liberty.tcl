@@ -807,10 +807,14 @@ proc elrig::liberty::cell_record {cell library corner} {
             lappend misses $miss
             continue
         }
-        dict lappend outputs $output [dict create related_pin $related timing_sense [dict get $arc sense] \
-            index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] kit_index_2 [dict get $arc kit_index_2] \
-            cell_rise [dict get $arc cell_rise] cell_fall [dict get $arc cell_fall] \
-            rise_transition [dict get $arc rise_transition] fall_transition [dict get $arc fall_transition]]
+
+        # A non-unate arc is written as one timing group per sense
+        foreach {sense group} [elrig::predict::groups $arc] {
+            dict lappend outputs $output [dict create related_pin $related timing_sense $sense \
+                index_1 [dict get $group index_1] index_2 [dict get $group index_2] kit_index_2 [dict get $group kit_index_2] \
+                cell_rise [dict get $group cell_rise] cell_fall [dict get $group cell_fall] \
+                rise_transition [dict get $group rise_transition] fall_transition [dict get $group fall_transition]]
+        }
     }
     if {![dict size $outputs]} {
         lappend misses "$cell/$corner: no arc passed its check, so the cell is left out"

@@ -421,6 +421,100 @@ proc elrig::models::replay {path model check} {
 }
 
 # ==============================================================================
+# Verdicts judged again
+# ==============================================================================
+
+# A committed check and score judged again from their own ngspice points
+# against the tables as the model now predicts them, for when the way
+# tables are written changes and the model does not. The verdicts of an
+# arc whose tables are unchanged must come back exactly, so a replay that
+# differs there refuses the model.
+proc elrig::models::rejudge {corner cells} {
+    set lines {}
+    foreach cell $cells {
+        set path [path $cell $corner]
+        set committed [committed $cell $corner]
+        bound $cell $corner $committed
+        set model [dict get $committed model]
+        set check [dict get $committed check]
+        if {![dict size [dict get $check arcs]]} {
+            lappend lines "$path: the check judged no arc, nothing to judge again"
+            continue
+        }
+        set grid [dict get $check grid]
+        set tables [elrig::predict::checked_tables $path $model $grid]
+        set header [elrig::kit::header $grid $corner]
+        set changed {}
+        set text $committed
+        foreach part {check score} {
+            if {![dict exists $committed $part]} {
+                continue
+            }
+            set old [dict get $committed $part]
+            set new [judged_again $path $part $model $tables $header $old]
+            foreach related [dict keys [dict get $old arcs]] {
+                set was [dict get $old arcs $related]
+                set now [dict get $new arcs $related]
+                if {$was eq $now} {
+                    continue
+                }
+                if {![dict exists $tables $related senses]} {
+                    elrig::fail INPUT "$path: the $part of arc $related, whose tables are written as before, does not\
+                        come back from its own points"
+                }
+                lappend changed [format "%s %s worst %.3f -> %.3f" $part $related \
+                    [dict get $was worst share] [dict get $now worst share]]
+            }
+            dict set text $part $new
+        }
+        if {![llength $changed]} {
+            lappend lines "$path: every verdict as committed"
+            continue
+        }
+        set out [join [lmap line [split [elrig::read_text $path] \n] {
+            if {![string match #* $line] || [string match "# Verdicts*" $line]} continue
+            set line
+        }] \n]
+        append out "\n# Verdicts judged again by scripts/models.tcl rejudge from the check's and score's own ngspice points.\n"
+        foreach part {model check score} {
+            if {[dict exists $text $part]} {
+                append out "$part [list [dict get $text $part]]\n"
+            }
+        }
+        elrig::write_text $path $out
+        bound $cell $corner [committed $cell $corner]
+        lappend lines "$path: [join $changed {; }]"
+    }
+    return [join $lines \n]
+}
+
+proc elrig::models::judged_again {path part model tables header old} {
+    if {![dict exists $old points] || ![llength [dict get $old points]]} {
+        elrig::fail INPUT "$path: the $part holds no ngspice points to judge again"
+    }
+    set points [dict get $old points]
+    set added {}
+    dict for {related arc} [dict get $old arcs] {
+        if {![dict exists $arc added]} {
+            continue
+        }
+        set places {}
+        foreach point $points {
+            if {[dict get $point related] eq $related && [dict get $point added]} {
+                set place [list [dict get $point slew] [dict get $point load]]
+                if {$place ni $places} {
+                    lappend places $place
+                }
+            }
+        }
+        dict set added $related [dict create rounds [dict get $arc added rounds] places $places]
+    }
+    lassign [elrig::check::judge $model $tables $header $points] measured
+    lassign [elrig::check::verdicts $measured $added] arcs pass
+    return [dict replace $old arcs $arcs pass $pass]
+}
+
+# ==============================================================================
 # Stamps by kind
 # ==============================================================================
 

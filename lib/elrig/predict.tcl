@@ -142,22 +142,67 @@ proc elrig::predict::missing_models {cells corner} {
     return "$cell at $corner has no model: run 'elrig probe -cell $cell -corner $corner' first"
 }
 
-# Value of one figure of an arc: the worst (largest) over its senses, as
-# a non-unate arc is written.
-proc elrig::predict::arc_value {model related figure s c} {
+# Value of one figure of an arc: the worst (largest) over its side states,
+# of one sense of a non-unate arc when 'sense' is given.
+proc elrig::predict::arc_value {model related figure s c {sense {}}} {
     set found 0
     set worst -Inf
     foreach branch [dict get $model branches] {
-        if {[dict get $branch related] ne $related || $figure ni [dict get $branch figures]} {
+        if {[dict get $branch related] ne $related || $figure ni [dict get $branch figures]
+                || ($sense ne "" && [group_sense $branch] ne $sense)} {
             continue
         }
         set found 1
         set worst [expr {max($worst, [elrig::fit::value [dict get $branch surfaces $figure] $s $c])}]
     }
     if {!$found} {
-        elrig::fail INPUT "[dict get $model cell]: no model of $figure for arc $related"
+        elrig::fail INPUT "[dict get $model cell]: no model of $figure for arc $related[expr {$sense eq "" ? "" : " ($sense)"}]"
     }
     return $worst
+}
+
+# The timing group that a branch is written in: its own sense where its arc
+# is non-unate, since each sense has its own tables, else the arc's one group.
+proc elrig::predict::group_sense {branch} {
+    if {[dict get $branch sense] ne "non_unate"} {
+        return ""
+    }
+    return [expr {[dict get $branch follows] ? "positive_unate" : "negative_unate"}]
+}
+
+proc elrig::predict::arc_senses {model related} {
+    set senses {}
+    foreach branch [dict get $model branches] {
+        if {[dict get $branch related] eq $related && [group_sense $branch] ni $senses} {
+            lappend senses [group_sense $branch]
+        }
+    }
+    return [lsort $senses]
+}
+
+# The tables of one timing group of a written arc, with the arc's indices.
+# An arc of one group holds its tables itself.
+proc elrig::predict::group {arc sense} {
+    if {$sense eq "" && ![dict exists $arc senses]} {
+        return $arc
+    }
+    if {$sense eq "" || ![dict exists $arc senses $sense]} {
+        elrig::fail INPUT "an arc of timing groups [join [expr {[dict exists $arc senses] ? [dict keys [dict get $arc senses]] : {one}}] {, }] has no group '$sense'"
+    }
+    return [dict merge [dict filter $arc key index_1 index_2 kit_index_1 kit_index_2 output model] [dict get $arc senses $sense]]
+}
+
+# Timing groups of a written arc as {sense tables} pairs, the sense being
+# the one written in the library.
+proc elrig::predict::groups {arc} {
+    if {![dict exists $arc senses]} {
+        return [list [dict get $arc sense] $arc]
+    }
+    set result {}
+    dict for {sense tables} [dict get $arc senses] {
+        lappend result $sense [group $arc $sense]
+    }
+    return $result
 }
 
 # Box covered by training: the written grid must lie inside it.
@@ -195,46 +240,54 @@ proc elrig::predict::inside {box s c} {
 # The values of one figure on a grid. 'seenName' names a dict in the
 # caller, keyed by figure, slew and load, that keeps every value evaluated, so
 # that a value is evaluated once however many passes ask for it.
-proc elrig::predict::table {model related figure index1 index2 seenName} {
+proc elrig::predict::table {model related figure index1 index2 seenName {sense {}}} {
     upvar 1 $seenName seen
-    return [lmap s $index1 {lmap c $index2 {value_once $model $related $figure $s $c seen}}]
+    return [lmap s $index1 {lmap c $index2 {value_once $model $related $figure $s $c seen $sense}}]
 }
 
-proc elrig::predict::value_once {model related figure s c seenName} {
+proc elrig::predict::value_once {model related figure s c seenName {sense {}}} {
     upvar 1 $seenName seen
-    set key [list $figure $s $c]
+    set key [list $sense $figure $s $c]
     if {![dict exists $seen $key]} {
-        dict set seen $key [arc_value $model $related $figure $s $c]
+        dict set seen $key [arc_value $model $related $figure $s $c $sense]
     }
     return [dict get $seen $key]
 }
 
 # Inserts the arithmetic middle of an interval wherever the bilinear value
 # there misses the model by more than 1 percent or 0.4 ps, until none does.
+# The timing groups of a non-unate arc share one grid, refined for both.
 proc elrig::predict::refine_grid {model related index1 index2} {
     variable interpolation_percent
     variable interpolation_ps
     variable insertion_passes
-    set figures $elrig::fit::figures
+    set keys {}
+    foreach sense [arc_senses $model $related] {
+        foreach figure $elrig::fit::figures {
+            lappend keys [list $sense $figure]
+        }
+    }
     set seen {}
     for {set pass 0} {$pass < $insertion_passes} {incr pass} {
         set tables {}
-        foreach figure $figures {
-            dict set tables $figure [table $model $related $figure $index1 $index2 seen]
-            interpolate $index1 $index2 [dict get $tables $figure] [lindex $index1 0] [lindex $index2 0]
+        foreach key $keys {
+            lassign $key sense figure
+            dict set tables $key [table $model $related $figure $index1 $index2 seen $sense]
+            interpolate $index1 $index2 [dict get $tables $key] [lindex $index1 0] [lindex $index2 0]
         }
         set add1 {}
         set add2 {}
         set middle1 [lmap low [lrange $index1 0 end-1] high [lrange $index1 1 end] {expr {($low + $high) / 2.0}}]
         set middle2 [lmap low [lrange $index2 0 end-1] high [lrange $index2 1 end] {expr {($low + $high) / 2.0}}]
-        foreach figure $figures {
-            set values [dict get $tables $figure]
+        foreach key $keys {
+            lassign $key sense figure
+            set values [dict get $tables $key]
             foreach s [concat $index1 $middle1] {
                 foreach c [concat $index2 $middle2] {
                     if {$s in $index1 && $c in $index2} {
                         continue
                     }
-                    set model_value [value_once $model $related $figure $s $c seen]
+                    set model_value [value_once $model $related $figure $s $c seen $sense]
                     set table_value [lookup $index1 $index2 $values $s $c]
                     if {abs([elrig::fit::share $table_value $model_value $interpolation_percent $interpolation_ps]) > 1.0} {
                         if {$s ni $index1} { lappend add1 $s }
@@ -244,7 +297,16 @@ proc elrig::predict::refine_grid {model related index1 index2} {
             }
         }
         if {![llength $add1] && ![llength $add2]} {
-            return [list $index1 $index2 $tables]
+            set result {}
+            dict for {key values} $tables {
+                lassign $key sense figure
+                if {$sense eq ""} {
+                    dict set result $figure $values
+                } else {
+                    dict set result senses $sense $figure $values
+                }
+            }
+            return [list $index1 $index2 $result]
         }
         set index1 [lsort -real -unique [concat $index1 $add1]]
         set index2 [lsort -real -unique [concat $index2 $add2]]

@@ -114,18 +114,39 @@ proc elrig::wire::written {library corner} {
     return $tables
 }
 
+# The written arc of a pin. The two timing groups of a non-unate arc share
+# their indices and are taken entry by entry at the slower, as the ladder
+# runs take the slowest side state.
 proc elrig::wire::arc_of {written cell related} {
     if {![dict exists $written cells $cell]} {
         elrig::fail WIRE "$cell is not in [dict get $written path]"
     }
+    set found {}
     dict for {output values} [dict get $written cells $cell outputs] {
         foreach arc [dict get $values timing] {
-            if {[dict get $arc related_pin] eq $related} {
-                return $arc
+            if {[dict get $arc related_pin] ne $related} {
+                continue
+            }
+            if {$found eq ""} {
+                set found $arc
+                continue
+            }
+            foreach axis {index_1 index_2} {
+                if {[dict get $arc $axis] ne [dict get $found $axis]} {
+                    elrig::fail WIRE "$cell: the timing groups of arc $related in [dict get $written path] differ in $axis"
+                }
+            }
+            foreach figure $elrig::fit::figures {
+                dict set found $figure [lmap rowA [dict get $found $figure] rowB [dict get $arc $figure] {
+                    lmap a $rowA b $rowB {expr {max($a, $b)}}
+                }]
             }
         }
     }
-    elrig::fail WIRE "$cell has no arc from $related in [dict get $written path]"
+    if {$found eq ""} {
+        elrig::fail WIRE "$cell has no arc from $related in [dict get $written path]"
+    }
+    return $found
 }
 
 # A table value at a point inside its index; the wire model never extrapolates.

@@ -84,7 +84,7 @@ The commands and their results are these.
 | `predict -cell CELL` | tables on the kit's index grid of either twin, with loads beyond its last entry out to 8 mm of the heaviest metal layer and the largest input pin (2493 fF) and inserted points; refuses entries outside the trained box, which is the union of both twins' grids; every arc of the tables carries the digest of the model that made it |
 | `resume -cell CELL` | after a check that missed: its points judge and then train the branches of the arcs it missed, and the judged rounds go on; a model is resumed once, and `make characterise` then checks it again with seed 2 |
 | `check -cell CELL` | fresh ngspice at unseen points, one to a stratum of 4 slew bands by N / 4 load bands of the written box, against the written table; for an arc with a branch that stopped at the cap of 65 points, also at the added places of section 3; error histogram; exit 1 over 5 percent or 2 ps. The first line names the grid checked. Tables with no digest or the digest of another model than the one in build/model are refused before any run, and the check records the digest of the model it judged. With `-score yes` it is a fresh-seed score, kept apart from the check, with no added places |
-| `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
+| `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; an arc is written with the slowest side state of its sense, and a non-unate arc (mux2_1 S) as a positive_unate and a negative_unate timing group on one grid, which check judges each against the runs of its own sense; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd` | Yosys maps the design (a 4-bit adder and a 4-to-1 multiplexer by default) with the written library; exit 1 on an error, a warning or an unmapped cell |
 | `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always timed |
@@ -189,6 +189,7 @@ coefficient or garbled stops `make lib`, `make sample` and `make recheck`.
 | seed | prints the seed of the committed check and whether a branch stopped at the cap (`make recheck`) |
 | places | adds the place of each round's worst point to a model made before rounds recorded it, by the replay of section 3; refused for a check that is bound to its model, as the places change the model text |
 | bind | binds a committed check made before checks recorded a digest to its model by replaying the check's table values exactly: the model's tables are predicted afresh, every table value that the check recorded must come back unchanged, and the digest and the count of values replayed are added to the check, with the model text left as it was |
+| rejudge | judges a committed check and score again from their own ngspice points against the tables that the model now predicts, and rewrites the verdicts that change; a verdict of an arc whose tables are written as before must come back exactly, else the model is refused |
 | restamp | gives a model stamped before stamps by kind the stamp of its kind (section 3), and takes `wire` for the corner's wire model; only the stamp and the digest of the model in a bound check and score change, and a check bound to other text is refused |
 
 ## 3. Flow
