@@ -5,11 +5,11 @@ set here [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $here lib]
 package require elrig
 
-set commands {export import compare places seed bind restamp rejudge}
+set commands {export import compare places seed bind recap rejudge restamp}
 lassign $argv command corner
 set cells [lrange $argv 2 end]
 if {$command ni $commands || $corner eq "" || ![llength $cells]} {
-    puts stderr "usage: tclsh scripts/models.tcl export|import|compare|places|seed|bind|rejudge|restamp CORNER CELL ...\
+    puts stderr "usage: tclsh scripts/models.tcl export|import|compare|places|seed|bind|recap|rejudge|restamp CORNER CELL ...\
         (restamp also takes wire for the corner's wire model)"
     exit 2
 }

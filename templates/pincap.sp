@@ -11,7 +11,9 @@
 vsupply vpwr 0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Points: each input pin driven by its own source, charge over swing
+* Points: each input pin driven by its own source at the second-slowest slew
+* of its grid, its output at the grid's lightest load, side inputs of its
+* first state
 * ------------------------------------------------------------------------------
 %POINTS%
 
@@ -19,7 +21,8 @@ vsupply vpwr 0 {vdd}
 .tran %STEP% %STOP% 0 %MAX_STEP%
 
 * ------------------------------------------------------------------------------
-* Measures
+* Measures: charge from the start of each edge until the input crosses its
+* delay threshold, to be divided by the swing to that threshold
 * ------------------------------------------------------------------------------
 %MEASURES%
 

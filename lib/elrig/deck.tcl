@@ -368,12 +368,18 @@ proc elrig::deck::threshold {header vdd field} {
 # Pin capacitance deck
 # ==============================================================================
 
-# A point is a dict: id pin output side follows slew load. The charge drawn
-# from the pin's source over each edge, divided by the swing, is its capacitance.
+# A point is a dict: id pin output side follows slew load. On each edge of
+# the pin the charge drawn from its source between the start of the edge and
+# the input's delay threshold, over the voltage swing to that threshold, is
+# its capacitance, because the driver's delay ends at that threshold. The
+# measures map each point id to {figure {measure swing}}, swing in volts.
 proc elrig::deck::pincap {cell corner points} {
     variable start_ps
 
     lassign [setup $cell $corner $points] header facts hold step
+    set vdd [dict get $facts vdd]
+    set rise [dict get $header input_threshold_pct_rise]
+    set fall [dict get $header input_threshold_pct_fall]
 
     set points_text {}
     set measure_text {}
@@ -388,19 +394,36 @@ proc elrig::deck::pincap {cell corner points} {
             dict set nodes $side [level $bit]
         }
         lassign [pulse $id a$id $start_ps $ramp $hold] source t1 t2 t3 t4
+        lassign [crossings $t1 $t2 $t3 $t4 $rise $fall] up down
         lappend points_text "* point $id: pin $pin, side [dict get $point side]" \
             [instance $id $cell $nodes] $source \
             "c$id y$id 0 [format %.6g [dict get $point load]]f" ""
         lappend measure_text \
-            ".measure tran p${id}_qr integ i(v$id) from=[seconds $t1] to=[seconds $t3]" \
-            ".measure tran p${id}_qf integ i(v$id) from=[seconds $t3] to=[seconds [expr {$t4 + $hold}]]"
-        set stop [expr {max($stop, $t4 + $hold)}]
-        dict set measures $id [dict create rise_capacitance p${id}_qr fall_capacitance p${id}_qf]
+            ".measure tran p${id}_qr integ i(v$id) from=[seconds $t1] to=${up}p" \
+            ".measure tran p${id}_qf integ i(v$id) from=[seconds $t3] to=${down}p"
+        set stop [expr {max($stop, $t4)}]
+        dict set measures $id [dict create \
+            rise_capacitance [list p${id}_qr [expr {$vdd * $rise / 100.0}]] \
+            fall_capacitance [list p${id}_qf [expr {$vdd * (100.0 - $fall) / 100.0}]]]
     }
-    set stop [round $stop]
 
+    # The run goes 1 ps past the last ramp, as the arc deck does
+    set stop [round [expr {$stop + 1.0}]]
     set text [fill pincap.sp "elrig pin capacitance deck" $cell $corner $facts $points_text $measure_text $stop $step]
     return [list $text $measures $stop]
+}
+
+# Times (ps) at which the pulse's rising ramp t1 to t2 and falling ramp t3 to
+# t4 cross the input thresholds, in percent of the supply. They lie between
+# the rounded corners and are left unrounded: they are no breakpoints.
+proc elrig::deck::crossings {t1 t2 t3 t4 rise fall} {
+    foreach pct [list $rise $fall] {
+        if {![string is double -strict $pct] || $pct <= 0.0 || $pct >= 100.0} {
+            elrig::fail DECK "input threshold must lie between 0 and 100 percent, got '$pct'"
+        }
+    }
+    return [list [format %.4f [expr {$t1 + ($t2 - $t1) * $rise / 100.0}]] \
+                 [format %.4f [expr {$t3 + ($t4 - $t3) * (100.0 - $fall) / 100.0}]]]
 }
 
 # ==============================================================================

@@ -640,6 +640,100 @@ proc elrig::models::restamp {corner names} {
     return [join $lines \n]
 }
 
+# ==============================================================================
+# Pin capacitance
+# ==============================================================================
+
+# Committed models measured under an earlier pin capacitance rule take the
+# capacitance that today's pincap deck measures, and today's stamp. The old
+# stamp must be today's in every setting but the digest of pincap.sp, so the
+# arc tables were made as today's would be. The check and any score judge the
+# arc tables alone, so they are bound to the new text once it reads back as
+# the old model in every key but capacitance and stamp.
+proc elrig::models::recap {corner cells {jobs auto}} {
+    set note "# The pin capacitance measured again by scripts/models.tcl recap."
+    set lines {}
+    foreach cell $cells {
+        elrig::kit::library $cell
+        set path [path $cell $corner]
+        set text [read_committed $cell $corner]
+        bound $cell $corner $text
+        set model [dict get $text model]
+
+        # Today's stamp but for the pincap template
+        set held [dict get $model stamp]
+        set fresh [stamp cell]
+        if {[catch {dict get $held templates pincap.sp} digest] || ![regexp {^[0-9a-f]{64}$} $digest]} {
+            elrig::fail INPUT "$path: the stamp is garbled or holds no digest of pincap.sp: characterise it again"
+        }
+        if {$digest eq [dict get $fresh templates pincap.sp]} {
+            stamp_check $path $held cell
+            lappend lines "$path: measured under today's pin capacitance rule already"
+            continue
+        }
+        settings $path [dict replace $held templates [dict replace [dict get $held templates] \
+            pincap.sp [dict get $fresh templates pincap.sp]]] $fresh cell
+
+        # The pins of today's arcs, measured afresh
+        set arcs [elrig::kit::arcs $cell]
+        set pairs [lmap arc $arcs {list [dict get $arc related] [dict get $arc output]}]
+        if {[catch {lmap arc [dict get $model arcs] {list [dict get $arc related] [dict get $arc output]}} listed] || $listed ne $pairs} {
+            elrig::fail INPUT "$path: the model's arcs are not the kit's arcs of $cell today: characterise it again"
+        }
+        if {![dict exists $model grids]} {
+            elrig::fail INPUT "$path: the model has no grids"
+        }
+        set capacitance [elrig::fit::pin_capacitance $cell $corner $arcs [dict get $model grids] $jobs]
+        if {[lsort [dict keys $capacitance]] ne [lsort [dict keys [dict get $model capacitance]]]} {
+            elrig::fail INPUT "$path: the model holds the capacitance of pins [join [lsort [dict keys [dict get $model capacitance]]] {, }],\
+                today's deck measures [join [lsort [dict keys $capacitance]] {, }]"
+        }
+        set recapped [dict replace $model capacitance $capacitance stamp $fresh]
+        set digest [elrig::predict::digest $recapped]
+
+        # Comment lines kept, the note added once
+        set comments [lmap line [split [elrig::read_text $path] \n] {
+            if {![string match #* $line]} continue
+            set line
+        }]
+        if {$note ni $comments} {
+            lappend comments $note
+        }
+        set written "[join $comments \n]\nmodel [list $recapped]\ncheck [list [dict replace [dict get $text check] model $digest]]\n"
+        if {[dict exists $text score]} {
+            append written "score [list [dict replace [dict get $text score] model $digest]]\n"
+        }
+
+        # The new text read back before it is written
+        try {
+            set again [generated $written]
+            set same [expr {[dict get $again model stamp] eq $fresh
+                && [dict get $again model capacitance] eq $capacitance
+                && [dict remove [dict get $again model] capacitance stamp] eq [dict remove $model capacitance stamp]
+                && [lsort [dict keys $again]] eq [lsort [dict keys $text]]}]
+            foreach key {check score} {
+                if {[dict exists $text $key]} {
+                    set same [expr {$same && [dict get $again $key model] eq [elrig::predict::digest [dict get $again model]]
+                        && [dict remove [dict get $again $key] model] eq [dict remove [dict get $text $key] model]}]
+                }
+            }
+        } on error {} {
+            set same 0
+        }
+        if {!$same} {
+            elrig::fail INPUT "$path: the recapped text does not read back as the model with only its capacitance and stamp new"
+        }
+        elrig::write_text $path $written
+        bound $cell $corner [committed $cell $corner]
+
+        set values [lmap {pin figures} $capacitance {
+            format "%s rise %.3f fall %.3f fF" $pin [dict get $figures rise_capacitance] [dict get $figures fall_capacitance]
+        }]
+        lappend lines "$path: [join $values {, }]; check[expr {[dict exists $text score] ? " and score" : ""}] bound anew"
+    }
+    return [join $lines \n]
+}
+
 # Text of a generated file without its '#' comment lines
 proc elrig::models::generated {text} {
     return [join [lmap line [split $text \n] {

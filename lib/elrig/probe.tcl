@@ -720,10 +720,13 @@ proc elrig::fit::resumed_runs {states} {
     return $count
 }
 
-# Charge over swing on each input, with the side inputs of its first state and
-# the centre of its grid.
+# Charge to the delay threshold over the swing to it, on each input with the
+# side inputs of its first state, at the second-slowest slew of its grid and
+# the grid's lightest load. A pin counts most where receivers make up most of
+# a driver's load; there its edge is slow, and the Miller charge of a lightly
+# loaded receiver lands before the threshold on a rising input. The template
+# pincap.sp states this rule, so that its stamp follows it.
 proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
-    set vdd [dict get [elrig::kit::corner $corner] vdd]
     set points {}
     set id 0
     foreach arc $arcs {
@@ -732,24 +735,39 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
             continue
         }
         lassign [dict get $grids $related] index1 index2
+        if {[llength $index1] < 2 || ![llength $index2]} {
+            elrig::fail FIT "$cell: the grid of pin $related has too few slews or loads for its capacitance"
+        }
         set state [lindex [dict get $arc states] 0]
         lappend points [list [incr id] $related [dict create id $id pin $related output [dict get $arc output] \
             side [dict get $state side] follows [dict get $state follows] \
-            slew [middle $index1] load [middle $index2]]]
+            slew [lindex $index1 end-1] load [lindex $index2 0]]]
     }
     lassign [elrig::deck::pincap $cell $corner [lmap point $points {lindex $point 2}]] text measures
     set values [lindex [elrig::ngspice::run [list [dict create label "$cell $corner pin capacitance" text $text]] $jobs \
         "$cell pin capacitance at $corner"] 0]
+    return [pin_values $cell $points $measures $values]
+}
+
+# Capacitance in fF per pin and edge from the deck's charges. The source
+# gives charge on a rising edge, so its current reads negative there, and
+# takes it back on a falling one.
+proc elrig::fit::pin_values {cell points measures values} {
     set result {}
     foreach point $points {
         lassign $point id pin
-        foreach {figure name} [dict get $measures $id] {
-            if {![dict exists $values $name]} {
+        foreach {figure measure} [dict get $measures $id] {
+            lassign $measure name swing
+            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
                 elrig::fail SPICE "$cell: measure $figure failed on pin $pin"
             }
-            set farad [expr {abs([dict get $values $name]) / $vdd * 1e15}]
-            if {$farad <= 0.0} {
-                elrig::fail SPICE "$cell: $figure of pin $pin is not positive"
+            set charge [dict get $values $name]
+            if {$figure eq "rise_capacitance"} {
+                set charge [expr {-$charge}]
+            }
+            set farad [expr {$charge / $swing * 1e15}]
+            if {!($farad > 0.0)} {
+                elrig::fail SPICE "$cell: $figure of pin $pin is not positive ([format %.4g $farad] fF)"
             }
             dict set result $pin $figure $farad
         }

@@ -189,6 +189,7 @@ coefficient or garbled stops `make lib`, `make sample` and `make recheck`.
 | seed | prints the seed of the committed check and whether a branch stopped at the cap (`make recheck`) |
 | places | adds the place of each round's worst point to a model made before rounds recorded it, by the replay of section 3; refused for a check that is bound to its model, as the places change the model text |
 | bind | binds a committed check made before checks recorded a digest to its model by replaying the check's table values exactly: the model's tables are predicted afresh, every table value that the check recorded must come back unchanged, and the digest and the count of values replayed are added to the check, with the model text left as it was |
+| recap | measures the pin capacitance of a committed model again with today's pincap deck, when its stamp is today's in every setting but the digest of pincap.sp; only the capacitance, the stamp and the digest of the model in its check and any score change, and a garbled or unbound model is refused |
 | rejudge | judges a committed check and score again from their own ngspice points against the tables that the model now predicts, and rewrites the verdicts that change; a verdict of an arc whose tables are written as before must come back exactly, else the model is refused |
 | restamp | gives a model stamped before stamps by kind the stamp of its kind (section 3), and takes `wire` for the corner's wire model; only the stamp and the digest of the model in a bound check and score change, and a check bound to other text is refused |
 
@@ -213,8 +214,10 @@ ngspice decks are rendered from templates/arc.sp, templates/pincap.sp, templates
 templates/path.sp. Every measured edge starts from the DC state of its own input vector: an arc
 or ladder point is two instances, one whose input rises and one whose input falls, and each
 output must sit within 1 percent of its rail before its edge and at the end of the run. Only the
-pin capacitance deck keeps a rise, hold and fall pulse. Ladder decks run at reltol 1e-4 and the
-others at ngspice's default of 1e-3. Every run reads the kit's libs.tech/ngspice/spinit followed
+pin capacitance deck keeps a rise, hold and fall pulse: each edge's capacitance is the charge
+that the pin draws from the start of the edge until the input crosses its delay threshold, over
+the swing to that threshold, at the second-slowest slew of the pin's grid and the grid's lightest
+load. Ladder decks run at reltol 1e-4 and the others at ngspice's default of 1e-3. Every run reads the kit's libs.tech/ngspice/spinit followed
 by the project's own lines (one thread, plain measure output).
 
 A ladder is the driver cell, the wire in pi sections of at most 100 um built from the tech file's
