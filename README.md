@@ -87,7 +87,7 @@ The commands and their results are these.
 | `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; an arc is written with the slowest side state of its sense, and a non-unate arc (mux2_1 S) as a positive_unate and a negative_unate timing group on one grid, which check judges each against the runs of its own sense; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd` | Yosys maps the design (a 4-bit adder and a 4-to-1 multiplexer by default) with the written library; exit 1 on an error, a warning or an unmapped cell |
-| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always timed |
+| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed (small_design in hdll at tt_025C_1v80, through mux2_1 A0). |
 | `layers -kit sky130A` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF; the fringe is given as the neighbours at minimum spacing shield it, beside the unshielded value. With `-format openroad -out FILE`, FILE holds one `set_layer_rc` line per layer with r at minimum width and c_total in kohm/um and pF/um, each after comments that name its source lines; OpenROAD takes these values in the units of the first Liberty library read, and the file stops with an error in a session whose units are not kohm, pF and um |
 | `extract -layer L` | Magic extracts three parallel lines of the layer at minimum width and spacing, 100 and 1000 um long, with the kit's tech file; the middle line's capacitance to substrate and to each neighbour per um (the difference of the two lengths over 900 um) beside the record's c_area + c_fringe and c_couple / 2; exit 1 when either is more than 2 percent off, which refuses the layer |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the units of the chosen library; refused for li1 and for a withheld layer |
@@ -317,7 +317,8 @@ summed to 5831 s at tt, 15827 s at ss and 11640 s at ff. Eight models missed at 
 and were resumed and checked with seed 2 (hdll buf_8, hdll mux2_1 and hd buf_8 at ss, hdll
 a21oi_2, hd buf_8 and hd mux2_1 at ff, hdll clkbuf_16 and hd a21oi_2 at tt). The arcs that still
 miss, or that the score finds over the bound, are left out, and each stands on signoff/pending
-with its error.
+with its error. A cell with a left-out arc stays in the library, so Yosys can map to it and
+OpenSTA reports no path through that pin.
 
 | corner | arcs on a branch stopped at the cap | left out by the check | left out by the score | written |
 |---|---|---|---|---|
