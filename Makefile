@@ -67,11 +67,12 @@ characterise:
 	    $(STAGE) "export models $$corner" $(MODELS) export $$corner $(HDLL_CELLS) $(HD_CELLS) || exit 1; \
 	done
 
-# Committed models checked again from their committed fits: a model with a
-# branch stopped at the cap with the places that the cap rule adds, and the
-# cells of the score list with a fresh draw of SCORE_UNSEEN points at
-# SCORE_SEED. The score is a draw, not a gate, but an arc that it finds
-# missing is left out of the library. CORNERS=... narrows it.
+# Committed models checked again from their committed fits with today's
+# added places, running only the places their checks have not measured, and
+# the cells of the score list with a fresh draw of SCORE_UNSEEN points at
+# SCORE_SEED where the model was resumed or has no score. The score is a
+# draw, not a gate, but an arc that it finds missing is left out of the
+# library. CORNERS=... narrows it.
 SCORE_SEED   ?= 3
 SCORE_UNSEEN ?= 64
 SCORE_CELLS  := buf_8 clkbuf_16 mux2_1

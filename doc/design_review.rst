@@ -859,12 +859,9 @@ and R63a to R63j from this reviewer.
        early after two rounds within the share keeps an edge trained at
        three slews, and only the stratified check reads it.
      - high
-     - Open. Edge places for every branch cost about 40 places per arc,
-       and at ss hd buf_8 alone took 850 s for one check with its added
-       places, so CI cannot carry them for its sample as it stands. The
-       stratified checks of the 263 held-back figures of non-capped arcs
-       and the seed-3 scores are the only cover.
-     - elrig:review:untrained_edges on signoff/pending.
+     - Closed by R71: every arc is judged at the corners and edge
+       midpoints of its written box.
+     - tests/cap.test (cap-2.3, cap-2.3a); tests/r32.test.
    * - R63b
      - An arc that misses only at its added places can never pass, since a
        resume trains only on the stratified points and the added places
@@ -974,3 +971,34 @@ stamps. The fix changes what a stamp holds and adds one migration.
        stamp-1.4 and stamp-2.5; the migration: stamp-2.1 to stamp-2.4; a
        new kind with its own reltol: stamp-1.6; garbled: stamp-3.1 and
        stamp-3.2). Every one of the 39 committed models took the new stamp.
+
+11. Findings after the first release
+------------------------------------
+
+Each row is one finding from the project's own runs, with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - Id
+     - Failing case
+     - Fix
+     - Cover
+   * - R69
+     - mux2_1 S was written non_unate with the slower sense per entry, so
+       every path with the faster select edge read up to 24 percent slow.
+     - One timing group per sense, each judged by its own runs.
+     - select; tests/senses.test
+   * - R70
+     - One whole-edge pin capacitance for both edges put eight-receiver
+       paths up to 13 percent off.
+     - Charge to the delay threshold per edge, at the grid's
+       second-slowest slew and lightest load.
+     - fanout8; tests/pincap.test
+   * - R71
+     - Arcs whose branches stopped early were never judged on their box
+       edges, and two written arcs missed there at ff.
+     - Every arc is judged at the corners and edge midpoints of its
+       written box.
+     - tests/r32.test; tests/cap.test

@@ -143,18 +143,27 @@ test cap-2.2 {cell_midpoints: a place in the last interval of both axes, and on 
          }]
 } -result {{{200 4} {200 100} {40 20} {1000 20} {200 20}} {{200 4} {200 100} {40 20} {1000 20} {200 20}}}
 
-# With no round places the added places are the off-grid midpoints on the
-# four edges of the box: 6 slew middles on each load edge and 6 load middles
-# on each slew edge.
-test cap-2.3 {added_places: the midpoints of the box's four edges} -body {
+# With no round places the added places are the box's four corners and the
+# off-grid midpoints on its four edges: 6 slew middles on each load edge and
+# 6 load middles on each slew edge.
+test cap-2.3 {added_places: the corners and the midpoints of the box's four edges} -body {
     set places [elrig::check::added_places $box $slews $loads $inner {}]
     set edges 0
+    set corners 0
     foreach place $places {
         lassign $place s c
         incr edges [expr {$s == 10.0 || $s == 1500.0 || $c == 0.5 || $c == 125.666}]
+        incr corners [expr {($s == 10.0 || $s == 1500.0) && ($c == 0.5 || $c == 125.666)}]
     }
-    list [llength $places] $edges
-} -result {24 24}
+    list [llength $places] $edges $corners
+} -result {28 28 4}
+
+# A training point at a corner takes the corner and the two edge middles
+# beside it, which lie nearer to it than half its spacing.
+test cap-2.3a {added_places: a corner that is a training point is refused} -body {
+    set places [elrig::check::added_places $box $slews $loads [concat $inner {{1500.0 0.5}}] {}]
+    list [llength $places] [expr {{1500.0 0.5} in $places}]
+} -result {25 0}
 
 # The cell of 30 ps and 80 fF is 23 to 53 ps by 50 to 126 fF. Its upper side
 # lies on the box's edge and is among the edge places already.

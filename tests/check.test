@@ -298,4 +298,67 @@ test check-7.2 {written: predict's table on the kit's grid reads back within hal
     list [lrange [dict get $arc index_1] 0 1] [expr {$worst <= 0.0005 + 1e-9 ? "within" : [format "off by %.4f ps" $worst]}]
 } -result {{10.0 23.051} within}
 
+# ==============================================================================
+# Checks made again on their own points
+# ==============================================================================
+
+proc reuse_root {seed unseen} {
+    set root [file join [temporaryDirectory] reuse_[pid]]
+    file delete -force $root
+    file mkdir [file join $root build model cellx] [file join $root build check cellx]
+    elrig::write_text [file join $root build model cellx tt_025C_1v80.dict] "model text"
+    set point [dict create related A side {} follows 0 slew 10.0 load 1.0 cell_rise 1.0 cell_fall 1.0 \
+        rise_transition 1.0 fall_transition 1.0 added 0]
+    elrig::write_text [file join $root build check cellx tt_025C_1v80.hdll.dict] \
+        [dict create model [elrig::predict::digest "model text"] seed $seed unseen $unseen points [list $point]]
+    return $root
+}
+
+test check-8.1 {reusable: the points of the check of this model, seed and count, keyed by place and state} -setup {
+    set saved $elrig::root
+    set elrig::root [reuse_root 1 32]
+} -body {
+    list [elrig::check::reusable cellx tt_025C_1v80 hdll 32 1 0] \
+        [dict keys [elrig::check::reusable cellx tt_025C_1v80 hdll 32 1 1]]
+} -cleanup {
+    file delete -force $elrig::root
+    set elrig::root $saved
+} -result {{} {{A {} 0 10.0 1.0}}}
+
+test check-8.2 {reusable: another seed, count or model, or no check, fails} -setup {
+    set saved $elrig::root
+    set elrig::root [reuse_root 1 32]
+} -body {
+    set result [list [failure {elrig::check::reusable cellx tt_025C_1v80 hdll 32 2 1}] \
+        [failure {elrig::check::reusable cellx tt_025C_1v80 hdll 16 1 1}]]
+    elrig::write_text [file join $elrig::root build model cellx tt_025C_1v80.dict] "other model"
+    lappend result [failure {elrig::check::reusable cellx tt_025C_1v80 hdll 32 1 1}]
+    lappend result [string match "*holds no check*" [failure {elrig::check::reusable cellx tt_025C_1v80 hd 32 1 1}]]
+} -cleanup {
+    file delete -force $elrig::root
+    set elrig::root $saved
+} -match glob -result {{{ELRIG INPUT} {check -reuse: * was not made with seed 2}} {{ELRIG INPUT} {check -reuse: * was not made with unseen 16}} {{ELRIG INPUT} {check -reuse: * was not made with model *}} 1}
+
+test check-8.3 {measure: a reused place is not run again, a new one is} -setup {
+    rename elrig::ngspice::simulate saved_simulate
+    proc elrig::ngspice::simulate {cell corner points jobs} {
+        set ::simulated [lmap point $points {list [dict get $point slew] [dict get $point load]}]
+        return [lmap point $points {dict merge $point {cell_rise 2.0 cell_fall 2.0 rise_transition 2.0 fall_transition 2.0}}]
+    }
+} -body {
+    set branch [dict create related A output Y side {} follows 0 sense negative_unate figures $elrig::fit::figures]
+    set model [dict create branches [list $branch]]
+    set reused [dict create {A {} 0 10.0 1.0} [dict create related A side {} follows 0 slew 10.0 load 1.0 \
+        cell_rise 1.0 cell_fall 1.0 rise_transition 1.0 fall_transition 1.0]]
+    rename elrig::check::judge saved_judge
+    proc elrig::check::judge {model tables header results} {return [list {} 1]}
+    lassign [elrig::check::measure $model {} {} [dict create A {{10.0 1.0} {20.0 2.0}}] cellx tt_025C_1v80 1 $reused] arcs pass results
+    rename elrig::check::judge {}
+    rename saved_judge elrig::check::judge
+    list $::simulated [lmap point $results {dict get $point cell_rise}]
+} -cleanup {
+    rename elrig::ngspice::simulate {}
+    rename saved_simulate elrig::ngspice::simulate
+} -result {{{20.0 2.0}} {1.0 2.0}}
+
 cleanupTests

@@ -95,17 +95,17 @@ proc elrig::check::plan {box index1 index2 training count seed} {
     return $points
 }
 
-# Added places for a branch that stopped at the cap of points: every
-# off-grid midpoint on the four edges of the written box, where the residual
-# correction has the fewest points to hold it, and the midpoints of the
-# written grid cell around the worst place of each of the last two judged
-# rounds. A place that the unseen rule refuses is dropped.
+# Added places of every arc: the four corners and every off-grid midpoint on
+# the four edges of the written box, where the fit has the fewest points to
+# hold it, and for a branch that stopped at the cap of points the midpoints
+# of the written grid cell around the worst place of each of its last two
+# judged rounds. A place that the unseen rule refuses is dropped.
 proc elrig::check::added_places {box index1 index2 training places} {
     set s0 [lindex $index1 0]
     set s1 [lindex $index1 end]
     set c0 [lindex $index2 0]
     set c1 [lindex $index2 end]
-    set candidates {}
+    set candidates [list [list $s0 $c0] [list $s0 $c1] [list $s1 $c0] [list $s1 $c1]]
     foreach candidate [elrig::fit::midpoints $index1 $index2] {
         lassign $candidate s c
         if {$s == $s0 || $s == $s1 || $c == $c0 || $c == $c1} {
@@ -220,7 +220,7 @@ proc elrig::check::histogram {shares} {
 # ==============================================================================
 
 proc elrig::check {args} {
-    set options [options check {-cell REQUIRED -unseen 16 -corner tt_025C_1v80 -seed 1 -jobs auto -grid {} -score no} $args]
+    set options [options check {-cell REQUIRED -unseen 16 -corner tt_025C_1v80 -seed 1 -jobs auto -grid {} -score no -reuse no} $args]
     set cell   [dict get $options -cell]
     set corner [elrig::corner_option check [dict get $options -corner]]
     set count  [integer check -unseen [dict get $options -unseen] 1 200]
@@ -237,11 +237,19 @@ proc elrig::check {args} {
     if {$score ni {yes no}} {
         fail USAGE "check: -score must be yes or no, got '$score'"
     }
+    set reuse [dict get $options -reuse]
+    if {$reuse ni {yes no}} {
+        fail USAGE "check: -reuse must be yes or no, got '$reuse'"
+    }
+    if {$reuse eq "yes" && $score eq "yes"} {
+        fail USAGE "check: -reuse takes the points of a check, not of a score"
+    }
 
     # A score is a fresh draw kept apart from the check that the model was
     # resumed on: it adds no cap places and is never trained on, and the
     # library leaves out an arc that it finds missing
-    set result [elrig::check::run $cell $corner $grid $count $seed [dict get $options -jobs] [expr {$score eq "no"}]]
+    set result [elrig::check::run $cell $corner $grid $count $seed [dict get $options -jobs] [expr {$score eq "no"}] \
+        [expr {$reuse eq "yes"}]]
     set name [expr {$score eq "yes" ? "$corner.$grid.score.dict" : "$corner.$grid.dict"}]
     elrig::write_text [file join [elrig::build check $cell] $name] $result
     set text [elrig::check::report $result]
@@ -270,13 +278,41 @@ proc elrig::check::grid_of {cell corner} {
     return [elrig::kit::library $cell]
 }
 
-proc elrig::check::run {cell corner grid count seed jobs {cap 1}} {
+# The measured points of the check in build/check that judged this same
+# model with this seed and count, keyed by arc, side state, sense, slew and
+# load, when 'reuse' is set: a check made again under a new rule runs only
+# the places it has not measured.
+proc elrig::check::reusable {cell corner grid count seed reuse} {
+    if {!$reuse} {
+        return {}
+    }
+    set path [file join $elrig::root build check $cell $corner.$grid.dict]
+    if {![file exists $path]} {
+        elrig::fail INPUT "check -reuse: $path holds no check to take points from"
+    }
+    set old [elrig::read_text $path]
+    foreach {key value} [list model [elrig::predict::stored_digest $cell $corner] seed $seed unseen $count] {
+        if {[catch {dict get $old $key} held] || $held ne $value} {
+            elrig::fail INPUT "check -reuse: $path was not made with $key $value"
+        }
+    }
+    set result {}
+    foreach point [dict get $old points] {
+        dict set result [point_key $point] $point
+    }
+    return $result
+}
+
+proc elrig::check::point_key {point} {
+    return [lmap key {related side follows slew load} {dict get $point $key}]
+}
+
+proc elrig::check::run {cell corner grid count seed jobs {cap 1} {reuse 0}} {
     set model  [elrig::predict::load_model $cell $corner]
     set tables [elrig::predict::load_tables $cell $corner $grid [elrig::predict::stored_digest $cell $corner]]
     set header [elrig::kit::header $grid $corner]
 
-    # Unseen points per arc, and the added places of an arc that rests on
-    # a branch stopped at the cap
+    # Unseen points per arc, and its added places
     set plans {}
     set added {}
     set rounds {}
@@ -302,7 +338,7 @@ proc elrig::check::run {cell corner grid count seed jobs {cap 1}} {
         set table [dict get $tables $related]
         set stratified [plan $box [dict get $table index_1] [dict get $table index_2] $training $count $seed]
         set extra {}
-        if {[llength $worst]} {
+        if {$cap} {
             foreach place [added_places $box [dict get $table index_1] [dict get $table index_2] $training $worst] {
                 if {$place ni $stratified} {
                     lappend extra $place
@@ -312,7 +348,8 @@ proc elrig::check::run {cell corner grid count seed jobs {cap 1}} {
         }
         dict set plans $related [concat $stratified $extra]
     }
-    lassign [measure $model $tables $header $plans $cell $corner $jobs] measured pass results
+    lassign [measure $model $tables $header $plans $cell $corner $jobs [reusable $cell $corner $grid $count $seed $reuse]] \
+        measured pass results
     lassign [verdicts $measured $added] arcs pass
 
     # Points of the added places judge only: a resume never trains on them
@@ -370,17 +407,28 @@ proc elrig::check::verdicts {measured added} {
 # Fresh ngspice at the given places per arc ('plans', related -> {slew load}
 # pairs), every fitted state at each, against the written table. Returns
 # {arcs pass results}.
-proc elrig::check::measure {model tables header plans cell corner jobs} {
+proc elrig::check::measure {model tables header plans cell corner jobs {reused {}}} {
     set points {}
+    set results {}
     set id 0
     dict for {related places} $plans {
         foreach branch [dict get $model branches] {
-            if {[dict get $branch related] eq $related} {
-                lappend points {*}[elrig::fit::points $branch $places id]
+            if {[dict get $branch related] ne $related} {
+                continue
+            }
+            foreach point [elrig::fit::points $branch $places id] {
+                set key [point_key $point]
+                if {[dict exists $reused $key]} {
+                    lappend results [dict get $reused $key]
+                } else {
+                    lappend points $point
+                }
             }
         }
     }
-    set results [elrig::ngspice::simulate $cell $corner $points $jobs]
+    if {[llength $points]} {
+        lappend results {*}[elrig::ngspice::simulate $cell $corner $points $jobs]
+    }
 
     lassign [judge $model $tables $header $results] arcs pass
     return [list $arcs $pass $results]
