@@ -91,16 +91,20 @@ foreach cell $cells {
                 lassign [stats [lmap item $items {dict get $item share}]] worst median
 
                 # Baseline: the bilinear form on the same training points,
-                # the slowest of the branches as the table takes it
+                # the slowest of the branches of the item's timing group as
+                # the table takes it
                 set baselines [lmap branch $branches {
                     set samples [lmap sample [dict get $branch samples] {
                         list [dict get $sample slew] [dict get $sample load] [dict get $sample $figure]
                     }]
-                    elrig::fit::surface bilinear $samples "$cell $related $figure"
+                    list [elrig::predict::group_sense $branch] [elrig::fit::surface bilinear $samples "$cell $related $figure"]
                 }]
                 set shares [lmap item $items {
                     set value -Inf
-                    foreach baseline $baselines {
+                    set sense [expr {[dict exists $item sense] ? [dict get $item sense] : ""}]
+                    foreach pair $baselines {
+                        lassign $pair group baseline
+                        if {$group ne $sense} continue
                         set value [expr {max($value, [elrig::fit::value $baseline [dict get $item slew] [dict get $item load]])}]
                     }
                     elrig::check::error_share $value [dict get $item ngspice]
@@ -111,23 +115,27 @@ foreach cell $cells {
                     $verdict]
             }
 
-            # Rd against the slope of the written table around the centre
+            # Rd against the slope of the written table around the centre,
+            # per timing group
             lassign [elrig::predict::trained_box $model $related] s0 s1 c0 c1
             set s [expr {sqrt($s0 * $s1)}]
             set c [expr {sqrt($c0 * $c1)}]
             set step [expr {0.01 * $c}]
-            set Rd [expr {([elrig::predict::arc_value $model $related cell_$edge $s [expr {$c + $step}]]
-                         - [elrig::predict::arc_value $model $related cell_$edge $s [expr {$c - $step}]]) / (2.0 * $step)}]
-            set table [dict get $tables $related]
-            set index2 [dict get $table index_2]
-            set upper [lsearch -real -sorted -bisect $index2 $c]
-            set low  [lindex $index2 $upper]
-            set high [lindex $index2 [expr {$upper + 1}]]
-            set dLow  [elrig::check::written $header $table cell_$edge $s $low]
-            set dHigh [elrig::check::written $header $table cell_$edge $s $high]
-            set slope [expr {($dHigh - $dLow) / ($high - $low)}]
-            lappend hand [format "| %s | %s | %s | %.4f | %.4f | %.2f to %.2f | %+.1f%% |" $cell $related $edge \
-                $Rd $slope $low $high [expr {100.0 * ($Rd - $slope) / $slope}]]
+            foreach sense [elrig::predict::arc_senses $model $related] {
+                set Rd [expr {([elrig::predict::arc_value $model $related cell_$edge $s [expr {$c + $step}] $sense]
+                             - [elrig::predict::arc_value $model $related cell_$edge $s [expr {$c - $step}] $sense]) / (2.0 * $step)}]
+                set table [elrig::predict::group [dict get $tables $related] $sense]
+                set index2 [dict get $table index_2]
+                set upper [lsearch -real -sorted -bisect $index2 $c]
+                set low  [lindex $index2 $upper]
+                set high [lindex $index2 [expr {$upper + 1}]]
+                set dLow  [elrig::check::written $header $table cell_$edge $s $low]
+                set dHigh [elrig::check::written $header $table cell_$edge $s $high]
+                set slope [expr {($dHigh - $dLow) / ($high - $low)}]
+                set name [expr {$sense eq "" ? $related : "$related ($sense)"}]
+                lappend hand [format "| %s | %s | %s | %.4f | %.4f | %.2f to %.2f | %+.1f%% |" $cell $name $edge \
+                    $Rd $slope $low $high [expr {100.0 * ($Rd - $slope) / $slope}]]
+            }
         }
     }
 }
@@ -246,8 +254,9 @@ Each error is a share of the bound max(5 percent, 2 ps) at the 32 unseen points 
 is on the bound. The table as written, interpolated as OpenSTA does, is compared with fresh
 ngspice. The baseline is the bilinear form d0 + ks s + Rd C + ksc s C fitted on the same training
 points and compared at the same points. Where more than one side state is the slowest somewhere
-in the box, each is fitted and listed, the table takes the slowest of them per entry, and the
-budget is given per state. The library column follows the library step's list of misses, which
+in the box, each is fitted and listed, the table takes the slowest of them per entry (of each
+sense, for mux2_1 S, whose two senses are written as two timing groups), and the budget is given
+per state. The library column follows the library step's list of misses, which
 also leaves out an arc whose added places or fresh-seed score missed (reports/cap_rule.md).
 
 | cell | arc | side states | edge | figure | budget | worst | median | baseline worst | baseline median | library |
@@ -258,7 +267,7 @@ also leaves out an arc whose added places or fresh-seed score missed (reports/ca
 
 The runs of each arc are counted by kind: the side-state scan, the starting points and the judged
 rounds of every fitted branch, and the unseen check, which simulates every fitted branch at each
-unseen point and, for an arc on a branch stopped at the cap, at each added place. A direct 7 by 7
+unseen point and at each added place of section 3 of the README. A direct 7 by 7
 sweep of one state would take 49 runs. Each branch's rounds are
 given with the reason it stopped (within the model's share, or at the cap of 65 points).
 

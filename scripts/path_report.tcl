@@ -243,6 +243,38 @@ dict for {library result} [dict get $results small_design] {
 }
 incr section
 
+# One-cell cases at every corner
+set caseRows {}
+set caseRuns {}
+foreach caseCorner {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} {
+    foreach design {select fanout8} {
+        foreach library {hdll hd} {
+            set key elrig:case:$design/$library/$caseCorner
+            if {[dict exists $pending $key]} {
+                lappend caseRows "| $design | $library | $caseCorner | [dict get $pending $key] | | | |"
+                continue
+            }
+            set path [file join $here build path $design.${library}__$caseCorner result.dict]
+            if {![file exists $path]} {
+                puts stderr "path_report: no path result of $design in $library at $caseCorner ($path): run 'make path' first"
+                exit 1
+            }
+            foreach timed [dict get [elrig::read_text $path] paths] {
+                lappend caseRows [format "| %s | %s | %s | %s | %.1f | %.1f | %s |" $design $library $caseCorner \
+                    [dict get $timed end] [dict get $timed predicted] [dict get $timed measured] [percent [dict get $timed error]]]
+            }
+            lappend caseRuns "    bin/elrig path -library $library -design $design -corner $caseCorner"
+        }
+    }
+}
+lappend lines "" "## $section. One-cell cases" ""
+lappend lines "select drives mux2_1 S from an inv_4 into one inv_4 receiver, fanout8 drives nand2_2 A from an" \
+    "inv_4 into eight inv_4 receivers, each on 1 to 8 um of met3 with open receiver outputs and an input" \
+    "transition of 100 ps. For each edge of the cell's pin and each endpoint edge the longest carried path" \
+    "is timed, in ps, against ngspice of the whole netlist." "" \
+    "| design | library | corner | path | OpenSTA | ngspice | error |" "|---|---|---|---|---|---|---|" {*}$caseRows
+incr section
+
 lappend lines "" "## $section. Runs" ""
 lappend lines "The figures above are from these commands at commit $commit, after \`make lib map\`:" ""
 foreach design $designs {
@@ -253,6 +285,7 @@ foreach design $designs {
         lappend lines "    bin/elrig path -library $library -design $design -corner $corner"
     }
 }
+lappend lines {*}$caseRuns
 
 lappend lines "    bin/elrig path -library hd -design small_design -corner $corner -fanout \"1 480 2 1040 4 2080\"" \
     "" "The unit tests path-9.1 and path-9.2 repeat the hand checks on the committed hd library."

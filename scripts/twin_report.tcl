@@ -91,6 +91,17 @@ foreach layer $wireLayers {
         set twin [elrig::kit::twin $cell]
         set compared [elrig::twin::compare $cell $corner]
         foreach related [dict keys [dict get $compared arcs]] {
+            # An arc that either written library leaves out has no estimate
+            set missing {}
+            foreach library {hdll hd} name [list $cell $twin] {
+                if {[catch {elrig::wire::arc_of [dict get $written $library] $name $related}]} {
+                    lappend missing $name
+                }
+            }
+            if {[llength $missing]} {
+                lappend wireRows "| $cell | $related | $layer | $wireLength | left out of the written library: [join $missing {, }] | | | | |"
+                continue
+            }
             set delays {}
             foreach library {hdll hd} name [list $cell $twin] {
                 set slew [expr {$wireSlew / [dict get $derates $library]}]

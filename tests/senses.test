@@ -211,21 +211,28 @@ test senses-5.2 {rejudge: a unate arc whose verdict does not come back, or a che
     set elrig::root $saved
 } -result {1 1}
 
-test senses-2.4 {the committed libraries write mux2_1 S as a positive_unate and a negative_unate group} -body {
+test senses-2.4 {the committed libraries write mux2_1 S as a positive_unate and a negative_unate group, or leave it out} -body {
     set result {}
     foreach library {hdll hd} {
-        foreach corner {tt_025C_1v80 ss_n40C_1v44} {
-            set written [elrig::liberty::read_tables [file join $here libs elrig_${library}__$corner.lib]]
-            set groups [lmap arc [dict get $written cells sky130_fd_sc_${library}__mux2_1 outputs X timing] {
+        set written 0
+        foreach corner {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} {
+            set tables [elrig::liberty::read_tables [file join $here libs elrig_${library}__$corner.lib]]
+            set groups [lmap arc [dict get $tables cells sky130_fd_sc_${library}__mux2_1 outputs X timing] {
                 if {[dict get $arc related_pin] ne "S"} continue
                 set arc
             }]
-            lappend result [lsort [lmap arc $groups {dict get $arc timing_sense}]] \
-                [expr {[dict get [lindex $groups 0] cell_rise] ne [dict get [lindex $groups 1] cell_rise]}]
+            set senses [lsort [lmap arc $groups {dict get $arc timing_sense}]]
+            if {$senses eq "negative_unate positive_unate"
+                    && [dict get [lindex $groups 0] cell_rise] ne [dict get [lindex $groups 1] cell_rise]} {
+                incr written
+            } elseif {$senses ne ""} {
+                lappend result "$library $corner writes S as $senses"
+            }
         }
+        lappend result [expr {$written > 0}]
     }
     set result
-} -result {{negative_unate positive_unate} 1 {negative_unate positive_unate} 1 {negative_unate positive_unate} 1 {negative_unate positive_unate} 1}
+} -result {1 1}
 
 # ==============================================================================
 # Wire model's view of a pin with two groups

@@ -951,6 +951,9 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     variable fanout
     set load [port_load $design]
     set tag $design.${library}__$corner
+    if {[dict exists $elrig::path::designs $design fanout]} {
+        set fanout [dict get $elrig::path::designs $design fanout]
+    }
     if {$pairs ne [elrig::layers::fanout_pairs $fanout]} {
         append tag .[join [lmap {f l} $pairs {set l}] _]
     }

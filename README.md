@@ -60,7 +60,7 @@ run without a probe. The targets of the Makefile besides the two above are these
 | target | does |
 |---|---|
 | `make lib` | build/lib/CORNER/elrig_hdll__CORNER.lib and elrig_hd__CORNER.lib for every corner from the committed models alone; a model whose stamp differs from the current settings, or that is not the model its check judged (section 2), stops it with the model's path |
-| `make recheck` | checks every committed model with a branch stopped at the cap again from its committed fit, with the added places of section 3, as `make characterise` would check it (a miss of a model not yet resumed is resumed and checked with seed 2), and draws the fresh-seed score (`-unseen 64 -seed 3`) on every cell at ss_n40C_1v44 and on buf_8, clkbuf_16 and mux2_1 at the other corners; an arc that the score finds missing is left out of the library like a miss of its check |
+| `make recheck` | checks every committed model again from its committed fit with the seed of its check and the added places of section 3, running only the places that the committed check has not measured (`check -reuse yes`), as `make characterise` would check it (a miss of a model not yet resumed is resumed and checked with seed 2), and draws the fresh-seed score (`-unseen 64 -seed 3`) on a resumed model or one without a score, of every cell at ss_n40C_1v44 and of buf_8, clkbuf_16 and mux2_1 at the other corners; an arc that the score finds missing is left out of the library like a miss of its check |
 | `make wire-study CORNER=C` | fits the wire terms at a corner on inv_4, buf_8 and clkbuf_16 of both libraries and checks every written cell on met1 to met5 at 0.5 to 8 mm and unseen slews |
 | `make layers-check` | `elrig extract` on li1 to met5, about one second of Magic per layer; fails when a layer is refused |
 | `make map`, `make path`, `make wire` | the stages of `make test` of those names; `CORNER=C` sets the corner of map and path (tt_025C_1v80 by default) |
@@ -83,11 +83,11 @@ The commands and their results are these.
 | `probe -cell CELL` | side-state scan, the starting points and judged rounds of 8 points up to 65 per branch; prints d0, ks, Rd and ksc per arc and edge with each branch's points, rounds and reason to stop |
 | `predict -cell CELL` | tables on the kit's index grid of either twin, with loads beyond its last entry out to 8 mm of the heaviest metal layer and the largest input pin (2493 fF) and inserted points; refuses entries outside the trained box, which is the union of both twins' grids; every arc of the tables carries the digest of the model that made it |
 | `resume -cell CELL` | after a check that missed: its points judge and then train the branches of the arcs it missed, and the judged rounds go on; a model is resumed once, and `make characterise` then checks it again with seed 2 |
-| `check -cell CELL` | fresh ngspice at unseen points, one to a stratum of 4 slew bands by N / 4 load bands of the written box, against the written table; for an arc with a branch that stopped at the cap of 65 points, also at the added places of section 3; error histogram; exit 1 over 5 percent or 2 ps. The first line names the grid checked. Tables with no digest or the digest of another model than the one in build/model are refused before any run, and the check records the digest of the model it judged. With `-score yes` it is a fresh-seed score, kept apart from the check, with no added places |
+| `check -cell CELL` | fresh ngspice at unseen points, one to a stratum of 4 slew bands by N / 4 load bands of the written box, against the written table; also at the added places of section 3; error histogram; exit 1 over 5 percent or 2 ps. The first line names the grid checked. Tables with no digest or the digest of another model than the one in build/model are refused before any run, and the check records the digest of the model it judged. With `-score yes` it is a fresh-seed score, kept apart from the check, with no added places. With `-reuse yes` it takes the measured points of the check in build/check that judged the same model with the same seed and count, and runs only the places that check has not measured |
 | `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; an arc is written with the slowest side state of its sense, and a non-unate arc (mux2_1 S) as a positive_unate and a negative_unate timing group on one grid, which check judges each against the runs of its own sense; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd` | Yosys maps the design (a 4-bit adder and a 4-to-1 multiplexer by default) with the written library; exit 1 on an error, a warning or an unmapped cell |
-| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed (small_design in hdll at tt_025C_1v80, through mux2_1 A0). |
+| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed (small_design in hd at tt_025C_1v80, through mux2_1 S). |
 | `layers -kit sky130A` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF; the fringe is given as the neighbours at minimum spacing shield it, beside the unshielded value. With `-format openroad -out FILE`, FILE holds one `set_layer_rc` line per layer with r at minimum width and c_total in kohm/um and pF/um, each after comments that name its source lines; OpenROAD takes these values in the units of the first Liberty library read, and the file stops with an error in a session whose units are not kohm, pF and um |
 | `extract -layer L` | Magic extracts three parallel lines of the layer at minimum width and spacing, 100 and 1000 um long, with the kit's tech file; the middle line's capacitance to substrate and to each neighbour per um (the difference of the two lengths over 900 um) beside the record's c_area + c_fringe and c_couple / 2; exit 1 when either is more than 2 percent off, which refuses the layer |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the units of the chosen library; refused for li1 and for a withheld layer |
@@ -118,6 +118,7 @@ core count or 1 to 256.
 | check | -grid | the grid of the tables that predict wrote, the cell's own library when both or neither are written | hdll, hd: whose tables are checked |
 | check | -jobs | auto | auto, 1 to 256 |
 | check | -score | no | no, yes |
+| check | -reuse | no | no, yes (not with -score yes) |
 | library | -library | required | hdll, hd |
 | library | -cells | required | a list of cells of that library |
 | library | -corner | tt_025C_1v80 | C |
@@ -230,11 +231,12 @@ library's ns and pF.
 
 Each branch of an arc is trained in judged rounds of 8 points, each round scored before its
 points train, and stops when two rounds running are within the model's share of the bound or when
-a further round would pass 65 points. A branch that stopped at that cap never showed its surface
-within the share, so its arc is written only when the table also holds at added places: every
-off-grid midpoint of the written grid on the four edges of the written box, and the midpoints of
-the grid cell around the worst point of each of the last two judged rounds, less any that the
-unseen rule refuses. The points of the added places judge and never train, so a resume leaves
+a further round would pass 65 points. The fit has the fewest points near the edges of the box,
+where a slow input into almost no load is loosest, so every arc is written only when its table
+also holds at added places: the four corners and every off-grid midpoint of the written grid on
+the four edges of the written box, less any that the unseen rule refuses. A branch that stopped at
+the cap never showed its surface within the share, so its arc adds the midpoints of the grid cell
+around the worst point of each of its last two judged rounds. The points of the added places judge and never train, so a resume leaves
 them unseen for the next check. A model made before rounds recorded their worst point had it
 added by `tclsh scripts/models.tcl places`, which replays the rounds on the model's own points
 and must reproduce every recorded round error.
@@ -309,33 +311,36 @@ seed 1, and for a cell whose check missed, resume and check with seed 2):
 | ss_n40C_1v44 | b6386d9 | `make characterise CORNERS=ss_n40C_1v44`, 113.5 minutes on 8 cores shared with the ff run, 281.6 minutes of processor time | all 22 arcs pass; 2 cells resumed (hd a21oi_2, hd mux2_1) |
 | ff_100C_1v95 | b6386d9 | `make characterise CORNERS=ff_100C_1v95`, 92.7 minutes beside the ss run, 208.0 minutes of processor time | all 22 arcs pass; 4 cells resumed (hdll nand2_2, hd inv_4, hd clkbuf_16, hd nand2_2) |
 
-Every committed model with a branch stopped at the cap (25 of the 36) was then checked again
-under the cap rule of section 3 by `make recheck` on the fits committed as 381c12c, and the
-fresh-seed score was drawn, with the models committed as d90457e. The run took 2 hours 25 minutes
-of wall time on 8 cores with up to six cells at a time of two ngspice runs each. Its stage times
-summed to 5831 s at tt, 15827 s at ss and 11640 s at ff. Eight models missed at the added places
-and were resumed and checked with seed 2 (hdll buf_8, hdll mux2_1 and hd buf_8 at ss, hdll
-a21oi_2, hd buf_8 and hd mux2_1 at ff, hdll clkbuf_16 and hd a21oi_2 at tt). The arcs that still
-miss, or that the score finds over the bound, are left out, and each stands on signoff/pending
-with its error. A cell with a left-out arc stays in the library, so Yosys can map to it and
-OpenSTA reports no path through that pin.
+Every committed model was then checked again under the rule of section 3 (corners and edge
+midpoints of every arc's written box) by `make recheck` and scripts/recheck.sh with the rule of
+8429bdf, on the models whose pin capacitance `scripts/models.tcl recap` had measured again
+(4d28b3d), each with the seed of its committed check and running only the places that check had
+not measured. ff_100C_1v95 ran first (four cells at a time of two ngspice runs each, after hdll
+buf_8 alone), then tt_025C_1v80 and ss_n40C_1v44 in 36.3 minutes of wall time on 8 cores. Stage
+times summed to 1306 s at ff, 2348 s at tt and 2764 s at ss. Seven models missed with seed 1 and
+were resumed and checked with seed 2, with a fresh score where the cell takes one (hdll buf_8,
+hdll mux2_1 and hd a21oi_2 at ff, hdll mux2_1 and hd buf_8 at tt, hdll clkbuf_16 and hd
+clkbuf_16 at ss). The arcs that still miss, or that the score finds over the bound, are left
+out, and each stands on signoff/pending with its error. A cell with a left-out arc stays in the
+library, so Yosys can map to it and OpenSTA reports no path through that pin.
 
-| corner | arcs on a branch stopped at the cap | left out by the check | left out by the score | written |
-|---|---|---|---|---|
-| tt_025C_1v80 | 10 of 22 | hdll clkbuf_16 A (1.388 at seed 2 after the resume, fall_transition at 1500 ps and 157 fF) | hdll mux2_1 A0 (1.348) | 20 of 22 |
-| ss_n40C_1v44 | 11 of 22 | hdll mux2_1 A1 (1.269 at the added places), hd buf_8 A (1.147 at the added places) | hdll mux2_1 A0 (1.092) | 19 of 22 |
-| ff_100C_1v95 | 16 of 22 | hd buf_8 A (2.012 at the added places), hd nand2_2 B (1.018 at the added places) | none | 20 of 22 |
+| corner | left out | written |
+|---|---|---|
+| tt_025C_1v80 | hdll clkbuf_16 A (1.388, fall_transition at 1500 ps and 157 fF), hd mux2_1 S (1.493 at the added places, negative_unate fall_transition at 1500 ps and 5.6 fF) | 20 of 22 |
+| ss_n40C_1v44 | hd buf_8 A (1.147), hdll clkbuf_16 A (1.021), hdll mux2_1 A0 (1.096) and A1 (1.269), each at the added places | 18 of 22 |
+| ff_100C_1v95 | hd buf_8 A (2.012), hd a21oi_2 A2 (1.063), hd mux2_1 S (1.098, negative_unate), hd nand2_2 B (1.018), each at the added places | 18 of 22 |
 
-Per arc, the cap stops, the runs before and after, the worst at the stratified and added places
-and the score are in reports/cap_rule.md.
+reports/cap_rule.md holds the cap stops and runs per arc of the earlier recheck under the cap
+rule alone (d90457e).
 
 The inverter family of the next release (inv_1, inv_2, inv_8 and inv_16 of both libraries) has
 models at tt_025C_1v80 only, from `make characterise CORNERS=tt_025C_1v80 CELLS="inv_1 inv_2 inv_8
-inv_16"` at commit 9082b96 (18.3 minutes on 6 cores beside other runs, 48.9 minutes of processor time). Every
-check with seed 1 passed, the worst hdll at 0.802 (inv_1) and hd at 0.982 (inv_2); hd inv_1 stopped
-at the cap and passed at 67 added places at 0.989. The cells are written in no library yet, and
-stand on signoff/pending. No arc had fewer than 38 added places after the unseen
-rule. The worst unseen errors per arc are in reports/accuracy_CORNER.md. Kit medians from signoff's
+inv_16"` at commit 9082b96 (18.3 minutes on 6 cores beside other runs, 48.9 minutes of processor
+time), checked again by scripts/recheck.sh under the rule of section 3 (7.1 minutes on 8 cores).
+hdll inv_1 and inv_2 and hd inv_2 missed at the added places with seed 1 and were resumed; hd inv_2
+still misses with seed 2 (1.407 at the added places, cell_fall at 1500 ps and 5.9 fF). The other
+seven pass, the worst hdll at 0.787 (inv_2) and hd at 0.989 (inv_1), each at its added places. The
+cells are written in no library yet, and stand on signoff/pending. The worst unseen errors per arc are in reports/accuracy_CORNER.md. Kit medians from signoff's
 reference check (`make signoff` on the libraries committed as 894ee45, with the arcs that the
 recheck leaves out) are, in percent, hdll 14.97, 19.71 and 12.58 and hd 10.01, 18.02 and 11.91 at
 tt, ss and ff, each under signoff's limit of 25. Both configurations end SIGNOFF OPEN, with the
