@@ -295,7 +295,7 @@ reference ladders, which are built from the tech file's components and the kit's
 | reports/cap_rule.md | per corner and arc: the branches stopped at the cap, the runs of each model before and after `make recheck`, the check's worst at its stratified and added places, the seed-3 score and the verdict, made by `tclsh scripts/cap_report.tcl 381c12c reports/cap_rule.md` |
 | reports/twin_tt_025C_1v80.md | the twin terms of all six cells, a hand check of one ratio and the twins' wire-loaded rise delays that choose the twin fault's arc, made by `make reports` |
 | reports/wire_study_CORNER.md | per corner: the wire terms per layer, their errors at unseen lengths and slews for every written cell, the delay-per-doubling ratio, the wire hand checks and the r and c of the tech file's min and max blocks with the delay each gives, made by `make reports` after `make wire-study` |
-| reports/path_tt_025C_1v80.md | the timed paths of both designs in both libraries, each stage beside ngspice and the SPEF figure, the longer-wire run and the hand checks of one net and one stage, made by `make reports` after `make path path-long` |
+| reports/path_tt_025C_1v80.md | the timed paths of both designs in both libraries, each stage beside ngspice and the SPEF figure, the longer-wire run, the one-cell cases at every corner and the hand checks of one net and one stage, made by `make reports` after `make path path-long` |
 | reports/layers.md | the layer table with sources, the record against Magic's extraction per layer and a hand check of met1's shielded c_ground, made by scripts/layers_report.tcl |
 | libs/ | the libraries written at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, which signoff holds equal to the build, and wl_met2.lib, the output of the `wireload` command that its header names (not held to the build by any check) |
 | netlists/ | the small design mapped with each library at tt_025C_1v80 |
@@ -341,8 +341,8 @@ hdll inv_1 and inv_2 and hd inv_2 missed at the added places with seed 1 and wer
 still misses with seed 2 (1.407 at the added places, cell_fall at 1500 ps and 5.9 fF). The other
 seven pass, the worst hdll at 0.787 (inv_2) and hd at 0.989 (inv_1), each at its added places. The
 cells are written in no library yet, and stand on signoff/pending. The worst unseen errors per arc are in reports/accuracy_CORNER.md. Kit medians from signoff's
-reference check (`make signoff` on the libraries committed as 894ee45, with the arcs that the
-recheck leaves out) are, in percent, hdll 14.97, 19.71 and 12.58 and hd 10.01, 18.02 and 11.91 at
+reference check (`make signoff` on the libraries committed as d32eb5c, with the arcs that the
+recheck leaves out) are, in percent, hdll 15.87, 19.27 and 13.01 and hd 9.65, 18.04 and 12.19 at
 tt, ss and ff, each under signoff's limit of 25. Both configurations end SIGNOFF OPEN, with the
 left-out cells as their open items. A median is the size of the difference and carries no sign.
 The sign is that Elrig is faster than the kit: it simulates the plain netlists, which hold no
