@@ -365,15 +365,14 @@ and checked on up to 1680 ladder points (every branch of every written cell on m
 
 Each withheld layer stands on signoff/pending with its error.
 
-`.ci/run` on a clean clone of commit 70443e7, pinned to two cores (`taskset -c 0,1 bash .ci/run`)
-with an empty HOME, was green in 2898 s (48.3 minutes). Its stages, in seconds of each stage: unit
-tests 335 (the R37 deck beside the other files); the Magic extractions 6; the sample about 1680 of
-wall time with two cells at a time (hd buf_8 at tt: probe 773, check 556; hdll nand2_2: probe 438,
-check 166; hdll buf_8: probe 448, check 224 missing at the added places, resume 60, check with seed
-2 171; hd inv_4: probe 234, check 96), each fresh fit and verdict equal to its committed model, and
-the comparisons 13; the libraries of three corners from the committed models, two predictions at a
-time; the maps 2; the timed paths 311 (chain in hdll not timed and listed); the wire sample and the
-fault commands 392; signoff 25 (hdll) and 39 (hd), both SIGNOFF OPEN with the left-out cells as
-their open items; the pending check 0. The commits after 70443e7 add the inverter family's tt
-models, their pending rows and this text, and the unit tests that read every committed model
-(digest, models, stamp and commands) pass on them.
+`.ci/run` on a clean clone of commit c36e429, pinned to two cores (`taskset -c 0,1 bash .ci/run`)
+with an empty HOME, was green in 1957 s (32.6 minutes). Its stages, in seconds of each stage: unit
+tests 188 (the R37 deck beside the other files, 680 and 2 tests); the Magic extractions 2; the
+sample with two cells at a time (hd buf_8 at tt: probe 280, check 625 missing at the added places,
+resume 34, check with seed 2 398; hdll nand2_2: probe 195, check 177; hdll buf_8: probe 216, check
+114 missing at the added places, resume 17, check with seed 2 87; hd inv_4: probe 101, check 244),
+each fresh fit and verdict equal to its committed model, and the comparisons 7; the libraries of
+three corners from the committed models 79; the timed paths 162 (chain in both libraries and
+select in hd at tt and ff not timed and listed); the wire sample and the fault commands 181;
+signoff 13 (hdll) and 18 (hd), both SIGNOFF OPEN with the left-out cells as their open items; the
+pending check 0.
