@@ -18,8 +18,7 @@ score_seed=$6
 score_unseen=$7
 stage="sh scripts/stage.sh"
 
-state=$(tclsh scripts/models.tcl seed "$corner" "$cell") || exit 1
-seed=${state% *}
+seed=$(tclsh scripts/models.tcl seed "$corner" "$cell") || exit 1
 library=${cell#sky130_fd_sc_}
 library=${library%%__*}
 

@@ -94,7 +94,7 @@ foreach layer $wireLayers {
             # An arc that either written library leaves out has no estimate
             set missing {}
             foreach library {hdll hd} name [list $cell $twin] {
-                if {[catch {elrig::wire::arc_of [dict get $written $library] $name $related}]} {
+                if {$related ni [elrig::wire::written_arcs [dict get $written $library] $name]} {
                     lappend missing $name
                 }
             }

@@ -227,16 +227,14 @@ test models-2.9 {seed: a committed model whose check is not bound to it is refus
         unbound $how
         failure {elrig::models::seed $corner [list $cell]}
     }]
-    set model [model 20.0]
-    dict set model branches [lmap branch [dict get $model branches] {dict replace $branch stop within}]
-    commit $model [dict replace [check_result] seed 2]
+    commit [model 20.0] [dict replace [check_result] seed 2]
     lappend result [elrig::models::seed $corner [list $cell]]
 } -cleanup {
     leave_root
 } -match glob -result [list \
     "ELRIG INPUT: */models/$cell/$corner.dict: the check records no digest of the model it judged:*" \
     "ELRIG INPUT: */models/$cell/$corner.dict: the model is not the one its check judged*" \
-    "2 within"]
+    "2"]
 
 # ==============================================================================
 # Stamps

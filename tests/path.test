@@ -516,9 +516,10 @@ test path-10.7 {entry_name: a one-cell case names the endpoint edge and the pin 
     list [elrig::path::entry_name $entry] [elrig::path::entry_name [dict set entry through "u2/S rise"]]
 } -result {y {y fall through u2/S rise}}
 
-test path-10.8 {port_load: a one-cell case leaves its receivers open, the designs load their ports} -body {
-    list [elrig::path::port_load select] [elrig::path::port_load fanout8] [elrig::path::port_load chain] \
-        [elrig::path::port_load small_design]
-} -result {0.0 0.0 10.0 10.0}
+test path-10.8 {setting: a one-cell case leaves its receivers open on short met3, the designs take the defaults} -body {
+    lmap design {select fanout8 chain small_design} {
+        lmap name {load layer fanout} {elrig::path::setting $design $name}
+    }
+} -result {{0.0 met3 {1 1 2 2}} {0.0 met3 {1 1 2 2}} {10.0 met2 {1 120 2 260 4 520}} {10.0 met2 {1 120 2 260 4 520}}}
 
 cleanupTests

@@ -557,11 +557,18 @@ proc elrig::check::report {result} {
     dict for {related arc} [dict get $result arcs] {
         lappend lines [worst_line "arc [format %-4s $related]" $arc]
         lappend shares {*}[lmap item [dict get $arc items] {dict get $item share}]
-        if {[dict exists $arc added] && ![dict exists $arc added worst]} {
-            lappend lines "    added: no place beside the cap-stopped rounds and the box edges satisfies the unseen rule  MISS"
-        } elseif {[dict exists $arc added]} {
+        if {![dict exists $arc added]} {
+            continue
+        }
+        set where "on the box's corners and edges"
+        if {[llength [dict get $arc added rounds]]} {
+            append where " and beside the cap-stopped rounds"
+        }
+        if {![dict exists $arc added worst]} {
+            lappend lines "    added: no place $where satisfies the unseen rule  MISS"
+        } else {
             set added [dict get $arc added]
-            lappend lines [worst_line "  added at [dict get $added places] places beside the cap-stopped rounds and the box edges," $added]
+            lappend lines [worst_line "  added at [dict get $added places] places $where," $added]
             lappend shares {*}[lmap item [dict get $added items] {dict get $item share}]
         }
     }

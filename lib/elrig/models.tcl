@@ -346,10 +346,7 @@ proc elrig::models::bind {corner cells} {
         dict set check model [elrig::predict::digest $model]
         dict set check replayed $count
 
-        set text [join [lmap line [split [elrig::read_text $path] \n] {
-            if {![string match #* $line]} continue
-            set line
-        }] \n]
+        set text [join [comment_lines $path] \n]
         append text "\n# The check's digest of its model added by scripts/models.tcl bind from a replay.\n"
         append text "model [list $model]\ncheck [list $check]\n"
         if {[dict exists $committed score]} {
@@ -471,10 +468,7 @@ proc elrig::models::rejudge {corner cells} {
             lappend lines "$path: every verdict as committed"
             continue
         }
-        set out [join [lmap line [split [elrig::read_text $path] \n] {
-            if {![string match #* $line] || [string match "# Verdicts*" $line]} continue
-            set line
-        }] \n]
+        set out [join [lsearch -all -inline -not [comment_lines $path] "# Verdicts*"] \n]
         append out "\n# Verdicts judged again by scripts/models.tcl rejudge from the check's and score's own ngspice points.\n"
         foreach part {model check score} {
             if {[dict exists $text $part]} {
@@ -692,10 +686,7 @@ proc elrig::models::recap {corner cells {jobs auto}} {
         set digest [elrig::predict::digest $recapped]
 
         # Comment lines kept, the note added once
-        set comments [lmap line [split [elrig::read_text $path] \n] {
-            if {![string match #* $line]} continue
-            set line
-        }]
+        set comments [comment_lines $path]
         if {$note ni $comments} {
             lappend comments $note
         }
@@ -734,6 +725,11 @@ proc elrig::models::recap {corner cells {jobs auto}} {
     return [join $lines \n]
 }
 
+# The '#' comment lines of a committed file, which name its generators
+proc elrig::models::comment_lines {path} {
+    return [lsearch -all -inline [split [elrig::read_text $path] \n] #*]
+}
+
 # Text of a generated file without its '#' comment lines
 proc elrig::models::generated {text} {
     return [join [lmap line [split $text \n] {
@@ -742,8 +738,7 @@ proc elrig::models::generated {text} {
     }] \n]
 }
 
-# The seed of a committed check and whether the model holds a branch that
-# stopped at the cap: 'SEED capped' or 'SEED within' per cell.
+# The seed of a committed check, one line per cell.
 proc elrig::models::seed {corner cells} {
     set lines {}
     foreach cell $cells {
@@ -752,11 +747,7 @@ proc elrig::models::seed {corner cells} {
         if {![dict exists $committed check seed]} {
             elrig::fail INPUT "[path $cell $corner]: the committed check has no seed"
         }
-        set capped [llength [lmap branch [dict get $committed model branches] {
-            if {[dict get $branch stop] ne "cap"} continue
-            set branch
-        }]]
-        lappend lines "[dict get $committed check seed] [expr {$capped ? "capped" : "within"}]"
+        lappend lines [dict get $committed check seed]
     }
     return [join $lines \n]
 }

@@ -13,6 +13,7 @@ namespace eval elrig::path {
         fanout8      {source tests/cases/fanout8.v through u2/Y fanout {1 1 2 2} layer met3 load 0.0}
     }
     variable fanout       {1 120 2 260 4 520}
+    variable layer        met2
     variable transition   100.0
     variable load         10.0
     variable period       100000.0
@@ -217,20 +218,20 @@ proc elrig::path::branches {record pairs slope} {
 # OpenSTA
 # ==============================================================================
 
-# The load on every output port of a design.
-proc elrig::path::port_load {design} {
+# A design's own fanout, layer or port load, else the one every design takes.
+proc elrig::path::setting {design name} {
     variable designs
-    variable load
-    if {[dict exists $designs $design load]} {
-        return [dict get $designs $design load]
+    if {[dict exists $designs $design $name]} {
+        return [dict get $designs $design $name]
     }
-    return $load
+    variable $name
+    return [set $name]
 }
 
 proc elrig::path::sta_script {liberty wireload netlist top layer reports} {
     variable transition
     variable period
-    set load [port_load $top]
+    set load [setting $top load]
     set lines [list \
         "read_liberty [list $liberty]" \
         "read_liberty [list $wireload]" \
@@ -591,7 +592,7 @@ proc elrig::path::node_names {nets} {
 proc elrig::path::deck {corner library netlist nets stages state parts pairs slope stop} {
     variable start_ps
     variable transition
-    set load [port_load [dict get $netlist top]]
+    set load [setting [dict get $netlist top] load]
     set header [elrig::kit::header $library $corner]
     set facts  [elrig::kit::corner $corner]
     set vdd    [dict get $facts vdd]
@@ -825,21 +826,15 @@ proc elrig::path {args} {
     if {![dict exists $elrig::path::designs $design]} {
         fail USAGE "path: -design must be one of [join [dict keys $elrig::path::designs] {, }], got '$design'"
     }
-    set layer [dict get $options -layer]
-    if {$layer eq "" && [dict exists $elrig::path::designs $design layer]} {
-        set layer [dict get $elrig::path::designs $design layer]
-    } elseif {$layer eq ""} {
-        set layer met2
+    foreach name {layer fanout} {
+        set $name [dict get $options -$name]
+        if {[set $name] eq ""} {
+            set $name [elrig::path::setting $design $name]
+        }
     }
     set layer [elrig::wire::layer_option path $layer]
     set jobs [elrig::jobs path [dict get $options -jobs]]
     set case [dict get $elrig::path::designs $design]
-    set fanout [dict get $options -fanout]
-    if {$fanout eq "" && [dict exists $case fanout]} {
-        set fanout [dict get $case fanout]
-    } elseif {$fanout eq ""} {
-        set fanout $elrig::path::fanout
-    }
     set pairs [elrig::layers::fanout_pairs $fanout path]
     set liberty [elrig::wire::library_path $library $corner]
     if {![file readable $liberty]} {
@@ -948,13 +943,9 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     variable group_count
     variable per_endpoint
     variable transition
-    variable fanout
-    set load [port_load $design]
+    set load [setting $design load]
     set tag $design.${library}__$corner
-    if {[dict exists $elrig::path::designs $design fanout]} {
-        set fanout [dict get $elrig::path::designs $design fanout]
-    }
-    if {$pairs ne [elrig::layers::fanout_pairs $fanout]} {
+    if {$pairs ne [elrig::layers::fanout_pairs [setting $design fanout]]} {
         append tag .[join [lmap {f l} $pairs {set l}] _]
     }
     set folder [elrig::build path $tag]

@@ -114,6 +114,21 @@ proc elrig::wire::written {library corner} {
     return $tables
 }
 
+# The pins of a cell's written arcs, none where the library leaves it out.
+proc elrig::wire::written_arcs {written cell} {
+    set arcs {}
+    if {[dict exists $written cells $cell]} {
+        dict for {output values} [dict get $written cells $cell outputs] {
+            foreach arc [dict get $values timing] {
+                if {[dict get $arc related_pin] ni $arcs} {
+                    lappend arcs [dict get $arc related_pin]
+                }
+            }
+        }
+    }
+    return $arcs
+}
+
 # The written arc of a pin. The two timing groups of a non-unate arc share
 # their indices and are taken entry by entry at the slower, as the ladder
 # runs take the slowest side state.
@@ -449,12 +464,7 @@ proc elrig::wire::ladder_points {cell corner layer lengths slews firstName} {
 
     # Arcs left out of the written library have no prediction to check
     set written [written $library $corner]
-    set arcs {}
-    if {[dict exists $written cells $cell]} {
-        dict for {output values} [dict get $written cells $cell outputs] {
-            lappend arcs {*}[lmap arc [dict get $values timing] {dict get $arc related_pin}]
-        }
-    }
+    set arcs [written_arcs $written $cell]
     if {![llength $arcs]} {
         elrig::fail WIRE "$cell has no arc in [dict get $written path]"
     }

@@ -187,7 +187,7 @@ coefficient or garbled stops `make lib`, `make sample` and `make recheck`.
 | export | writes build/model and the check that judged it in build/check to models/; a model whose tables cannot be predicted is kept with a check of no arc that gives the reason |
 | import | writes the committed model, check and score into build/ (`make lib`, `make recheck`) |
 | compare | holds the fresh model in build/model to the committed one at every entry of its own grid, within 1 percent or 0.4 ps, and the fresh check to the committed verdict of every arc (`make sample`) |
-| seed | prints the seed of the committed check and whether a branch stopped at the cap (`make recheck`) |
+| seed | prints the seed of the committed check (`make recheck`) |
 | places | adds the place of each round's worst point to a model made before rounds recorded it, by the replay of section 3; refused for a check that is bound to its model, as the places change the model text |
 | bind | binds a committed check made before checks recorded a digest to its model by replaying the check's table values exactly: the model's tables are predicted afresh, every table value that the check recorded must come back unchanged, and the digest and the count of values replayed are added to the check, with the model text left as it was |
 | recap | measures the pin capacitance of a committed model again with today's pincap deck, when its stamp is today's in every setting but the digest of pincap.sp; only the capacitance, the stamp and the digest of the model in its check and any score change, and a garbled or unbound model is refused |
