@@ -129,9 +129,10 @@ netlists: map
 	cp build/map/small_design.hdll__$(CORNER).v build/map/small_design.hd__$(CORNER).v netlists/
 
 # Timed paths of the mapped small design and of the gate chain in each
-# library against ngspice, and of the one-cell cases at every corner. A
-# miss of 10 percent on any path fails.
-CASES := select fanout8
+# library against ngspice, and of the one-cell cases at every corner and
+# at both port transitions (ps). A miss of 10 percent on any path fails.
+CASES       := select fanout8 fanout1
+TRANSITIONS := 30 100
 path:
 	@for design in small_design chain; do \
 	    for library in hdll hd; do \
@@ -141,7 +142,9 @@ path:
 	@for corner in $(BUILT); do \
 	    for design in $(CASES); do \
 	        for library in hdll hd; do \
-	            $(STAGE) "path $$design $$library $$corner" $(ELRIG) path -library $$library -design $$design -corner $$corner -jobs $(JOBS) || exit 1; \
+	            for transition in $(TRANSITIONS); do \
+	                $(STAGE) "path $$design $$library $$corner $$transition ps" $(ELRIG) path -library $$library -design $$design -corner $$corner -transition $$transition -jobs $(JOBS) || exit 1; \
+	            done; \
 	        done; \
 	    done; \
 	done

@@ -332,7 +332,7 @@ test path-8.2 {run_sta: a missing wire_load group fails with OpenSTA's message} 
     set wireload [file join $folder wl_met2.lib]
     elrig::wireload -layer met2 -fanout {1 120 2 260 4 520} -out $wireload -library hd
     set netlist [file join $here netlists small_design.hd__tt_025C_1v80.v]
-    failure {elrig::path::run_sta [elrig::path::sta_script $hdLib $wireload $netlist small_design met3 {{paths report_checks}}] $folder missing}
+    failure {elrig::path::run_sta [elrig::path::sta_script $hdLib $wireload $netlist small_design met3 {{paths report_checks}} 100.0] $folder missing}
 } -cleanup {
     file delete -force $folder
 } -match glob -result {ELRIG PATH: OpenSTA (*missing.tcl): *elrig_wireload_met3*}
@@ -354,7 +354,7 @@ proc fresh_report {name} {
     elrig::wireload -layer met2 -fanout {1 120 2 260 4 520} -out $wireload -library hd
     set netlist [file join $::here netlists small_design.hd__tt_025C_1v80.v]
     set checks {paths "report_checks -path_delay max -fall_through [get_pins _57_/Y] -fields {slew cap input_pins fanout} -digits 3"}
-    set log [elrig::path::run_sta [elrig::path::sta_script $::hdLib $wireload $netlist small_design met2 [list $checks]] $folder fresh]
+    set log [elrig::path::run_sta [elrig::path::sta_script $::hdLib $wireload $netlist small_design met2 [list $checks] 100.0] $folder fresh]
     file delete -force $folder
     return [lindex [elrig::path::read_report [dict get [elrig::path::sections $log] paths]] 0]
 }
@@ -517,9 +517,37 @@ test path-10.7 {entry_name: a one-cell case names the endpoint edge and the pin 
 } -result {y {y fall through u2/S rise}}
 
 test path-10.8 {setting: a one-cell case leaves its receivers open on short met3, the designs take the defaults} -body {
-    lmap design {select fanout8 chain small_design} {
-        lmap name {load layer fanout} {elrig::path::setting $design $name}
+    lmap design {select fanout8 fanout1 chain small_design} {
+        lmap name {load layer fanout case transition} {elrig::path::setting $design $name}
     }
-} -result {{0.0 met3 {1 1 2 2}} {0.0 met3 {1 1 2 2}} {10.0 met2 {1 120 2 260 4 520}} {10.0 met2 {1 120 2 260 4 520}}}
+} -result {{0.0 met3 {1 1 2 2} {} 100.0} {0.0 met3 {1 1 2 2} {} 100.0} {0.0 met3 {1 1 2 2} {a1 1 a2 0} 100.0} {10.0 met2 {1 120 2 260 4 520} {} 100.0} {10.0 met2 {1 120 2 260 4 520} {} 100.0}}
+
+# Three side states of a path through a21oi_2 B1
+set threeStates [dict create path [dict create end y] states [list \
+    [dict create vector 0 levels {a 0 a1 0 a2 0} side {u2/A1 0 u2/A2 0}] \
+    [dict create vector 1 levels {a 0 a1 1 a2 0} side {u2/A1 1 u2/A2 0}] \
+    [dict create vector 2 levels {a 0 a1 0 a2 1} side {u2/A1 0 u2/A2 1}]]]
+
+test path-10.9 {held: only the states with the held levels stay, in either order of the held ports} -body {
+    list [lmap state [dict get [elrig::path::held $threeStates {a1 1 a2 0}] states] {dict get $state vector}] \
+        [lmap state [dict get [elrig::path::held $threeStates {a2 0 a1 1}] states] {dict get $state vector}] \
+        [lmap state [dict get [elrig::path::held $threeStates {a2 0}] states] {dict get $state vector}] \
+        [lmap state [dict get [elrig::path::held $threeStates {}] states] {dict get $state vector}]
+} -result {1 1 {0 1} {0 1 2}}
+
+test path-10.10 {held: no state at the held levels, or a held port that is no input, fails} -body {
+    list [failure {elrig::path::held $threeStates {a1 1 a2 1}}] [failure {elrig::path::held $threeStates {b 1}}]
+} -result {{ELRIG PATH: no input vector with a1=1 a2=1 carries the path to y} {ELRIG PATH: the held port b is no input of the netlist}}
+
+test path-10.11 {sta_script: a held port is a case and its sinks' arcs are disabled, at the given transition} -body {
+    set lines [split [elrig::path::sta_script lib.lib wl.lib fanout1.v fanout1 met3 {} 30] \n]
+    list [lsearch -inline -glob $lines set_input_transition*] [lsearch -all -inline -glob $lines set_case*] \
+        [lsearch -all -inline -glob $lines set_disable*] \
+        [llength [lsearch -all -glob [split [elrig::path::sta_script lib.lib wl.lib fanout8.v fanout8 met3 {} 30] \n] set_*_timing*]]
+} -result {{set_input_transition 30 [all_inputs]} {{set_case_analysis 1 [get_ports a1]} {set_case_analysis 0 [get_ports a2]}} {{set_disable_timing [get_pins -of_objects [get_nets a1] -filter {direction == input}]} {set_disable_timing [get_pins -of_objects [get_nets a2] -filter {direction == input}]}} 0}
+
+test path-10.12 {path: a transition that is no positive number fails before any run} -body {
+    lmap value {0 -30 abc Inf} {failure {elrig::path -library hd -design fanout1 -transition $value}}
+} -result {{ELRIG USAGE: path: -transition must be a positive number of ps, got '0'} {ELRIG USAGE: path: -transition must be a positive number of ps, got '-30'} {ELRIG USAGE: path: -transition must be a positive number of ps, got 'abc'} {ELRIG USAGE: path: -transition must be a positive number of ps, got 'Inf'}}
 
 cleanupTests

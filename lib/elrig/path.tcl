@@ -4,14 +4,19 @@
 namespace eval elrig::path {
     # Designs by name: the netlist's source, and for a one-cell case the
     # pin whose two edges are timed, its own near-zero wire lengths, the
-    # layer of those wires (met3, whose wire terms every corner writes) and
-    # the load of its ports, whose receivers are left open
+    # layer of those wires (met3, whose wire terms every corner writes), the
+    # load of its ports, whose receivers are left open, and the input ports
+    # held at one level in ngspice; OpenSTA holds them by set_case_analysis
+    # and disables their sinks' arcs, as a tie would, so that no slew of
+    # theirs merges at a cell output
     variable designs {
         small_design {source mapped}
         chain        {source tests/cases/chain.v}
         select       {source tests/cases/select.v  through u2/S fanout {1 1 2 2} layer met3 load 0.0}
         fanout8      {source tests/cases/fanout8.v through u2/Y fanout {1 1 2 2} layer met3 load 0.0}
+        fanout1      {source tests/cases/fanout1.v through u2/B1 fanout {1 1 2 2} layer met3 load 0.0 case {a1 1 a2 0}}
     }
+    variable case         {}
     variable fanout       {1 120 2 260 4 520}
     variable layer        met2
     variable transition   100.0
@@ -228,8 +233,7 @@ proc elrig::path::setting {design name} {
     return [set $name]
 }
 
-proc elrig::path::sta_script {liberty wireload netlist top layer reports} {
-    variable transition
+proc elrig::path::sta_script {liberty wireload netlist top layer reports transition} {
     variable period
     set load [setting $top load]
     set lines [list \
@@ -245,6 +249,10 @@ proc elrig::path::sta_script {liberty wireload netlist top layer reports} {
         "set_output_delay 0 -clock vclk \[all_outputs\]" \
         "set_input_transition $transition \[all_inputs\]" \
         "set_load $load \[all_outputs\]"]
+    dict for {port level} [setting $top case] {
+        lappend lines "set_case_analysis $level \[get_ports [list $port]\]" \
+            "set_disable_timing \[get_pins -of_objects \[get_nets [list $port]\] -filter {direction == input}\]"
+    }
     foreach report $reports {
         lappend lines "puts \"elrig report: [lindex $report 0]\"" {*}[lrange $report 1 end]
     }
@@ -589,9 +597,8 @@ proc elrig::path::node_names {nets} {
 # The whole netlist at transistor level, each net the balanced tree of its
 # wire load, with the start input ramped and every other input held at its
 # level. Returns {text measures stop}.
-proc elrig::path::deck {corner library netlist nets stages state parts pairs slope stop} {
+proc elrig::path::deck {corner library netlist nets stages state parts pairs slope stop transition} {
     variable start_ps
-    variable transition
     set load [setting [dict get $netlist top] load]
     set header [elrig::kit::header $library $corner]
     set facts  [elrig::kit::corner $corner]
@@ -816,7 +823,7 @@ proc elrig::path::spef_pin {entry} {
 # ==============================================================================
 
 proc elrig::path {args} {
-    set options [options path {-library REQUIRED -corner tt_025C_1v80 -layer {} -design small_design -fanout {} -jobs auto} $args]
+    set options [options path {-library REQUIRED -corner tt_025C_1v80 -layer {} -design small_design -fanout {} -transition {} -jobs auto} $args]
     set library [dict get $options -library]
     set corner  [elrig::corner_option path [dict get $options -corner]]
     set design  [dict get $options -design]
@@ -826,13 +833,16 @@ proc elrig::path {args} {
     if {![dict exists $elrig::path::designs $design]} {
         fail USAGE "path: -design must be one of [join [dict keys $elrig::path::designs] {, }], got '$design'"
     }
-    foreach name {layer fanout} {
+    foreach name {layer fanout transition} {
         set $name [dict get $options -$name]
         if {[set $name] eq ""} {
             set $name [elrig::path::setting $design $name]
         }
     }
     set layer [elrig::wire::layer_option path $layer]
+    if {![string is double -strict $transition] || !($transition > 0.0 && $transition < Inf)} {
+        fail USAGE "path: -transition must be a positive number of ps, got '$transition'"
+    }
     set jobs [elrig::jobs path [dict get $options -jobs]]
     set case [dict get $elrig::path::designs $design]
     set pairs [elrig::layers::fanout_pairs $fanout path]
@@ -865,7 +875,7 @@ proc elrig::path {args} {
         fail MISS "path: $key stands on signoff/pending, but the library holds every cell and arc of $design"
     }
 
-    set result [elrig::path::run $library $corner $layer $design $pairs $liberty $jobs]
+    set result [elrig::path::run $library $corner $layer $design $pairs $liberty $jobs $transition]
     set lines [elrig::path::report $result]
     if {![dict get $result pass]} {
         fail MISS "[join $lines \n]\npath: a path delay misses the bound of 10 percent"
@@ -939,14 +949,19 @@ proc elrig::path::netlist_text {design library corner} {
     return [string map $names $text]
 }
 
-proc elrig::path::run {library corner layer design pairs liberty jobs} {
+proc elrig::path::run {library corner layer design pairs liberty jobs {transition {}}} {
     variable group_count
     variable per_endpoint
-    variable transition
+    if {$transition eq ""} {
+        set transition [setting $design transition]
+    }
     set load [setting $design load]
     set tag $design.${library}__$corner
     if {$pairs ne [elrig::layers::fanout_pairs [setting $design fanout]]} {
         append tag .[join [lmap {f l} $pairs {set l}] _]
+    }
+    if {$transition != [setting $design transition]} {
+        append tag .[format %g $transition]ps
     }
     set folder [elrig::build path $tag]
 
@@ -983,7 +998,7 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     } else {
         set reports [list [list paths "report_checks $options"]]
     }
-    set log [sections [run_sta [sta_script $liberty $wireload $netlistPath $design $layer $reports] $folder paths]]
+    set log [sections [run_sta [sta_script $liberty $wireload $netlistPath $design $layer $reports $transition] $folder paths]]
     set chosen {}
     set unreached {}
     set listed 0
@@ -1011,6 +1026,7 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
     if {[dict exists $case through] && [dict size $carried] != 2} {
         elrig::fail PATH "$design: report_checks finds no path through $pin with one of its edges"
     }
+    set chosen [lmap entry $chosen {held $entry [setting $design case]}]
 
     # The chosen paths again with their edges pinned, then from SPEF
     set spefPath [file join $folder $design.spef]
@@ -1027,7 +1043,7 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
         lappend reports [list spef$index "report_checks -path_delay max [through [dict get $entry stages]] -fields {slew cap input_pins fanout} -digits 3"]
         incr index
     }
-    set sections [sections [run_sta [sta_script $liberty $wireload $netlistPath $design $layer $reports] $folder chosen]]
+    set sections [sections [run_sta [sta_script $liberty $wireload $netlistPath $design $layer $reports $transition] $folder chosen]]
     set index 0
     set entries {}
     foreach entry $chosen {
@@ -1055,7 +1071,7 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
         dict set stagesOf $name [dict get $entry stages]
         set stop [expr {$elrig::path::start_ps + $ramp + 2.0 * [dict get $entry path arrival] + 1000.0}]
         foreach state [dict get $entry states] {
-            lassign [deck $corner $library $netlist $nets [dict get $entry stages] $state $parts $pairs $slope $stop] text figures
+            lassign [deck $corner $library $netlist $nets [dict get $entry stages] $state $parts $pairs $slope $stop $transition] text figures
             lappend decks [dict create label "$design $library $corner path to $name, vector [dict get $state vector]" text $text]
             lappend plans [list $name $state $figures]
         }
@@ -1093,6 +1109,30 @@ proc elrig::path::run {library corner layer design pairs liberty jobs} {
         decks [llength $decks] paths $results worst $worst pass $pass]
     elrig::write_text [file join $folder result.dict] $result
     return $result
+}
+
+# A chosen path with only the side states whose inputs stand at the levels
+# that the design holds.
+proc elrig::path::held {entry levels} {
+    set states {}
+    foreach state [dict get $entry states] {
+        set kept 1
+        dict for {port level} $levels {
+            if {![dict exists $state levels $port]} {
+                elrig::fail PATH "the held port $port is no input of the netlist"
+            }
+            if {[dict get $state levels $port] != $level} {
+                set kept 0
+            }
+        }
+        if {$kept} {
+            lappend states $state
+        }
+    }
+    if {![llength $states]} {
+        elrig::fail PATH "no input vector with [join [lmap {port level} $levels {string cat $port=$level}] { }] carries the path to [dict get $entry path end]"
+    }
+    return [dict set entry states $states]
 }
 
 # An endpoint, with the pin and edge that a one-cell case pins its path to.
