@@ -1002,3 +1002,10 @@ Each row is one finding from the project's own runs, with its fix.
      - Every arc is judged at the corners and edge midpoints of its
        written box.
      - tests/r32.test; tests/cap.test
+   * - R72
+     - Charge to the input's threshold left out a receiver's late Miller
+       charge: a fast path into one inv_4 read 11.9 percent short at
+       ss_n40C_1v44.
+     - Charge until the later of the input's threshold and the output's
+       crossing.
+     - fanout1 at 30 and 100 ps; tests/pincap.test

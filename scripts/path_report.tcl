@@ -247,32 +247,36 @@ incr section
 set caseRows {}
 set caseRuns {}
 foreach caseCorner {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} {
-    foreach design {select fanout8} {
+    foreach design {select fanout8 fanout1} {
         foreach library {hdll hd} {
-            set key elrig:case:$design/$library/$caseCorner
-            if {[dict exists $pending $key]} {
-                lappend caseRows "| $design | $library | $caseCorner | [dict get $pending $key] | | | |"
-                continue
+            foreach transition {30 100} {
+                set key elrig:case:$design/$library/$caseCorner
+                if {[dict exists $pending $key]} {
+                    lappend caseRows "| $design | $library | $caseCorner | $transition | [dict get $pending $key] | | | |"
+                    continue
+                }
+                set tag [expr {$transition == [elrig::path::setting $design transition] ? "" : ".${transition}ps"}]
+                set path [file join $here build path $design.${library}__$caseCorner$tag result.dict]
+                if {![file exists $path]} {
+                    puts stderr "path_report: no path result of $design in $library at $caseCorner and $transition ps ($path): run 'make path' first"
+                    exit 1
+                }
+                foreach timed [dict get [elrig::read_text $path] paths] {
+                    lappend caseRows [format "| %s | %s | %s | %s | %s | %.1f | %.1f | %s |" $design $library $caseCorner $transition \
+                        [dict get $timed end] [dict get $timed predicted] [dict get $timed measured] [percent [dict get $timed error]]]
+                }
+                lappend caseRuns "    bin/elrig path -library $library -design $design -corner $caseCorner -transition $transition"
             }
-            set path [file join $here build path $design.${library}__$caseCorner result.dict]
-            if {![file exists $path]} {
-                puts stderr "path_report: no path result of $design in $library at $caseCorner ($path): run 'make path' first"
-                exit 1
-            }
-            foreach timed [dict get [elrig::read_text $path] paths] {
-                lappend caseRows [format "| %s | %s | %s | %s | %.1f | %.1f | %s |" $design $library $caseCorner \
-                    [dict get $timed end] [dict get $timed predicted] [dict get $timed measured] [percent [dict get $timed error]]]
-            }
-            lappend caseRuns "    bin/elrig path -library $library -design $design -corner $caseCorner"
         }
     }
 }
 lappend lines "" "## $section. One-cell cases" ""
 lappend lines "select drives mux2_1 S from an inv_4 into one inv_4 receiver, fanout8 drives nand2_2 A from an" \
-    "inv_4 into eight inv_4 receivers, each on 1 to 8 um of met3 with open receiver outputs and an input" \
-    "transition of 100 ps. For each edge of the cell's pin and each endpoint edge the longest carried path" \
-    "is timed, in ps, against ngspice of the whole netlist." "" \
-    "| design | library | corner | path | OpenSTA | ngspice | error |" "|---|---|---|---|---|---|---|" {*}$caseRows
+    "inv_4 into eight inv_4 receivers, and fanout1 drives a21oi_2 B1, with A1 held at 1 and A2 at 0," \
+    "from an inv_4 into one inv_4 receiver, each on 1 to 8 um of met3 with open receiver outputs and" \
+    "input transitions of 30 and 100 ps. For each edge of the cell's pin and each endpoint edge the longest" \
+    "carried path is timed, in ps, against ngspice of the whole netlist." "" \
+    "| design | library | corner | transition (ps) | path | OpenSTA | ngspice | error |" "|---|---|---|---|---|---|---|---|" {*}$caseRows
 incr section
 
 lappend lines "" "## $section. Runs" ""

@@ -13,7 +13,7 @@ vsupply vpwr 0 {vdd}
 * ------------------------------------------------------------------------------
 * Points: each input pin driven by its own source at the second-slowest slew
 * of its grid, its output at the grid's lightest load, side inputs of its
-* first state
+* first state; the source's current integrated on node q, one volt per fC
 * ------------------------------------------------------------------------------
 %POINTS%
 
@@ -21,8 +21,9 @@ vsupply vpwr 0 {vdd}
 .tran %STEP% %STOP% 0 %MAX_STEP%
 
 * ------------------------------------------------------------------------------
-* Measures: charge from the start of each edge until the input crosses its
-* delay threshold, to be divided by the swing to that threshold
+* Measures: charge from the start of each edge until the later of the input's
+* delay threshold and the output's crossing of its own, to be divided by the
+* input's swing by then
 * ------------------------------------------------------------------------------
 %MEASURES%
 

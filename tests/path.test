@@ -366,7 +366,7 @@ test path-9.1 {hand check: one net's wire load capacitance against report_checks
     set pinCap [dict get $written cells sky130_fd_sc_hd__a21oi_2 inputs B1 fall_capacitance]
     format "%.1f um, %.3f fF by hand, %.3f fF reported" $length \
         [expr {$length * 0.232077 + $pinCap}] [dict get [lsearch -inline -regexp [dict get $path pins] {_57_/Y}] cap]
-} -result {120.0 um, 31.139 fF by hand, 31.139 fF reported}
+} -result {120.0 um, 31.576 fF by hand, 31.576 fF reported}
 
 test path-9.2 {hand check: one stage's delay from the written table against report_checks} -body {
     set written [elrig::liberty::read_tables $hdLib]
@@ -393,7 +393,7 @@ test path-9.2 {hand check: one stage's delay from the written table against repo
         + (1 - $u) * $v * [lindex $table $i $j+1] + $u * $v * [lindex $table $i+1 $j+1]}]
     set reported [dict get $output delay]
     list [dict get $output edge] [expr {abs($hand - $reported) / $reported < 0.02}] [format "%.1f by hand, %.1f reported" $hand $reported]
-} -result {fall 1 {114.8 by hand, 114.0 reported}}
+} -result {fall 1 {115.8 by hand, 115.0 reported}}
 
 
 # ==============================================================================

@@ -22,12 +22,12 @@ proc failure {script} {
     return "[lrange [dict get $options -errorcode] 0 1]: $message"
 }
 
-# Integration windows of a deck's charge measures: name -> {from to} in ps
-proc windows {text} {
+# Measure lines of a deck: name -> the rest of the line
+proc measure_lines {text} {
     set result {}
     foreach line [split $text \n] {
-        if {[regexp {^\.measure tran (\S+) integ i\(v\S+\) from=(\S+)p to=(\S+)p$} $line -> name from to]} {
-            dict set result $name [list $from $to]
+        if {[regexp {^\.measure tran (\S+) (.*)$} $line -> name rest]} {
+            dict set result $name $rest
         }
     }
     return $result
@@ -58,18 +58,23 @@ proc point {slew load} {
     return [dict create id 1 pin A output Y side {} follows 0 slew $slew load $load]
 }
 
-# Windows of one point as offsets from its edges: {rise_start rise_length
-# fall_offset fall_length rise_swing fall_swing}
-proc offsets {slew} {
-    lassign [elrig::deck::pincap $::cell $::corner [list [point $slew 5.0]]] text measures
+# One point's measures as offsets from its edges: {rise_start
+# rise_threshold fall_start fall_threshold rise_swing fall_swing}, and the
+# output crossings' lines
+proc offsets {slew {follows 0}} {
+    set point [dict replace [point $slew 5.0] follows $follows]
+    lassign [elrig::deck::pincap $::cell $::corner [list $point]] text measures
     lassign [corners $text 1] t1 t2 t3 t4
-    set windows [windows $text]
-    lassign [dict get $windows p1_qr] rise_from rise_to
-    lassign [dict get $windows p1_qf] fall_from fall_to
-    return [list [expr {$rise_from - $t1}] [format %.4f [expr {$rise_to - $rise_from}]] \
-        [expr {$fall_from - $t3}] [format %.4f [expr {$fall_to - $fall_from}]] \
-        [format %.4f [lindex [dict get $measures 1 rise_capacitance] 1]] \
-        [format %.4f [lindex [dict get $measures 1 fall_capacitance] 1]]]
+    set lines [measure_lines $text]
+    set at {}
+    foreach name {p1_r0 p1_ri p1_f0 p1_fi} {
+        regexp {at=(\S+)p$} [dict get $lines $name] -> time
+        lappend at $time
+    }
+    lassign $at r0 ri f0 fi
+    return [list [expr {$r0 - $t1}] [format %.4f [expr {$ri - $t1}]] [expr {$f0 - $t3}] [format %.4f [expr {$fi - $t3}]] \
+        [format %.4f [dict get $measures 1 rise_capacitance swing]] [format %.4f [dict get $measures 1 fall_capacitance swing]] \
+        [dict get $lines p1_rt] [dict get $lines p1_ft]]
 }
 
 proc rounded {capacitance} {
@@ -83,21 +88,23 @@ proc rounded {capacitance} {
 # ==============================================================================
 
 # hdll at tt: slew derate 0.75 over the 20 to 80 percent thresholds, so a
-# 120 ps slew is a 150 ps ramp; vdd 1.8 V.
-test pincap-1.1 {deck: each charge runs from its edge's start to the 50 percent crossing of the ramp, over half the swing} -body {
+# 120 ps slew is a 150 ps ramp; vdd 1.8 V; the pulse starts at 20 ps.
+test pincap-1.1 {deck: each edge reads the charge at its start, at the 50 percent crossing of the ramp and at the output's crossing, which an inverting pin takes on the other edge} -body {
     offsets 120.0
-} -result {0.0 75.0000 0.0 75.0000 0.9000 0.9000}
+} -result {0.0 75.0000 0.0 75.0000 0.9000 0.9000 {when v(y1)=0.9 fall=1 td=20.0p} {when v(y1)=0.9 rise=1 td=1399.5p}}
 
-test pincap-1.2 {deck: unequal thresholds in both orders move each window and swing with its own edge} -body {
-    list [with_thresholds 30.0 40.0 {offsets 120.0}] [with_thresholds 40.0 30.0 {offsets 120.0}]
-} -result {{0.0 45.0000 0.0 90.0000 0.5400 1.0800} {0.0 60.0000 0.0 105.0000 0.7200 1.2600}}
+test pincap-1.2 {deck: unequal thresholds in both orders move each threshold and swing with its own edge; a following pin crosses on its own edge} -body {
+    list [lrange [with_thresholds 30.0 40.0 {offsets 120.0 1}] 0 5] [lrange [with_thresholds 40.0 30.0 {offsets 120.0 1}] 0 5] \
+        [lrange [offsets 120.0 1] 6 7]
+} -result {{0.0 45.0000 0.0 90.0000 0.5400 1.0800} {0.0 60.0000 0.0 105.0000 0.7200 1.2600} {{when v(y1)=0.9 rise=1 td=20.0p} {when v(y1)=0.9 fall=1 td=1399.5p}}}
 
-test pincap-1.3 {deck: a window never reaches past the run, and the run ends after the falling ramp} -body {
+test pincap-1.3 {deck: the run holds the falling edge as long as the rising one, and the charge is integrated on a node of its own} -body {
     lassign [elrig::deck::pincap $cell $corner [list [point 650.743 0.5]]] text measures stop
     lassign [corners $text 1] t1 t2 t3 t4
     regexp -line {^\.tran \S+ (\S+)p } $text -> end
-    list [expr {[lindex [dict get [windows $text] p1_qf] 1] < $t4}] [expr {$stop >= $t4}] [expr {$end >= $stop}]
-} -result {1 1 1}
+    list [expr {$stop - $t4 >= $t3 - $t2 - 1}] [expr {$end >= $stop}] \
+        [regexp -line {^f1 0 q1 v1 1$} $text] [regexp -line {^cq1 q1 0 1f$} $text]
+} -result {1 1 1 1}
 
 test pincap-1.4 {crossings: thresholds just inside 0 and 100 percent are taken, the limits, past them and garbled are refused} -body {
     list [elrig::deck::crossings 20.0 120.0 500.0 600.0 0.1 99.9] \
@@ -116,32 +123,52 @@ test pincap-1.4 {crossings: thresholds just inside 0 and 100 percent are taken, 
 # Values from the measures
 # ==============================================================================
 
-set pins     {{1 A}}
-set measures {1 {rise_capacitance {p1_qr 0.54} fall_capacitance {p1_qf 1.08}}}
+# A ramp from 100 to 200 ps with its threshold at 150 ps, half of 1.8 V
+set pins {{1 A}}
+proc edge_measure {tag} {
+    dict create names [dict create start p1_${tag}0 threshold p1_${tag}i crossing p1_${tag}o time p1_${tag}t] \
+        from 100.0 to 200.0 at 150.0 swing 0.9 full 1.8
+}
+set measures [dict create 1 [dict create rise_capacitance [edge_measure r] fall_capacitance [edge_measure f]]]
 
-test pincap-2.1 {values: each edge's charge over its own swing, the rising charge drawn with a negative sign} -body {
-    list [rounded [elrig::fit::pin_values $cell $pins $measures {p1_qr -5.4e-15 p1_qf 7.56e-15}]] \
-        [rounded [elrig::fit::pin_values $cell $pins $measures {p1_qr -7.56e-15 p1_qf 5.4e-15}]]
-} -result {{A {rise_capacitance 10.0000 fall_capacitance 7.0000 capacitance 8.5000}}\
-    {A {rise_capacitance 14.0000 fall_capacitance 5.0000 capacitance 9.5000}}}
+# Charges in fC from the edge's start, the output's crossing at a time in ps
+proc readings {rise_threshold rise_crossing rise_time fall_threshold fall_crossing fall_time} {
+    dict create p1_r0 1.0 p1_ri [expr {1.0 + $rise_threshold}] p1_ro [expr {1.0 + $rise_crossing}] p1_rt [expr {$rise_time * 1e-12}] \
+        p1_f0 2.0 p1_fi [expr {2.0 + $fall_threshold}] p1_fo [expr {2.0 + $fall_crossing}] p1_ft [expr {$fall_time * 1e-12}]
+}
 
-test pincap-2.2 {values: a failed, missing or garbled measure is refused with the pin} -body {
-    list [failure {elrig::fit::pin_values $cell $pins $measures {p1_qr -5.4e-15}}] \
-        [failure {elrig::fit::pin_values $cell $pins $measures {p1_qf 7.56e-15}}] \
-        [failure {elrig::fit::pin_values $cell $pins $measures {p1_qr -5.4e-15 p1_qf failed}}] \
+test pincap-2.1 {values: the charge to the input's threshold where the output crosses first, to the output's crossing where it crosses later, in both orders} -body {
+    list [rounded [elrig::fit::pin_values $cell $pins $measures [readings -9.0 -8.0 140.0 7.2 10.125 175.0]]] \
+        [rounded [elrig::fit::pin_values $cell $pins $measures [readings -9.0 -13.5 175.0 7.2 6.0 140.0]]]
+} -result {{A {rise_capacitance 10.0000 fall_capacitance 7.5000 capacitance 8.7500}}\
+    {A {rise_capacitance 10.0000 fall_capacitance 8.0000 capacitance 9.0000}}}
+
+test pincap-2.2 {values: a crossing just past the threshold takes its own swing, one past the ramp the whole swing, one at the threshold the threshold's charge} -body {
+    list [rounded [elrig::fit::pin_values $cell $pins $measures [readings -9.0 -9.18 151.0 7.2 18.0 260.0]]] \
+        [rounded [elrig::fit::pin_values $cell $pins $measures [readings -9.0 -20.0 150.0 7.2 9.0 150.0]]]
+} -result {{A {rise_capacitance 10.0000 fall_capacitance 10.0000 capacitance 10.0000}}\
+    {A {rise_capacitance 10.0000 fall_capacitance 8.0000 capacitance 9.0000}}}
+
+test pincap-2.3 {values: a failed, missing or garbled measure is refused with the pin} -body {
+    set good [readings -9.0 -8.0 140.0 7.2 9.0 175.0]
+    list [failure {elrig::fit::pin_values $cell $pins $measures [dict remove $good p1_ft]}] \
+        [failure {elrig::fit::pin_values $cell $pins $measures [dict remove $good p1_ri]}] \
+        [failure {elrig::fit::pin_values $cell $pins $measures [dict replace $good p1_fo failed]}] \
         [failure {elrig::fit::pin_values $cell $pins $measures {}}]
 } -result [list "ELRIG SPICE: $cell: measure fall_capacitance failed on pin A" \
     "ELRIG SPICE: $cell: measure rise_capacitance failed on pin A" \
     "ELRIG SPICE: $cell: measure fall_capacitance failed on pin A" \
     "ELRIG SPICE: $cell: measure rise_capacitance failed on pin A"]
 
-test pincap-2.3 {values: a charge of the wrong sign or none on either edge is refused} -body {
-    list [failure {elrig::fit::pin_values $cell $pins $measures {p1_qr 5.4e-15 p1_qf 7.56e-15}}] \
-        [failure {elrig::fit::pin_values $cell $pins $measures {p1_qr -5.4e-15 p1_qf -7.56e-15}}] \
-        [failure {elrig::fit::pin_values $cell $pins $measures {p1_qr 0.0 p1_qf 7.56e-15}}]
+test pincap-2.4 {values: a charge of the wrong sign or none, and an output crossing at or before the edge's start, are refused} -body {
+    list [failure {elrig::fit::pin_values $cell $pins $measures [readings 9.0 8.0 140.0 7.2 9.0 175.0]}] \
+        [failure {elrig::fit::pin_values $cell $pins $measures [readings -9.0 -8.0 140.0 -7.2 -9.0 175.0]}] \
+        [failure {elrig::fit::pin_values $cell $pins $measures [readings 0.0 0.0 140.0 7.2 9.0 175.0]}] \
+        [failure {elrig::fit::pin_values $cell $pins $measures [readings -9.0 -8.0 100.0 7.2 9.0 175.0]}]
 } -result [list "ELRIG SPICE: $cell: rise_capacitance of pin A is not positive (-10 fF)" \
-    "ELRIG SPICE: $cell: fall_capacitance of pin A is not positive (-7 fF)" \
-    "ELRIG SPICE: $cell: rise_capacitance of pin A is not positive (-0 fF)"]
+    "ELRIG SPICE: $cell: fall_capacitance of pin A is not positive (-6.667 fF)" \
+    "ELRIG SPICE: $cell: rise_capacitance of pin A is not positive (-0 fF)" \
+    "ELRIG SPICE: $cell: the output crosses before the edge of pin A begins (rise_capacitance)"]
 
 # ==============================================================================
 # Recap of committed models
@@ -263,8 +290,9 @@ test pincap-3.4 {recap: a garbled stamp, an unbound check, an unknown cell and a
 # ==============================================================================
 
 # A second deck of its own: one instance per edge from its DC state, a finer
-# step and reltol, and the charge found where the input crosses half the
-# supply by a when measure on the running integral of the source current.
+# step and reltol, and the charge found by when measures on the running
+# integral of the source current, at the input's half supply and at the
+# output's, the later of the two over the input's swing by then.
 proc hand_deck {cell corner slew load} {
     set header [elrig::kit::header [elrig::kit::library $cell] $corner]
     set facts  [elrig::kit::corner $corner]
@@ -278,25 +306,39 @@ proc hand_deck {cell corner slew load} {
         ".param vdd=$vdd" [string trim [elrig::kit::netlist $cell]] "vsupply vpwr 0 {vdd}" \
         "vup up 0 pwl(0 0 20p 0 ${end}p {vdd})" [elrig::deck::instance up $cell {A up Y yup}] "cup yup 0 ${load}f" \
         "vdown down 0 pwl(0 {vdd} 20p {vdd} ${end}p 0)" [elrig::deck::instance down $cell {A down Y ydown}] "cdown ydown 0 ${load}f" \
-        ".options reltol=1e-4" ".tran 0.1p [format %.1f [expr {$end + 100.0}]]p 0 0.25p" \
+        ".options reltol=1e-4" ".tran 0.1p [format %.1f [expr {$end + 1000.0}]]p 0 0.25p" \
         ".control" "run" "let qup = integ(i(vup))" "let qdown = integ(i(vdown))" \
-        "meas tran hand_up find qup when v(up)=$half rise=1" \
-        "meas tran hand_down find qdown when v(down)=$half fall=1" ".endc" ".end"]
-    return [list [join $lines \n] $half]
+        "meas tran in_up find qup when v(up)=$half rise=1" \
+        "meas tran in_down find qdown when v(down)=$half fall=1" \
+        "meas tran out_up find qup when v(yup)=$half fall=1" \
+        "meas tran out_down find qdown when v(ydown)=$half rise=1" \
+        "meas tran at_up when v(yup)=$half fall=1" \
+        "meas tran at_down when v(ydown)=$half rise=1" ".endc" ".end"]
+    return [list [join $lines \n] $half $vdd [expr {20.0 + $ramp / 2.0}] $ramp]
+}
+
+# The later of the two charges over the swing by then, in fF
+proc hand_value {values edge half vdd threshold ramp} {
+    set at [expr {[dict get $values at_$edge] * 1e12}]
+    if {$at > $threshold} {
+        set swing [expr {$vdd * min(1.0, ($at - 20.0) / $ramp)}]
+        return [expr {abs([dict get $values out_$edge]) / $swing * 1e15}]
+    }
+    return [expr {abs([dict get $values in_$edge]) / $half * 1e15}]
 }
 
 test pincap-4.1 {hand check: hdll inv_4 A at tt agrees within 2 percent on each edge with a second ngspice deck} -body {
     set arcs [elrig::kit::arcs $cell]
     lassign [elrig::fit::trained_grid $cell $corner A Y] index1 index2
     set measured [elrig::fit::pin_capacitance $cell $corner $arcs [dict create A [list $index1 $index2]] 1]
-    lassign [hand_deck $cell $corner [lindex $index1 end-1] [lindex $index2 0]] text half
+    lassign [hand_deck $cell $corner [lindex $index1 end-1] [lindex $index2 0]] text half vdd threshold ramp
     set values [lindex [elrig::ngspice::run [list [dict create label "hand check" text $text]] 1] 0]
-    set rise [expr {-[dict get $values hand_up] / $half * 1e15}]
-    set fall [expr {[dict get $values hand_down] / $half * 1e15}]
+    set rise [hand_value $values up $half $vdd $threshold $ramp]
+    set fall [hand_value $values down $half $vdd $threshold $ramp]
     set ::hand [list $rise $fall $measured]
     list [expr {abs([dict get $measured A rise_capacitance] / $rise - 1.0) < 0.02}] \
         [expr {abs([dict get $measured A fall_capacitance] / $fall - 1.0) < 0.02}] \
-        [expr {$rise / $fall > 1.1}]
-} -result {1 1 1}
+        [expr {$rise / $fall > 1.1}] [expr {[dict get $values at_up] * 1e12 > $threshold}] [expr {[dict get $values at_down] * 1e12 > $threshold}]
+} -result {1 1 1 1 1}
 
 cleanupTests

@@ -268,7 +268,7 @@ test wire-6.2 {estimate: a wire past the written tables names the wire, the load
     set corner tt_025C_1v80
     set terms [elrig::wire::terms [elrig::wire::load_model $corner] met2 $corner]
     failure {elrig::wire::estimate [committed_written hdll $corner] sky130_fd_sc_hdll__inv_4 A rise 35.0 met2 12000 $terms}
-} -match glob -result {ELRIG WIRE: sky130_fd_sc_hdll__inv_4 A rise on 12000 um of met2 at an input slew of 35.0 ps: the wire and its receiver load the driver with 2.793 pF, past 1.873 pF, the largest load of the written tables. The longest met2 wire that they cover is * um, so give lengths of * um or less for this cell.}
+} -match glob -result {ELRIG WIRE: sky130_fd_sc_hdll__inv_4 A rise on 12000 um of met2 at an input slew of 35.0 ps: the wire and its receiver load the driver with 2.794 pF, past 1.873 pF, the largest load of the written tables. The longest met2 wire that they cover is * um, so give lengths of * um or less for this cell.}
 
 test wire-6.3 {compare: a wire past the written tables fails before any ladder runs} -setup {
     set cached [array get elrig::wire::written_cache hdll,tt_025C_1v80]
@@ -286,7 +286,7 @@ test wire-6.3 {compare: a wire past the written tables fails before any ladder r
     rename saved_load_model elrig::predict::load_model
     unset elrig::wire::written_cache(hdll,tt_025C_1v80)
     array set elrig::wire::written_cache $cached
-} -match glob -result {ELRIG WIRE: sky130_fd_sc_hdll__inv_4 A rise on 12000 um of met2 *2.793 pF*}
+} -match glob -result {ELRIG WIRE: sky130_fd_sc_hdll__inv_4 A rise on 12000 um of met2 *2.794 pF*}
 
 test wire-6.4 {report: every column names its unit, and a share just past 1 reads past it} -body {
     set row [dict create cell sky130_fd_sc_hdll__inv_4 related A layer met2 length 1500 slew 35.0 edge rise \

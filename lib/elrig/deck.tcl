@@ -369,10 +369,17 @@ proc elrig::deck::threshold {header vdd field} {
 # ==============================================================================
 
 # A point is a dict: id pin output side follows slew load. On each edge of
-# the pin the charge drawn from its source between the start of the edge and
-# the input's delay threshold, over the voltage swing to that threshold, is
-# its capacitance, because the driver's delay ends at that threshold. The
-# measures map each point id to {figure {measure swing}}, swing in volts.
+# the pin the charge drawn from its source from the start of the edge until
+# the later of two crossings, the input's delay threshold and the cell
+# output's, over the input's swing by then, is its capacitance: the driver's
+# delay ends at the first, and a receiver has drawn the Miller charge of its
+# own switching only by the second. The source's current is integrated on a
+# node of its own, one volt per fC. The measures map each point id to
+# {figure {names {start threshold crossing time} from to at swing full}}:
+# the measure names of the charge at the edge's start, at the input's
+# threshold and at the output's crossing and of the crossing's time, the
+# ramp's ends, the threshold's time (ps) and the swing to it and the whole
+# swing (V).
 proc elrig::deck::pincap {cell corner points} {
     variable start_ps
 
@@ -397,18 +404,28 @@ proc elrig::deck::pincap {cell corner points} {
         lassign [crossings $t1 $t2 $t3 $t4 $rise $fall] up down
         lappend points_text "* point $id: pin $pin, side [dict get $point side]" \
             [instance $id $cell $nodes] $source \
-            "c$id y$id 0 [format %.6g [dict get $point load]]f" ""
-        lappend measure_text \
-            ".measure tran p${id}_qr integ i(v$id) from=[seconds $t1] to=${up}p" \
-            ".measure tran p${id}_qf integ i(v$id) from=[seconds $t3] to=${down}p"
-        set stop [expr {max($stop, $t4)}]
-        dict set measures $id [dict create \
-            rise_capacitance [list p${id}_qr [expr {$vdd * $rise / 100.0}]] \
-            fall_capacitance [list p${id}_qf [expr {$vdd * (100.0 - $fall) / 100.0}]]]
+            "c$id y$id 0 [format %.6g [dict get $point load]]f" \
+            "f$id 0 q$id v$id 1" "cq$id q$id 0 1f" "rq$id q$id 0 1e15" ""
+        foreach input {rise fall} tag {r f} from [list $t1 $t3] to [list $t2 $t4] at [list $up $down] {
+            set output [expr {[dict get $point follows] ? $input : ($input eq "rise" ? "fall" : "rise")}]
+            set level [threshold $header $vdd output_threshold_pct_$output]
+            set when "when v(y$id)=$level $output=1 td=[seconds $from]"
+            lappend measure_text \
+                ".measure tran p${id}_${tag}0 find v(q$id) at=[seconds $from]" \
+                ".measure tran p${id}_${tag}i find v(q$id) at=${at}p" \
+                ".measure tran p${id}_${tag}o find v(q$id) $when" \
+                ".measure tran p${id}_${tag}t $when"
+            set swing [expr {$input eq "rise" ? $vdd * $rise / 100.0 : $vdd * (100.0 - $fall) / 100.0}]
+            dict set measures $id ${input}_capacitance [dict create \
+                names [dict create start p${id}_${tag}0 threshold p${id}_${tag}i crossing p${id}_${tag}o time p${id}_${tag}t] \
+                from $from to $to at $at swing $swing full $vdd]
+        }
+        set stop [expr {max($stop, $t4 + $hold)}]
     }
 
-    # The run goes 1 ps past the last ramp, as the arc deck does
-    set stop [round [expr {$stop + 1.0}]]
+    # The run holds the falling edge as long as the rising one, so that the
+    # output's crossing after it is inside the run
+    set stop [round $stop]
     set text [fill pincap.sp "elrig pin capacitance deck" $cell $corner $facts $points_text $measure_text $stop $step]
     return [list $text $measures $stop]
 }

@@ -7,8 +7,8 @@ namespace eval elrig::path {
     # layer of those wires (met3, whose wire terms every corner writes), the
     # load of its ports, whose receivers are left open, and the input ports
     # held at one level in ngspice; OpenSTA holds them by set_case_analysis
-    # and disables their sinks' arcs, as a tie would, so that no slew of
-    # theirs merges at a cell output
+    # and disables their sinks' arcs, because with set_case_analysis alone it
+    # still merges their slews at the cell output
     variable designs {
         small_design {source mapped}
         chain        {source tests/cases/chain.v}

@@ -720,12 +720,14 @@ proc elrig::fit::resumed_runs {states} {
     return $count
 }
 
-# Charge to the delay threshold over the swing to it, on each input with the
-# side inputs of its first state, at the second-slowest slew of its grid and
-# the grid's lightest load. A pin counts most where receivers make up most of
-# a driver's load; there its edge is slow, and the Miller charge of a lightly
-# loaded receiver lands before the threshold on a rising input. The template
-# pincap.sp states this rule, so that its stamp follows it.
+# Charge until the later of the input's delay threshold and the cell
+# output's, over the input's swing by then, on each input with the side
+# inputs of its first state, at the second-slowest slew of its grid and the
+# grid's lightest load. A pin counts most where receivers make up most of a
+# driver's load; there its edge is slow, and a lightly loaded receiver's
+# Miller charge lands near its own switching, which on a falling input, and
+# at ss on both, comes after the input's threshold. The template pincap.sp
+# states this rule, so that its stamp follows it.
 proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
     set points {}
     set id 0
@@ -749,23 +751,40 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
     return [pin_values $cell $points $measures $values]
 }
 
-# Capacitance in fF per pin and edge from the deck's charges. The source
-# gives charge on a rising edge, so its current reads negative there, and
-# takes it back on a falling one.
+# Capacitance in fF per pin and edge from the deck's charges, which read in
+# volts per fC. The source gives charge on a rising edge, so its charge
+# reads negative there, and takes it back on a falling one. The charge runs
+# to the input's threshold, or to the output's crossing where that comes
+# later, over the input's swing by then (the whole swing past the ramp).
 proc elrig::fit::pin_values {cell points measures values} {
     set result {}
     foreach point $points {
         lassign $point id pin
         foreach {figure measure} [dict get $measures $id] {
-            lassign $measure name swing
-            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
-                elrig::fail SPICE "$cell: measure $figure failed on pin $pin"
+            set read {}
+            dict for {key name} [dict get $measure names] {
+                if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+                    elrig::fail SPICE "$cell: measure $figure failed on pin $pin"
+                }
+                dict set read $key [dict get $values $name]
             }
-            set charge [dict get $values $name]
+            set from [dict get $measure from]
+            set to   [dict get $measure to]
+            set time [expr {[dict get $read time] * 1e12}]
+            if {$time <= $from} {
+                elrig::fail SPICE "$cell: the output crosses before the edge of pin $pin begins ($figure)"
+            }
+            if {$time > [dict get $measure at]} {
+                set charge [expr {[dict get $read crossing] - [dict get $read start]}]
+                set swing [expr {[dict get $measure full] * min(1.0, ($time - $from) / double($to - $from))}]
+            } else {
+                set charge [expr {[dict get $read threshold] - [dict get $read start]}]
+                set swing [dict get $measure swing]
+            }
             if {$figure eq "rise_capacitance"} {
                 set charge [expr {-$charge}]
             }
-            set farad [expr {$charge / $swing * 1e15}]
+            set farad [expr {$charge / $swing}]
             if {!($farad > 0.0)} {
                 elrig::fail SPICE "$cell: $figure of pin $pin is not positive ([format %.4g $farad] fF)"
             }

@@ -87,7 +87,7 @@ The commands and their results are these.
 | `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; an arc is written with the slowest side state of its sense, and a non-unate arc (mux2_1 S) as a positive_unate and a negative_unate timing group on one grid, which check judges each against the runs of its own sense; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd` | Yosys maps the design (a 4-bit adder and a 4-to-1 multiplexer by default) with the written library; exit 1 on an error, a warning or an unmapped cell |
-| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver) and fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) time, for each edge of the cell's pin (u2/S, u2/Y) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed (small_design in hd at tt_025C_1v80, through mux2_1 S). |
+| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver), fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) and fanout1 (inv_4 into a21oi_2 B1 with A1 held at 1 and A2 at 0, one inv_4 receiver) time, for each edge of the cell's pin (u2/S, u2/Y, u2/B1) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A held input stands at its level in ngspice; OpenSTA takes it by set_case_analysis and disables the arcs of its sinks, because with set_case_analysis alone OpenSTA 3.1.0 still merges their slews at the cell's output. `make path` runs the one-cell cases at every corner at port transitions of 30 and 100 ps (`-transition`). A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed (small_design in hd at tt_025C_1v80, through mux2_1 S). |
 | `layers -kit sky130A` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF; the fringe is given as the neighbours at minimum spacing shield it, beside the unshielded value. With `-format openroad -out FILE`, FILE holds one `set_layer_rc` line per layer with r at minimum width and c_total in kohm/um and pF/um, each after comments that name its source lines; OpenROAD takes these values in the units of the first Liberty library read, and the file stops with an error in a session whose units are not kohm, pF and um |
 | `extract -layer L` | Magic extracts three parallel lines of the layer at minimum width and spacing, 100 and 1000 um long, with the kit's tech file; the middle line's capacitance to substrate and to each neighbour per um (the difference of the two lengths over 900 um) beside the record's c_area + c_fringe and c_couple / 2; exit 1 when either is more than 2 percent off, which refuses the layer |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the units of the chosen library; refused for li1 and for a withheld layer |
@@ -132,10 +132,11 @@ core count or 1 to 256.
 | map | -top | small_design | the top module |
 | map | -out | build/map/TOP.LIB__C.v | the mapped netlist |
 | path | -library | required | hdll, hd |
-| path | -design | small_design | small_design, chain, select, fanout8 |
+| path | -design | small_design | small_design, chain, select, fanout8, fanout1 |
 | path | -corner | tt_025C_1v80 | C |
-| path | -layer | met2 (met3 for select and fanout8) | met1 to met5 |
-| path | -fanout | {1 120 2 260 4 520} ({1 1 2 2} for select and fanout8) | fanout and length in um pairs, two or more, both increasing |
+| path | -layer | met2 (met3 for the one-cell cases) | met1 to met5 |
+| path | -fanout | {1 120 2 260 4 520} ({1 1 2 2} for the one-cell cases) | fanout and length in um pairs, two or more, both increasing |
+| path | -transition | 100 | the input ports' transition in ps, a positive number |
 | path | -jobs | auto | auto, 1 to 256 |
 | layers | -kit | required | sky130A |
 | layers | -corner | nom | nom, min, max |
@@ -216,9 +217,11 @@ templates/path.sp. Every measured edge starts from the DC state of its own input
 or ladder point is two instances, one whose input rises and one whose input falls, and each
 output must sit within 1 percent of its rail before its edge and at the end of the run. Only the
 pin capacitance deck keeps a rise, hold and fall pulse: each edge's capacitance is the charge
-that the pin draws from the start of the edge until the input crosses its delay threshold, over
-the swing to that threshold, at the second-slowest slew of the pin's grid and the grid's lightest
-load. Ladder decks run at reltol 1e-4 and the others at ngspice's default of 1e-3. Every run reads the kit's libs.tech/ngspice/spinit followed
+that the pin draws from the start of the edge until the later of two crossings, the input's delay
+threshold and the cell output's, over the input's swing by then, at the second-slowest slew of the
+pin's grid and the grid's lightest load. The second crossing counts the Miller charge of a lightly
+loaded receiver's own switching, which on a falling input, and at ss_n40C_1v44 on both, comes after
+the input's threshold. Ladder decks run at reltol 1e-4 and the others at ngspice's default of 1e-3. Every run reads the kit's libs.tech/ngspice/spinit followed
 by the project's own lines (one thread, plain measure output).
 
 A ladder is the driver cell, the wire in pi sections of at most 100 um built from the tech file's
@@ -329,6 +332,10 @@ library, so Yosys can map to it and OpenSTA reports no path through that pin.
 | tt_025C_1v80 | hdll clkbuf_16 A (1.388, fall_transition at 1500 ps and 157 fF), hd mux2_1 S (1.493 at the added places, negative_unate fall_transition at 1500 ps and 5.6 fF) | 20 of 22 |
 | ss_n40C_1v44 | hd buf_8 A (1.147), hdll clkbuf_16 A (1.021), hdll mux2_1 A0 (1.096) and A1 (1.269), each at the added places | 18 of 22 |
 | ff_100C_1v95 | hd buf_8 A (2.012), hd a21oi_2 A2 (1.063), hd mux2_1 S (1.098, negative_unate), hd nand2_2 B (1.018), each at the added places | 18 of 22 |
+
+The pin capacitance of all 44 committed models (every model of the table above and the
+inverter family) was then measured again under the rule of section 3 by `tclsh scripts/models.tcl
+recap CORNER CELL...`, one deck per model; only the capacitance, the stamp and the digests changed.
 
 reports/cap_rule.md holds the cap stops and runs per arc of the earlier recheck under the cap
 rule alone (d90457e).
