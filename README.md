@@ -370,7 +370,9 @@ and checked on up to 1680 ladder points (every branch of every written cell on m
 | ss_n40C_1v44 | at e3ce6a9, 91 s (the ladders came from the cache of an earlier fit) | at 25a55f2, 1554 s with 6 at a time, restarted on the cache of a first run at f402323 with 3 at a time beside the ff check; 1440 points, as the ss models hold fewer side-state branches | every layer passes: worst met1 0.90, met2 0.90, met3 0.56, met4 0.56, met5 0.55 of the bound |
 | ff_100C_1v95 | at e3ce6a9, 1419 s | at f402323, 3416 s with 3 at a time beside the ss check | met1 and met2 withheld at 1.29 and 1.30 (hdll clkbuf_16 A rising far-end transition on 500 um at 35 ps); met3 0.75, met4 0.75, met5 0.84 |
 
-Each withheld layer stands on signoff/pending with its error.
+Each withheld layer stands on signoff/pending with its error. These wire-study runs predate the
+pin capacitance rule of section 3, whose inv_4 A capacitance the wire model reads as its receiver
+load; they were not run again. The wire sample of `make wire` passes with today's capacitance.
 
 `.ci/run` on a clean clone of commit c36e429, pinned to two cores (`taskset -c 0,1 bash .ci/run`)
 with an empty HOME, was green in 1957 s (32.6 minutes). Its stages, in seconds of each stage: unit
