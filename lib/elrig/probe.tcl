@@ -606,9 +606,13 @@ proc elrig::fit::run_probe {cell library corner budget seed jobs} {
 # check with another seed then decides. A model is resumed once, so a check
 # is never drawn again until it passes. The points of a cap-stopped branch's
 # added places judge only and never train, so the next check finds them
-# unseen again.
+# unseen again. With -edge yes a resumed model is trained once more, near
+# the slow-input edge of its missed arcs (edge_model).
 proc elrig::resume {args} {
-    set options [options resume {-cell REQUIRED -corner tt_025C_1v80 -jobs auto} $args]
+    set options [options resume {-cell REQUIRED -corner tt_025C_1v80 -jobs auto -edge no} $args]
+    if {[dict get $options -edge] ni {yes no}} {
+        fail USAGE "resume: -edge must be yes or no, got '[dict get $options -edge]'"
+    }
     set cell   [dict get $options -cell]
     set corner [elrig::corner_option resume [dict get $options -corner]]
     set library [elrig::cell_option resume $cell]
@@ -620,7 +624,8 @@ proc elrig::resume {args} {
             run 'elrig check -cell $cell -grid $library -corner $corner' first"
     }
     set check [elrig::read_text $path]
-    set model [elrig::fit::resume_model $model $check [list elrig::ngspice::simulate $cell $corner] [dict get $options -jobs] resume]
+    set step [expr {[dict get $options -edge] eq "yes" ? "edge_model" : "resume_model"}]
+    set model [elrig::fit::$step $model $check [list elrig::ngspice::simulate $cell $corner] [dict get $options -jobs] resume]
     elrig::write_text [file join [elrig::build model $cell] $corner.dict] $model
     elrig::fit::drop_scores $cell $corner
     return [elrig::fit::report $model]
@@ -705,6 +710,135 @@ proc elrig::fit::resume_model {model check simulate jobs {label ""}} {
     dict set model branches $branches
     dict set model resumed [dict create seed [dict get $check seed] arcs $first]
     dict set model runs [expr {[dict get $model runs] + [llength [dict get $check points]] + [resumed_runs $states]}]
+    return $model
+}
+
+# A model that was resumed and still misses is trained once more, near the
+# slow-input edge of the box of every branch of the arcs it misses, where
+# the fit has the fewest points: a sixteenth of the slew span inside that
+# edge, at loads spread over the load span. A place is kept only while every
+# point of the check, its stratified points and its added places, stays
+# unseen, so that the same check, with the same seed, judges the same places
+# again and never draws anew. The places judge the surfaces fitted without
+# them, then train, and the rounds go on as in a resume.
+namespace eval elrig::fit {
+    variable edge_slew  0.9375
+    variable edge_loads {0.0625 0.1875 0.3125 0.4375 0.5625 0.6875 0.8125 0.9375}
+}
+
+proc elrig::fit::edge_places {box training judged} {
+    variable edge_slew
+    variable edge_loads
+    set kept {}
+    foreach y $edge_loads {
+        set place [box_point $box $edge_slew $y]
+        set trial [concat $training $kept [list $place]]
+        set blind 0
+        foreach point $judged {
+            if {![elrig::check::unseen $box $trial $point]} {
+                set blind 1
+                break
+            }
+        }
+        if {!$blind} {
+            lappend kept $place
+        }
+    }
+    return $kept
+}
+
+proc elrig::fit::edge_model {model check simulate jobs {label ""}} {
+    set cell [dict get $model cell]
+    if {![dict exists $model resumed]} {
+        elrig::fail FIT "$cell: the model was never resumed, so it is resumed before it is trained on its slow edge"
+    }
+    if {[dict exists $model edged]} {
+        elrig::fail FIT "$cell: the model was trained on its slow edge once already, after the check of seed [dict get $model edged seed]"
+    }
+    if {[dict get $check pass]} {
+        elrig::fail FIT "$cell: the check of seed [dict get $check seed] passed, so there is nothing to train"
+    }
+    if {![dict exists $check points]} {
+        elrig::fail INPUT "$cell: the check of seed [dict get $check seed] holds no points"
+    }
+    set missed [lmap {related arc} [dict get $check arcs] {
+        if {[dict get $arc pass]} continue
+        set related
+    }]
+
+    # Every branch of a missed arc, with its places near the slow edge
+    set states {}
+    set index 0
+    set id 0
+    set all {}
+    foreach branch [dict get $model branches] {
+        set related [dict get $branch related]
+        if {$related ni $missed} {
+            incr index
+            continue
+        }
+        set training {}
+        foreach other [dict get $model branches] {
+            if {[dict get $other related] eq $related} {
+                lappend training {*}[dict get $other training]
+            }
+        }
+        set judged [lmap point [dict get $check points] {
+            if {[dict get $point related] ne $related} continue
+            list [dict get $point slew] [dict get $point load]
+        }]
+        set places [edge_places [dict get $branch box] [lsort -unique $training] $judged]
+        set name "$cell $related->[dict get $branch output] ([dict get $branch side])"
+        if {![llength $places]} {
+            elrig::fail FIT "$name: no place near the slow edge keeps every point of the check unseen"
+        }
+        set points [points $branch $places id]
+        lappend all {*}$points
+        set picks [dict map {figure surface} [dict get $branch surfaces] {
+            list [dict get $surface form] [dict get $surface kind]
+        }]
+        lappend states [dict create index $index name $name arc [dict create sense [dict get $branch sense]] branch $branch \
+            box [dict get $branch box] stages [dict get $branch stages] figures [dict get $branch figures] \
+            training [dict get $branch samples] start [dict get $branch start] rounds [dict get $branch rounds] \
+            picks $picks seen $points done 0 seed [expr {[round_seed [dict get $model seed] $index] + 2}]]
+        incr index
+    }
+    set byid {}
+    foreach point [{*}$simulate $all $jobs] {
+        dict set byid [dict get $point id] $point
+    }
+
+    # The edge's points judge, then train
+    set states [lmap state $states {
+        set seen [lmap point [dict get $state seen] {dict get $byid [dict get $point id]}]
+        lassign [fit_branch $state] state fits
+        set round [judge_round $fits $seen]
+        dict set round edge [dict get $check seed]
+        dict lappend state rounds $round
+        dict set state picks [dict get $round picks]
+        dict set state training [concat [dict get $state training] $seen]
+        dict set state from [expr {[llength [dict get $state rounds]] - 1}]
+        if {$label ne ""} {
+            elrig::ngspice::progress "[round_line $label $state] (near the slow edge)"
+        }
+        dict remove $state seen
+    }]
+    set states [rounds $states $simulate id $jobs $label]
+
+    # Branches back in their order
+    set branches [dict get $model branches]
+    foreach state $states {
+        set training [dict get $state training]
+        set branch [dict merge [dict get $state branch] [dict create surfaces [final_surfaces $state] \
+            training [lmap point $training {list [dict get $point slew] [dict get $point load]}] \
+            samples [lmap point $training {dict filter $point key slew load cell_rise cell_fall rise_transition fall_transition}] \
+            rounds [dict get $state rounds] stop [dict get $state stop] budget [llength $training]]]
+        lset branches [dict get $state index] $branch
+    }
+    set first [dict map {related arc} [dict get $check arcs] {dict create pass [dict get $arc pass] worst [dict get $arc worst]}]
+    dict set model branches $branches
+    dict set model edged [dict create seed [dict get $check seed] arcs $first]
+    dict set model runs [expr {[dict get $model runs] + [llength $all] + [resumed_runs $states]}]
     return $model
 }
 
