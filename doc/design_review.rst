@@ -1009,3 +1009,9 @@ Each row is one finding from the project's own runs, with its fix.
      - Charge until the later of the input's threshold and the output's
        crossing.
      - fanout1 at 30 and 100 ps; tests/pincap.test
+   * - R73
+     - A model resumed once could not be trained again, so four arcs that
+       missed only at their slow-input box edge stayed left out.
+     - One more training near that edge, at places keeping every checked
+       point unseen, judged by the same check and score.
+     - tests/r37.test; tests/cap.test

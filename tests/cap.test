@@ -255,6 +255,91 @@ test cap-4.3 {resume: the points of the added places judge but never train} -bod
 } -result {4 4}
 
 # ==============================================================================
+# Training near the slow edge
+# ==============================================================================
+
+# A check of the capped model: one stratified point and one added place,
+# neither near the slow edge.
+proc edge_check {pass} {
+    set id 6000
+    set branch [dict create related A output Y side {} follows 0]
+    set points {}
+    foreach place {{60.0 20.0} {35.0 0.5}} flag {0 1} {
+        set point [lindex [noisy [elrig::fit::points $branch [list $place] id] 1] 0]
+        lappend points [dict replace [dict filter $point key related side follows slew load cell_rise cell_fall rise_transition fall_transition] added $flag]
+    }
+    return [dict create seed 2 pass $pass arcs [dict create A [dict create pass $pass worst {share 1.4}]] points $points]
+}
+
+test cap-6.1 {edge_places: a sixteenth and a thirty-second of the slew span inside the slow edge, at eight loads each while nothing judged is near} -body {
+    set places [elrig::fit::edge_places $box {{10.0 0.5} {1500.0 1872.0} {100.0 30.0}} {{20.0 2.0}}]
+    list [llength $places] [lsort -unique -real [lmap place $places {lindex $place 0}]] \
+        [format %.4f [lindex [elrig::fit::spline_place $box {*}[lindex $places 0]] 1]] \
+        [format %.4f [lindex [elrig::fit::spline_place $box {*}[lindex $places end]] 1]]
+} -result [list 16 [list [lindex [elrig::fit::box_point $box 0.9375 0.0] 0] [lindex [elrig::fit::box_point $box 0.96875 0.0] 0]] 0.0625 0.9375]
+
+# The unseen rule as a fixed radius of 0.05 in the box's log coordinates,
+# so that which place blinds which point is plain
+proc with_radius {script} {
+    rename ::elrig::check::unseen ::saved_unseen
+    proc ::elrig::check::unseen {box training candidate} {
+        foreach point $training {
+            if {[elrig::fit::log_distance $box $candidate $point] < 0.05} {
+                return 0
+            }
+        }
+        return 1
+    }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        rename ::elrig::check::unseen {}
+        rename ::saved_unseen ::elrig::check::unseen
+    }
+}
+
+test cap-6.2 {edge_places: the places of both rows that would leave an unseen judged point seen are dropped, a point seen already blinds none} -body {
+    set training {{10.0 0.5} {1500.0 125.666}}
+    set near [elrig::fit::box_point $box 0.9375 0.3125]
+    set other [elrig::fit::box_point $box 0.9375 0.6875]
+    lassign $near s c
+    set judged [list [list $s [expr {$c * 1.02}]] {10.0 0.51}]
+    with_radius {
+        set places [elrig::fit::edge_places $box $training $judged]
+        list [llength $places] [expr {$near in $places}] [expr {$other in $places}] \
+            [elrig::check::unseen $box [concat $training $places] [lindex $judged 0]]
+    }
+} -result {14 0 1 1}
+
+test cap-6.3 {edge_model: the missed arc's branch gains its edge places as one judged round, the check's points stay unseen} -body {
+    set model [dict replace [capped_model] resumed {seed 1 arcs {}}]
+    set before [llength [dict get [lindex [dict get $model branches] 0] samples]]
+    set check [edge_check 0]
+    set edged [elrig::fit::edge_model $model $check noisy 1]
+    set branch [lindex [dict get $edged branches] 0]
+    set round [lindex [dict get $branch rounds] end]
+    set was [dict get [lindex [dict get $model branches] 0] training]
+    set unseen [lmap training [list $was [dict get $branch training]] {
+        lmap point [dict get $check points] {elrig::check::unseen $box $training [list [dict get $point slew] [dict get $point load]]}
+    }]
+    list [expr {[llength [dict get $branch samples]] - $before}] [dict get $round points] [dict get $round edge] \
+        [dict get $edged edged seed] [expr {[dict get $edged runs] - [dict get $model runs]}] \
+        [expr {[lindex $unseen 0] eq [lindex $unseen 1]}] [expr {1 in [lindex $unseen 0]}]
+} -result {16 16 2 2 16 1 1}
+
+test cap-6.4 {edge_model: a model never resumed, one trained at its edge already, a passing check and a check with no points are refused} -body {
+    set model [capped_model]
+    list [failure {elrig::fit::edge_model $model [edge_check 0] noisy 1}] \
+        [failure {elrig::fit::edge_model [dict replace $model resumed {seed 1 arcs {}} edged {seed 2 arcs {}}] [edge_check 0] noisy 1}] \
+        [failure {elrig::fit::edge_model [dict replace $model resumed {seed 1 arcs {}}] [edge_check 1] noisy 1}] \
+        [failure {elrig::fit::edge_model [dict replace $model resumed {seed 1 arcs {}}] [dict remove [edge_check 0] points] noisy 1}]
+} -result {{{ELRIG FIT} {test: the model was never resumed, so it is resumed before it is trained on its slow edge}} {{ELRIG FIT} {test: the model was trained on its slow edge once already, after the check of seed 2}} {{ELRIG FIT} {test: the check of seed 2 passed, so there is nothing to train}} {{ELRIG INPUT} {test: the check of seed 2 holds no points}}}
+
+test cap-6.5 {resume: -edge takes yes or no only} -body {
+    failure {elrig::resume -cell sky130_fd_sc_hd__inv_4 -edge maybe}
+} -result {{ELRIG USAGE} {resume: -edge must be yes or no, got 'maybe'}}
+
+# ==============================================================================
 # Written or left out
 # ==============================================================================
 

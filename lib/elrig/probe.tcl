@@ -649,10 +649,7 @@ proc elrig::fit::resume_model {model check simulate jobs {label ""}} {
     if {![dict exists $check points]} {
         elrig::fail INPUT "$cell: the check of seed [dict get $check seed] holds no points to train on"
     }
-    set missed [lmap {related arc} [dict get $check arcs] {
-        if {[dict get $arc pass]} continue
-        set related
-    }]
+    set missed [missed_arcs $check]
 
     # Branches of the missed arcs as round states
     set states {}
@@ -663,51 +660,23 @@ proc elrig::fit::resume_model {model check simulate jobs {label ""}} {
             continue
         }
         set name "$cell [dict get $branch related]->[dict get $branch output] ([dict get $branch side])"
-        set picks [dict map {figure surface} [dict get $branch surfaces] {
-            list [dict get $surface form] [dict get $surface kind]
-        }]
         set seen [lmap point [dict get $check points] {
             if {[dict get $point related] ne [dict get $branch related] || [dict get $point side] ne [dict get $branch side]
                     || [dict get $point follows] != [dict get $branch follows]} continue
             if {[dict exists $point added] && [dict get $point added]} continue
             set point
         }]
-        lappend states [dict create index $index name $name arc [dict create sense [dict get $branch sense]] branch $branch \
-            box [dict get $branch box] stages [dict get $branch stages] figures [dict get $branch figures] \
-            training [dict get $branch samples] start [dict get $branch start] rounds [dict get $branch rounds] \
-            picks $picks seen $seen done 0 seed [expr {[round_seed [dict get $model seed] $index] + 1}]]
+        lappend states [branch_state $model $branch $index $name $seen 1]
         incr index
     }
 
     # The check's points judge, then train
-    set states [lmap state $states {
-        lassign [fit_branch $state] state fits
-        set round [judge_round $fits [dict get $state seen]]
-        dict set round check [dict get $check seed]
-        dict lappend state rounds $round
-        dict set state picks [dict get $round picks]
-        dict set state training [concat [dict get $state training] [dict get $state seen]]
-        dict set state from [expr {[llength [dict get $state rounds]] - 1}]
-        if {$label ne ""} {
-            elrig::ngspice::progress "[round_line $label $state] (the check's points)"
-        }
-        dict remove $state seen
-    }]
+    set states [lmap state $states {judged_first $state check [dict get $check seed] $label "the check's points"}]
     set id 0
     set states [rounds $states $simulate id $jobs $label]
 
-    # Branches back in their order
-    set branches [dict get $model branches]
-    foreach state $states {
-        set training [dict get $state training]
-        set branch [dict merge [dict get $state branch] [dict create surfaces [final_surfaces $state] \
-            training [lmap point $training {list [dict get $point slew] [dict get $point load]}] \
-            samples [lmap point $training {dict filter $point key slew load cell_rise cell_fall rise_transition fall_transition}] \
-            rounds [dict get $state rounds] stop [dict get $state stop] budget [llength $training]]]
-        lset branches [dict get $state index] $branch
-    }
+    dict set model branches [trained_branches [dict get $model branches] $states]
     set first [dict map {related arc} [dict get $check arcs] {dict create pass [dict get $arc pass] worst [dict get $arc worst]}]
-    dict set model branches $branches
     dict set model resumed [dict create seed [dict get $check seed] arcs $first]
     dict set model runs [expr {[dict get $model runs] + [llength [dict get $check points]] + [resumed_runs $states]}]
     return $model
@@ -715,23 +684,28 @@ proc elrig::fit::resume_model {model check simulate jobs {label ""}} {
 
 # A model that was resumed and still misses is trained once more, near the
 # slow-input edge of the box of every branch of the arcs it misses, where
-# the fit has the fewest points: a sixteenth of the slew span inside that
-# edge, at loads spread over the load span. A place is kept only while every
-# point of the check, its stratified points and its added places, stays
-# unseen, so that the same check, with the same seed, judges the same places
-# again and never draws anew. The places judge the surfaces fitted without
+# the fit has the fewest points: a sixteenth and a thirty-second of the slew
+# span inside that edge on a log scale, each at eight loads spread over the
+# load span. A place is kept only while every
+# point of the check that is unseen, its stratified points and its added
+# places, stays unseen, so that the same check, with the same seed, judges
+# the same places again and never draws anew. The places judge the surfaces fitted without
 # them, then train, and the rounds go on as in a resume.
 namespace eval elrig::fit {
-    variable edge_slew  0.9375
+    variable edge_slews {0.9375 0.96875}
     variable edge_loads {0.0625 0.1875 0.3125 0.4375 0.5625 0.6875 0.8125 0.9375}
 }
 
 proc elrig::fit::edge_places {box training judged} {
-    variable edge_slew
+    variable edge_slews
     variable edge_loads
+    set judged [lmap point $judged {
+        if {![elrig::check::unseen $box $training $point]} continue
+        set point
+    }]
     set kept {}
-    foreach y $edge_loads {
-        set place [box_point $box $edge_slew $y]
+    foreach {x y} [concat {*}[lmap x $edge_slews {concat {*}[lmap y $edge_loads {list $x $y}]}]] {
+        set place [box_point $box $x $y]
         set trial [concat $training $kept [list $place]]
         set blind 0
         foreach point $judged {
@@ -761,10 +735,7 @@ proc elrig::fit::edge_model {model check simulate jobs {label ""}} {
     if {![dict exists $check points]} {
         elrig::fail INPUT "$cell: the check of seed [dict get $check seed] holds no points"
     }
-    set missed [lmap {related arc} [dict get $check arcs] {
-        if {[dict get $arc pass]} continue
-        set related
-    }]
+    set missed [missed_arcs $check]
 
     # Every branch of a missed arc, with its places near the slow edge
     set states {}
@@ -794,13 +765,7 @@ proc elrig::fit::edge_model {model check simulate jobs {label ""}} {
         }
         set points [points $branch $places id]
         lappend all {*}$points
-        set picks [dict map {figure surface} [dict get $branch surfaces] {
-            list [dict get $surface form] [dict get $surface kind]
-        }]
-        lappend states [dict create index $index name $name arc [dict create sense [dict get $branch sense]] branch $branch \
-            box [dict get $branch box] stages [dict get $branch stages] figures [dict get $branch figures] \
-            training [dict get $branch samples] start [dict get $branch start] rounds [dict get $branch rounds] \
-            picks $picks seen $points done 0 seed [expr {[round_seed [dict get $model seed] $index] + 2}]]
+        lappend states [branch_state $model $branch $index $name $points 2]
         incr index
     }
     set byid {}
@@ -810,23 +775,57 @@ proc elrig::fit::edge_model {model check simulate jobs {label ""}} {
 
     # The edge's points judge, then train
     set states [lmap state $states {
-        set seen [lmap point [dict get $state seen] {dict get $byid [dict get $point id]}]
-        lassign [fit_branch $state] state fits
-        set round [judge_round $fits $seen]
-        dict set round edge [dict get $check seed]
-        dict lappend state rounds $round
-        dict set state picks [dict get $round picks]
-        dict set state training [concat [dict get $state training] $seen]
-        dict set state from [expr {[llength [dict get $state rounds]] - 1}]
-        if {$label ne ""} {
-            elrig::ngspice::progress "[round_line $label $state] (near the slow edge)"
-        }
-        dict remove $state seen
+        dict set state seen [lmap point [dict get $state seen] {dict get $byid [dict get $point id]}]
+        judged_first $state edge [dict get $check seed] $label "near the slow edge"
     }]
     set states [rounds $states $simulate id $jobs $label]
 
-    # Branches back in their order
-    set branches [dict get $model branches]
+    dict set model branches [trained_branches [dict get $model branches] $states]
+    set first [dict map {related arc} [dict get $check arcs] {dict create pass [dict get $arc pass] worst [dict get $arc worst]}]
+    dict set model edged [dict create seed [dict get $check seed] arcs $first]
+    dict set model runs [expr {[dict get $model runs] + [llength $all] + [resumed_runs $states]}]
+    return $model
+}
+
+# The arcs that a check missed.
+proc elrig::fit::missed_arcs {check} {
+    return [lmap {related arc} [dict get $check arcs] {
+        if {[dict get $arc pass]} continue
+        set related
+    }]
+}
+
+# A committed branch as a round state again, with its picks, the points it
+# is to be judged on and the offset of its rounds' seed.
+proc elrig::fit::branch_state {model branch index name seen offset} {
+    set picks [dict map {figure surface} [dict get $branch surfaces] {
+        list [dict get $surface form] [dict get $surface kind]
+    }]
+    return [dict create index $index name $name arc [dict create sense [dict get $branch sense]] branch $branch \
+        box [dict get $branch box] stages [dict get $branch stages] figures [dict get $branch figures] \
+        training [dict get $branch samples] start [dict get $branch start] rounds [dict get $branch rounds] \
+        picks $picks seen $seen done 0 seed [expr {[round_seed [dict get $model seed] $index] + $offset}]]
+}
+
+# A state's points of its 'seen' key judge the surfaces fitted without them
+# as one round, recorded under 'key' with the seed of its check, then train;
+# the rounds that follow start from it.
+proc elrig::fit::judged_first {state key seed label note} {
+    lassign [fit_branch $state] state fits
+    set round [judge_round $fits [dict get $state seen]]
+    dict set round $key $seed
+    dict lappend state rounds $round
+    dict set state picks [dict get $round picks]
+    dict set state training [concat [dict get $state training] [dict get $state seen]]
+    dict set state from [expr {[llength [dict get $state rounds]] - 1}]
+    if {$label ne ""} {
+        elrig::ngspice::progress "[round_line $label $state] ($note)"
+    }
+    return [dict remove $state seen]
+}
+
+# The model's branches with the trained states back in their places.
+proc elrig::fit::trained_branches {branches states} {
     foreach state $states {
         set training [dict get $state training]
         set branch [dict merge [dict get $state branch] [dict create surfaces [final_surfaces $state] \
@@ -835,11 +834,7 @@ proc elrig::fit::edge_model {model check simulate jobs {label ""}} {
             rounds [dict get $state rounds] stop [dict get $state stop] budget [llength $training]]]
         lset branches [dict get $state index] $branch
     }
-    set first [dict map {related arc} [dict get $check arcs] {dict create pass [dict get $arc pass] worst [dict get $arc worst]}]
-    dict set model branches $branches
-    dict set model edged [dict create seed [dict get $check seed] arcs $first]
-    dict set model runs [expr {[dict get $model runs] + [llength $all] + [resumed_runs $states]}]
-    return $model
+    return $branches
 }
 
 # Points the resumed rounds simulated beyond the check's own.

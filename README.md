@@ -82,7 +82,7 @@ The commands and their results are these.
 |---|---|
 | `probe -cell CELL` | side-state scan, the starting points and judged rounds of 8 points up to 65 per branch; prints d0, ks, Rd and ksc per arc and edge with each branch's points, rounds and reason to stop |
 | `predict -cell CELL` | tables on the kit's index grid of either twin, with loads beyond its last entry out to 8 mm of the heaviest metal layer and the largest input pin (2493 fF) and inserted points; refuses entries outside the trained box, which is the union of both twins' grids; every arc of the tables carries the digest of the model that made it |
-| `resume -cell CELL` | after a check that missed: its points judge and then train the branches of the arcs it missed, and the judged rounds go on; a model is resumed once, and `make characterise` then checks it again with seed 2 |
+| `resume -cell CELL` | after a check that missed: its points judge and then train the branches of the arcs it missed, and the judged rounds go on; a model is resumed once, and `make characterise` then checks it again with seed 2. With `-edge yes`, a resumed model whose check still misses is trained once more near the slow-input edge of the arcs it missed: places a sixteenth and a thirty-second of the slew span inside that edge, eight loads each spread over the load span, on a log scale, each kept only while every unseen point of the check stays unseen; they judge the surfaces fitted without them, then train, and the rounds go on. scripts/edge.sh then checks it with the same seed, so the same check judges it again and no new draw is made, and draws the score again with its own seed |
 | `check -cell CELL` | fresh ngspice at unseen points, one to a stratum of 4 slew bands by N / 4 load bands of the written box, against the written table; also at the added places of section 3; error histogram; exit 1 over 5 percent or 2 ps. The first line names the grid checked. Tables with no digest or the digest of another model than the one in build/model are refused before any run, and the check records the digest of the model it judged. With `-score yes` it is a fresh-seed score, kept apart from the check, with no added places. With `-reuse yes` it takes the measured points of the check in build/check that judged the same model with the same seed and count, and runs only the places that check has not measured |
 | `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; an arc is written with the slowest side state of its sense, and a non-unate arc (mux2_1 S) as a positive_unate and a negative_unate timing group on one grid, which check judges each against the runs of its own sense; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
@@ -111,6 +111,7 @@ core count or 1 to 256.
 | resume | -cell | required | a cell whose check missed |
 | resume | -corner | tt_025C_1v80 | C |
 | resume | -jobs | auto | auto, 1 to 256 |
+| resume | -edge | no | no, yes: train a resumed model near its slow edge |
 | check | -cell | required | a predicted cell |
 | check | -unseen | 16 | unseen points per arc, a multiple of 4 from 16 to 200 |
 | check | -corner | tt_025C_1v80 | C |
