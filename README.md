@@ -87,7 +87,7 @@ The commands and their results are these.
 | `library -library hdll\|hd -cells {...}` | writes the arcs that passed check and lists the ones left out, each with its reason; an arc is written with the slowest side state of its sense, and a non-unate arc (mux2_1 S) as a positive_unate and a negative_unate timing group on one grid, which check judges each against the runs of its own sense; refuses a check or tables of another model than the one in build/model. Without -out it refuses to replace the corner's written library when -cells leaves out a cell that the library holds, and names the cells |
 | `twin CELL` | d0, ks, Rd and ksc of the hdll cell beside its hd twin with their ratio, per arc and edge, at one reference point common to both |
 | `map -library hdll\|hd` | Yosys maps the design (a 4-bit adder and a 4-to-1 multiplexer by default) with the written library; exit 1 on an error, a warning or an unmapped cell |
-| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver), fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) and fanout1 (inv_4 into a21oi_2 B1 with A1 held at 1 and A2 at 0, one inv_4 receiver) time, for each edge of the cell's pin (u2/S, u2/Y, u2/B1) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A held input stands at its level in ngspice; OpenSTA takes it by set_case_analysis and disables the arcs of its sinks, because with set_case_analysis alone OpenSTA 3.1.0 still merges their slews at the cell's output. `make path` runs the one-cell cases at every corner at port transitions of 30 and 100 ps (`-transition`). A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed (small_design in hd at tt_025C_1v80, through mux2_1 S). |
+| `path -library hdll\|hd` | OpenSTA times the design with the written library and the layer's wire_load; for every endpoint the longest path that an input vector carries is run in ngspice on the whole netlist, each net a balanced tree of ladders, and again in OpenSTA from the same trees as SPEF; prints each stage side by side; exit 1 when any path delay of the wire load model is more than 10 percent from ngspice. small_design is the Yosys-mapped netlist of the build; chain is tests/cases/chain.v, taken with each cell's twin for hdll. The one-cell cases select (inv_4 into mux2_1 S, one inv_4 receiver), fanout8 (inv_4 into nand2_2 A, eight inv_4 receivers) and fanout1 (inv_4 into a21oi_2 B1 with A1 held at 1 and A2 at 0, one inv_4 receiver) time, for each edge of the cell's pin (u2/S, u2/Y, u2/B1) and each endpoint edge, the longest carried path, on 1 to 8 um of met3 with open receiver outputs; they need only their timed pin's arc of that cell. A held input stands at its level in ngspice; OpenSTA takes it by set_case_analysis and disables the arcs of its sinks, because with set_case_analysis alone OpenSTA 3.1.0 still merges their slews at the cell's output. `make path` runs the one-cell cases at every corner at port transitions of 30 and 100 ps (`-transition`). A drawn netlist such as chain that names a cell or arc on the library's list of misses cannot be timed as drawn: it fails unless it stands on signoff/pending as elrig:case:DESIGN/LIB/CORNER, when it is reported as not timed, and a row for a design that can be timed fails. The mapped design is always run. A path through an arc that the library leaves out is not timed; at tt_025C_1v80 every path of small_design is timed in both libraries. |
 | `layers -kit sky130A` | li1 to met5 sheet resistance, width, spacing, r and c per um, each with its source line in the Magic tech file or the technology LEF; the fringe is given as the neighbours at minimum spacing shield it, beside the unshielded value. With `-format openroad -out FILE`, FILE holds one `set_layer_rc` line per layer with r at minimum width and c_total in kohm/um and pF/um, each after comments that name its source lines; OpenROAD takes these values in the units of the first Liberty library read, and the file stops with an error in a session whose units are not kohm, pF and um |
 | `extract -layer L` | Magic extracts three parallel lines of the layer at minimum width and spacing, 100 and 1000 um long, with the kit's tech file; the middle line's capacitance to substrate and to each neighbour per um (the difference of the two lengths over 900 um) beside the record's c_area + c_fringe and c_couple / 2; exit 1 when either is more than 2 percent off, which refuses the layer |
 | `wireload -layer L -fanout {F LENGTH ...} -out FILE` | a Liberty file holding wire_load("elrig_L") from the layer record, in the units of the chosen library; refused for li1 and for a withheld layer |
@@ -330,9 +330,25 @@ library, so Yosys can map to it and OpenSTA reports no path through that pin.
 
 | corner | left out | written |
 |---|---|---|
-| tt_025C_1v80 | hdll clkbuf_16 A (1.388, fall_transition at 1500 ps and 157 fF), hd mux2_1 S (1.493 at the added places, negative_unate fall_transition at 1500 ps and 5.6 fF) | 20 of 22 |
-| ss_n40C_1v44 | hd buf_8 A (1.147), hdll clkbuf_16 A (1.021), hdll mux2_1 A0 (1.096) and A1 (1.269), each at the added places | 18 of 22 |
-| ff_100C_1v95 | hd buf_8 A (2.012), hd a21oi_2 A2 (1.063), hd mux2_1 S (1.098, negative_unate), hd nand2_2 B (1.018), each at the added places | 18 of 22 |
+| tt_025C_1v80 | hdll clkbuf_16 A (1.388, fall_transition at 1500 ps and 157 fF) | 21 of 22 |
+| ss_n40C_1v44 | hd buf_8 A (1.147), hdll mux2_1 A0 (1.096) and A1 (1.269), each at the added places | 19 of 22 |
+| ff_100C_1v95 | hd buf_8 A (2.012), hd nand2_2 B (1.018), each at the added places | 20 of 22 |
+
+Four models that had been resumed and still missed only near the slow-input edge of one arc's box
+were then trained once more there by `sh scripts/edge.sh CELL CORNER 32 JOBS SCORE 3 64` with the
+rule of 264eeab (`resume -edge yes`, section 2), after the recap below, and checked again with
+seed 2, the seed of their committed checks, with the score drawn again with seed 3 where the cell
+takes one. Four ran at a time on 8 cores, each with two ngspice runs (clkbuf_16 with four). Each
+figure is the worst share of the bound:
+
+| model | arc, before | check after: unseen, added places | score (seed 3), worst arc | stage times (s): edge, check, score |
+|---|---|---|---|---|
+| hd mux2_1 at tt_025C_1v80 | S, 1.493 at the added places | 0.424, 0.608 | 0.470 (A1) | 155, 806, 621 |
+| hd mux2_1 at ff_100C_1v95 | S, 1.098 at the added places | 0.526, 0.558 | 0.513 (S) | 195, 814, 574 |
+| hdll clkbuf_16 at ss_n40C_1v44 | A, 1.021 at the added places | 0.698, 0.909 | 0.706 | 48, 91, 64 |
+| hd a21oi_2 at ff_100C_1v95 | A2, 1.063 at the added places | 0.316, 0.623 | none taken | 95, 663, - |
+
+The other arcs of these models were not trained, and their verdicts stand as before.
 
 The pin capacitance of all 44 committed models (every model of the table above and the
 inverter family) was then measured again under the rule of section 3 by `tclsh scripts/models.tcl
