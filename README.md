@@ -365,8 +365,8 @@ hdll inv_1 and inv_2 and hd inv_2 missed at the added places with seed 1 and wer
 still misses with seed 2 (1.407 at the added places, cell_fall at 1500 ps and 5.9 fF). The other
 seven pass, the worst hdll at 0.787 (inv_2) and hd at 0.989 (inv_1), each at its added places. The
 cells are written in no library yet, and stand on signoff/pending. The worst unseen errors per arc are in reports/accuracy_CORNER.md. Kit medians from signoff's
-reference check (`make signoff` on the libraries committed as d32eb5c, with the arcs that the
-recheck leaves out) are, in percent, hdll 15.87, 19.27 and 13.01 and hd 9.65, 18.04 and 12.19 at
+reference check (`make signoff` on the libraries committed as 532c779, with the arcs that the
+recheck leaves out) are, in percent, hdll 15.87, 19.80 and 13.01 and hd 10.48, 18.04 and 12.34 at
 tt, ss and ff, each under signoff's limit of 25. Both configurations end SIGNOFF OPEN, with the
 left-out cells as their open items. A median is the size of the difference and carries no sign.
 The sign is that Elrig is faster than the kit: it simulates the plain netlists, which hold no
