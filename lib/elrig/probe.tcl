@@ -854,9 +854,10 @@ proc elrig::fit::resumed_runs {states} {
 # inputs of its first state, at the second-slowest slew of its grid and the
 # grid's lightest load. A pin counts most where receivers make up most of a
 # driver's load; there its edge is slow, and a lightly loaded receiver's
-# Miller charge lands near its own switching, which on a falling input, and
-# at ss on both, comes after the input's threshold. The template pincap.sp
-# states this rule, so that its stamp follows it.
+# Miller charge lands near its own switching, which often comes after the
+# input's threshold (hdll inv_4 A at ss: at 0.63 of the rising ramp and 0.78
+# of the falling one). The template pincap.sp states this rule, so that its
+# stamp follows it.
 proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
     set points {}
     set id 0

@@ -43,7 +43,7 @@ Two commands do the work on a fresh machine.
 | command | does |
 |---|---|
 | `make characterise` | the main job: probes, predicts and checks every cell of both libraries at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`CORNERS=...` narrows it), PARALLEL cells at a time with CELL_JOBS ngspice runs each (4 and 2 by default), and writes each fitted model with its unseen check to models/CELL/CORNER.dict |
-| `make test` | the tests: unit tests; each layer's capacitance against Magic's extraction; a fixed sample of four cells characterised afresh (hd buf_8 at tt_025C_1v80, hdll nand2_2, hdll buf_8 and hd inv_4 at ss_n40C_1v44) and held to the committed models and to the verdicts of their unseen checks; both libraries written from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain, and of the one-cell cases at every corner, held to ngspice; the wire sample against fresh ladder runs; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
+| `make test` | the tests: unit tests; each layer's capacitance against Magic's extraction; a fixed sample of four cells characterised afresh (hd buf_8 at tt_025C_1v80, hdll nand2_2, hdll buf_8 and hd inv_4 at ss_n40C_1v44) and held to the committed models and to the verdicts of their unseen checks; both libraries written from the committed models; the small design mapped by Yosys with each; the timed paths of the small design and of a gate chain, and of the one-cell cases at every corner at port transitions of 30 and 100 ps, held to ngspice; the wire sample against fresh ladder runs; `signoff run` on both configurations with the planted faults; and the pending list printed and held to its rules |
 
 CI runs `make test` through `bash .ci/run`. It installs tcl, tcllib, make and patch through
 apt-get where they are missing, stops with one line when ngspice, magic, sta, yosys, openroad or
@@ -221,8 +221,9 @@ pin capacitance deck keeps a rise, hold and fall pulse: each edge's capacitance 
 that the pin draws from the start of the edge until the later of two crossings, the input's delay
 threshold and the cell output's, over the input's swing by then, at the second-slowest slew of the
 pin's grid and the grid's lightest load. The second crossing counts the Miller charge of a lightly
-loaded receiver's own switching, which on a falling input, and at ss_n40C_1v44 on both, comes after
-the input's threshold. Ladder decks run at reltol 1e-4 and the others at ngspice's default of 1e-3. Every run reads the kit's libs.tech/ngspice/spinit followed
+loaded receiver's own switching, which often comes after the input's threshold: hdll inv_4 A at the
+rule's slew crosses at 0.63 of the rising ramp and 0.78 of the falling one at ss_n40C_1v44, and at
+0.52 and 0.61 at tt_025C_1v80. Ladder decks run at reltol 1e-4 and the others at ngspice's default of 1e-3. Every run reads the kit's libs.tech/ngspice/spinit followed
 by the project's own lines (one thread, plain measure output).
 
 A ladder is the driver cell, the wire in pi sections of at most 100 um built from the tech file's
@@ -265,7 +266,7 @@ the old rule gives today, and refuses any other with its path.
 
 ## 4. Tests
 
-`make unit` runs the tcltest files in tests/ through scripts/unit.sh, which runs tests/stimulus.test (one deck of about four minutes) beside the other files. Inputs written by the project are in tests/cases.
+`make unit` runs the tcltest files in tests/ through scripts/unit.sh, which runs tests/stimulus.test (one deck of about four minutes) beside the other files. Inputs written by the project are in tests/cases. tests/r37.test runs the places where four arcs once missed, one deck each, and requires each arc written and holding there; a miss passes only while its arc stands on signoff/pending, and prints as a listed miss.
 
 ## 5. Sign-off
 
