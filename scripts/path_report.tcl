@@ -255,8 +255,8 @@ foreach caseCorner {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} {
                     lappend caseRows "| $design | $library | $caseCorner | $transition | [dict get $pending $key] | | | |"
                     continue
                 }
-                set tag [expr {$transition == [elrig::path::setting $design transition] ? "" : ".${transition}ps"}]
-                set path [file join $here build path $design.${library}__$caseCorner$tag result.dict]
+                set tag [elrig::path::tag $design $library $caseCorner [elrig::layers::fanout_pairs [elrig::path::setting $design fanout]] $transition]
+                set path [file join $here build path $tag result.dict]
                 if {![file exists $path]} {
                     puts stderr "path_report: no path result of $design in $library at $caseCorner and $transition ps ($path): run 'make path' first"
                     exit 1

@@ -550,4 +550,10 @@ test path-10.12 {path: a transition that is no positive number fails before any 
     lmap value {0 -30 abc Inf} {failure {elrig::path -library hd -design fanout1 -transition $value}}
 } -result {{ELRIG USAGE: path: -transition must be a positive number of ps, got '0'} {ELRIG USAGE: path: -transition must be a positive number of ps, got '-30'} {ELRIG USAGE: path: -transition must be a positive number of ps, got 'abc'} {ELRIG USAGE: path: -transition must be a positive number of ps, got 'Inf'}}
 
+test path-10.13 {tag: a run's folder names its lengths and its transition only where they are not the design's own} -body {
+    set own [elrig::layers::fanout_pairs {1 1 2 2}]
+    list [elrig::path::tag fanout1 hdll ss_n40C_1v44 $own 100.0] [elrig::path::tag fanout1 hdll ss_n40C_1v44 $own 30] \
+        [elrig::path::tag small_design hd tt_025C_1v80 [elrig::layers::fanout_pairs {1 480 2 1040 4 2080}] 100.0]
+} -result {fanout1.hdll__ss_n40C_1v44 fanout1.hdll__ss_n40C_1v44.30ps small_design.hd__tt_025C_1v80.480.0_1040.0_2080.0}
+
 cleanupTests

@@ -956,14 +956,7 @@ proc elrig::path::run {library corner layer design pairs liberty jobs {transitio
         set transition [setting $design transition]
     }
     set load [setting $design load]
-    set tag $design.${library}__$corner
-    if {$pairs ne [elrig::layers::fanout_pairs [setting $design fanout]]} {
-        append tag .[join [lmap {f l} $pairs {set l}] _]
-    }
-    if {$transition != [setting $design transition]} {
-        append tag .[format %g $transition]ps
-    }
-    set folder [elrig::build path $tag]
+    set folder [elrig::build path [tag $design $library $corner $pairs $transition]]
 
     # Netlist and wire load
     set netlistPath [file join $folder $design.v]
@@ -1109,6 +1102,20 @@ proc elrig::path::run {library corner layer design pairs liberty jobs {transitio
         decks [llength $decks] paths $results worst $worst pass $pass]
     elrig::write_text [file join $folder result.dict] $result
     return $result
+}
+
+# The name of a run's folder under build/path: the design, library and
+# corner, then its lengths and its transition where they are not the
+# design's own.
+proc elrig::path::tag {design library corner pairs transition} {
+    set tag $design.${library}__$corner
+    if {$pairs ne [elrig::layers::fanout_pairs [setting $design fanout]]} {
+        append tag .[join [lmap {f l} $pairs {set l}] _]
+    }
+    if {$transition != [setting $design transition]} {
+        append tag .[format %g $transition]ps
+    }
+    return $tag
 }
 
 # A chosen path with only the side states whose inputs stand at the levels

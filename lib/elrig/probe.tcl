@@ -686,11 +686,11 @@ proc elrig::fit::resume_model {model check simulate jobs {label ""}} {
 # slow-input edge of the box of every branch of the arcs it misses, where
 # the fit has the fewest points: a sixteenth and a thirty-second of the slew
 # span inside that edge on a log scale, each at eight loads spread over the
-# load span. A place is kept only while every
-# point of the check that is unseen, its stratified points and its added
-# places, stays unseen, so that the same check, with the same seed, judges
-# the same places again and never draws anew. The places judge the surfaces fitted without
-# them, then train, and the rounds go on as in a resume.
+# load span. A place is kept only while every point of the check that is
+# unseen, its stratified points and its added places, stays unseen, so that
+# the same check, with the same seed, judges the same places again and never
+# draws anew. The places judge the surfaces fitted without them, then train,
+# and the rounds go on as in a resume.
 namespace eval elrig::fit {
     variable edge_slews {0.9375 0.96875}
     variable edge_loads {0.0625 0.1875 0.3125 0.4375 0.5625 0.6875 0.8125 0.9375}
@@ -704,18 +704,20 @@ proc elrig::fit::edge_places {box training judged} {
         set point
     }]
     set kept {}
-    foreach {x y} [concat {*}[lmap x $edge_slews {concat {*}[lmap y $edge_loads {list $x $y}]}]] {
-        set place [box_point $box $x $y]
-        set trial [concat $training $kept [list $place]]
-        set blind 0
-        foreach point $judged {
-            if {![elrig::check::unseen $box $trial $point]} {
-                set blind 1
-                break
+    foreach x $edge_slews {
+        foreach y $edge_loads {
+            set place [box_point $box $x $y]
+            set trial [concat $training $kept [list $place]]
+            set blind 0
+            foreach point $judged {
+                if {![elrig::check::unseen $box $trial $point]} {
+                    set blind 1
+                    break
+                }
             }
-        }
-        if {!$blind} {
-            lappend kept $place
+            if {!$blind} {
+                lappend kept $place
+            }
         }
     }
     return $kept
