@@ -130,9 +130,10 @@ netlists: map
 
 # Timed paths of the mapped small design and of the gate chain in each
 # library against ngspice, and of the one-cell cases at every corner and
-# at both port transitions (ps). A miss of 10 percent on any path fails.
-CASES       := select fanout8 fanout1
-TRANSITIONS := 30 100
+# at each port transition (ps), two runs at a time with one ngspice run
+# each. A miss of 10 percent on any path fails.
+CASES       := select fanout8 fanout1 nand2a
+TRANSITIONS := 30 100 800
 path:
 	@for design in small_design chain; do \
 	    for library in hdll hd; do \
@@ -143,11 +144,12 @@ path:
 	    for design in $(CASES); do \
 	        for library in hdll hd; do \
 	            for transition in $(TRANSITIONS); do \
-	                $(STAGE) "path $$design $$library $$corner $$transition ps" $(ELRIG) path -library $$library -design $$design -corner $$corner -transition $$transition -jobs $(JOBS) || exit 1; \
+	                echo "$$design $$library $$corner $$transition"; \
 	            done; \
 	        done; \
 	    done; \
-	done
+	done | xargs -P 2 -L 1 sh -c \
+	    '$(STAGE) "path $$0 $$1 $$2 $$3 ps" $(ELRIG) path -library $$1 -design $$0 -corner $$2 -transition $$3 -jobs 1'
 
 # Wire-loaded delays of the sample, predicted from the written libraries and
 # the committed wire model, against ladder runs. A miss fails. The last three

@@ -1015,3 +1015,9 @@ Each row is one finding from the project's own runs, with its fix.
      - One more training near that edge, at places keeping every checked
        point unseen, judged by the same check and score.
      - tests/r37.test; tests/cap.test
+   * - R74
+     - At the second-slowest slew a rising input's Miller charge fell
+       before its threshold, so one-cell paths at 800 ps read up to 12.8
+       percent long.
+     - The same window at the grid's middle slew.
+     - nand2a, fanout1 at 800 ps; tests/pincap.test

@@ -247,9 +247,9 @@ incr section
 set caseRows {}
 set caseRuns {}
 foreach caseCorner {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} {
-    foreach design {select fanout8 fanout1} {
+    foreach design {select fanout8 fanout1 nand2a} {
         foreach library {hdll hd} {
-            foreach transition {30 100} {
+            foreach transition {30 100 800} {
                 set key elrig:case:$design/$library/$caseCorner
                 if {[dict exists $pending $key]} {
                     lappend caseRows "| $design | $library | $caseCorner | $transition | [dict get $pending $key] | | | |"
@@ -271,11 +271,12 @@ foreach caseCorner {tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95} {
     }
 }
 lappend lines "" "## $section. One-cell cases" ""
-lappend lines "select drives mux2_1 S from an inv_4 into one inv_4 receiver, fanout8 drives nand2_2 A from an" \
-    "inv_4 into eight inv_4 receivers, and fanout1 drives a21oi_2 B1, with A1 held at 1 and A2 at 0," \
-    "from an inv_4 into one inv_4 receiver, each on 1 to 8 um of met3 with open receiver outputs and" \
-    "input transitions of 30 and 100 ps. For each edge of the cell's pin and each endpoint edge the longest" \
-    "carried path is timed, in ps, against ngspice of the whole netlist." "" \
+lappend lines "select drives mux2_1 S from an inv_4 into one inv_4 receiver, and fanout8 drives nand2_2 A from an" \
+    "inv_4 into eight inv_4 receivers. fanout1 drives a21oi_2 B1, with A1 held at 1 and A2 at 0, and" \
+    "nand2a drives nand2_2 A, with B held at 1, each from an inv_4 into one inv_4 receiver. Every case" \
+    "lies on 1 to 8 um of met3 with open receiver outputs and takes input transitions of 30, 100 and" \
+    "800 ps. For each edge of the cell's pin and each endpoint edge the longest carried path is timed," \
+    "in ps, against ngspice of the whole netlist." "" \
     "| design | library | corner | transition (ps) | path | OpenSTA | ngspice | error |" "|---|---|---|---|---|---|---|---|" {*}$caseRows
 incr section
 

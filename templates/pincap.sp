@@ -11,9 +11,9 @@
 vsupply vpwr 0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Points: each input pin driven by its own source at the second-slowest slew
-* of its grid, its output at the grid's lightest load, side inputs of its
-* first state; the source's current integrated on node q, one volt per fC
+* Points: each input pin driven by its own source at the middle slew of its
+* grid, its output at the grid's lightest load, side inputs of its first
+* state; the source's current integrated on node q, one volt per fC
 * ------------------------------------------------------------------------------
 %POINTS%
 

@@ -366,7 +366,7 @@ test path-9.1 {hand check: one net's wire load capacitance against report_checks
     set pinCap [dict get $written cells sky130_fd_sc_hd__a21oi_2 inputs B1 fall_capacitance]
     format "%.1f um, %.3f fF by hand, %.3f fF reported" $length \
         [expr {$length * 0.232077 + $pinCap}] [dict get [lsearch -inline -regexp [dict get $path pins] {_57_/Y}] cap]
-} -result {120.0 um, 31.576 fF by hand, 31.576 fF reported}
+} -result {120.0 um, 31.448 fF by hand, 31.448 fF reported}
 
 test path-9.2 {hand check: one stage's delay from the written table against report_checks} -body {
     set written [elrig::liberty::read_tables $hdLib]
@@ -393,7 +393,7 @@ test path-9.2 {hand check: one stage's delay from the written table against repo
         + (1 - $u) * $v * [lindex $table $i $j+1] + $u * $v * [lindex $table $i+1 $j+1]}]
     set reported [dict get $output delay]
     list [dict get $output edge] [expr {abs($hand - $reported) / $reported < 0.02}] [format "%.1f by hand, %.1f reported" $hand $reported]
-} -result {fall 1 {115.8 by hand, 115.0 reported}}
+} -result {fall 1 {115.1 by hand, 114.3 reported}}
 
 
 # ==============================================================================
@@ -517,10 +517,10 @@ test path-10.7 {entry_name: a one-cell case names the endpoint edge and the pin 
 } -result {y {y fall through u2/S rise}}
 
 test path-10.8 {setting: a one-cell case leaves its receivers open on short met3, the designs take the defaults} -body {
-    lmap design {select fanout8 fanout1 chain small_design} {
+    lmap design {select fanout8 fanout1 nand2a chain small_design} {
         lmap name {load layer fanout case transition} {elrig::path::setting $design $name}
     }
-} -result {{0.0 met3 {1 1 2 2} {} 100.0} {0.0 met3 {1 1 2 2} {} 100.0} {0.0 met3 {1 1 2 2} {a1 1 a2 0} 100.0} {10.0 met2 {1 120 2 260 4 520} {} 100.0} {10.0 met2 {1 120 2 260 4 520} {} 100.0}}
+} -result {{0.0 met3 {1 1 2 2} {} 100.0} {0.0 met3 {1 1 2 2} {} 100.0} {0.0 met3 {1 1 2 2} {a1 1 a2 0} 100.0} {0.0 met3 {1 1 2 2} {b 1} 100.0} {10.0 met2 {1 120 2 260 4 520} {} 100.0} {10.0 met2 {1 120 2 260 4 520} {} 100.0}}
 
 # Three side states of a path through a21oi_2 B1
 set threeStates [dict create path [dict create end y] states [list \

@@ -15,6 +15,7 @@ namespace eval elrig::path {
         select       {source tests/cases/select.v  through u2/S fanout {1 1 2 2} layer met3 load 0.0}
         fanout8      {source tests/cases/fanout8.v through u2/Y fanout {1 1 2 2} layer met3 load 0.0}
         fanout1      {source tests/cases/fanout1.v through u2/B1 fanout {1 1 2 2} layer met3 load 0.0 case {a1 1 a2 0}}
+        nand2a       {source tests/cases/nand2a.v  through u2/A  fanout {1 1 2 2} layer met3 load 0.0 case {b 1}}
     }
     variable case         {}
     variable fanout       {1 120 2 260 4 520}

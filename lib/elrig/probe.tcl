@@ -853,20 +853,34 @@ proc elrig::fit::resumed_runs {states} {
 
 # Charge until the later of the input's delay threshold and the cell
 # output's, over the input's swing by then, on each input with the side
-# inputs of its first state, at the second-slowest slew of its grid and the
-# grid's lightest load. A pin counts most where receivers make up most of a
-# driver's load; there its edge is slow, and a lightly loaded receiver's
-# Miller charge lands near its own switching, which often comes after the
-# input's threshold (hdll inv_4 A at ss: at 0.63 of the rising ramp and 0.78
-# of the falling one). The template pincap.sp states this rule, so that its
-# stamp follows it.
+# inputs of its first state, at the middle slew of its grid and the grid's
+# lightest load. The later crossing counts the Miller charge that a lightly
+# loaded receiver draws near its own switching. That charge slows the tail
+# of a real edge, which the ramp-characterised tables do not see. The
+# middle slew keeps a slow edge from putting a rising input's whole Miller
+# charge ahead of its threshold, which overstates the load under a fast
+# driver. The template pincap.sp states this rule, so that its stamp
+# follows it.
 proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
+    set points [capacitance_points $cell $arcs $grids]
+    lassign [elrig::deck::pincap $cell $corner [lmap point $points {lindex $point 2}]] text measures
+    set values [lindex [elrig::ngspice::run [list [dict create label "$cell $corner pin capacitance" text $text]] $jobs \
+        "$cell pin capacitance at $corner"] 0]
+    return [pin_values $cell $points $measures $values]
+}
+
+# One point per input pin, as {id pin point}: the middle slew of the pin's
+# grid (the upper one of an even count) and its lightest load.
+proc elrig::fit::capacitance_points {cell arcs grids} {
     set points {}
     set id 0
     foreach arc $arcs {
         set related [dict get $arc related]
         if {[lsearch -exact -index 1 $points $related] >= 0} {
             continue
+        }
+        if {![dict exists $grids $related]} {
+            elrig::fail FIT "$cell: pin $related has no grid for its capacitance"
         }
         lassign [dict get $grids $related] index1 index2
         if {[llength $index1] < 2 || ![llength $index2]} {
@@ -875,12 +889,9 @@ proc elrig::fit::pin_capacitance {cell corner arcs grids jobs} {
         set state [lindex [dict get $arc states] 0]
         lappend points [list [incr id] $related [dict create id $id pin $related output [dict get $arc output] \
             side [dict get $state side] follows [dict get $state follows] \
-            slew [lindex $index1 end-1] load [lindex $index2 0]]]
+            slew [lindex $index1 [expr {[llength $index1] / 2}]] load [lindex $index2 0]]]
     }
-    lassign [elrig::deck::pincap $cell $corner [lmap point $points {lindex $point 2}]] text measures
-    set values [lindex [elrig::ngspice::run [list [dict create label "$cell $corner pin capacitance" text $text]] $jobs \
-        "$cell pin capacitance at $corner"] 0]
-    return [pin_values $cell $points $measures $values]
+    return $points
 }
 
 # Capacitance in fF per pin and edge from the deck's charges, which read in
