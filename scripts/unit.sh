@@ -1,16 +1,18 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# unit.sh: the unit tests, with the R37 deck beside the other files
+# unit.sh: the unit tests, in two processes that share the cores
 # ------------------------------------------------------------------------------
 # tests/stimulus.test runs one deck of a fast point beside a 2.49 pF load,
-# about four minutes on one core, so it runs beside the other files and both
-# cores work. Either failing fails the stage.
+# about three minutes on one core. It runs with cap.test and handcheck.test
+# beside the other files, so that both halves take about the same time on
+# two cores. Either failing fails the stage.
 mkdir -p build
-tclsh tests/all.tcl -file stimulus.test > build/stimulus.log 2>&1 &
+side="stimulus.test cap.test handcheck.test"
+tclsh tests/all.tcl -file "$side" > build/unit_side.log 2>&1 &
 pid=$!
-tclsh tests/all.tcl -notfile stimulus.test
+tclsh tests/all.tcl -notfile "$side"
 rest=$?
 wait $pid
-stimulus=$?
-cat build/stimulus.log
-[ $rest -eq 0 ] && [ $stimulus -eq 0 ]
+beside=$?
+cat build/unit_side.log
+[ $rest -eq 0 ] && [ $beside -eq 0 ]

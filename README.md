@@ -269,7 +269,7 @@ the old rule gives today, and refuses any other with its path.
 
 ## 4. Tests
 
-`make unit` runs the tcltest files in tests/ through scripts/unit.sh, which runs tests/stimulus.test (one deck of about four minutes) beside the other files. Inputs written by the project are in tests/cases. tests/r37.test runs the places where four arcs once missed, one deck each, and requires each arc written and holding there; a miss passes only while its arc stands on signoff/pending, and prints as a listed miss.
+`make unit` runs the tcltest files in tests/ through scripts/unit.sh, which runs tests/stimulus.test (one deck of about three minutes), tests/cap.test and tests/handcheck.test beside the other files. Inputs written by the project are in tests/cases. tests/r37.test runs the places where four arcs once missed, one deck each, and requires each arc written and holding there; a miss passes only while its arc stands on signoff/pending, and prints as a listed miss.
 
 ## 5. Sign-off
 
@@ -395,14 +395,16 @@ Each withheld layer stands on signoff/pending with its error. These wire-study r
 pin capacitance rule of section 3, whose inv_4 A capacitance the wire model reads as its receiver
 load; they were not run again. The wire sample of `make wire` passes with today's capacitance.
 
-`.ci/run` on a clean clone of commit c36e429, pinned to two cores (`taskset -c 0,1 bash .ci/run`)
-with an empty HOME, was green in 1957 s (32.6 minutes). Its stages, in seconds of each stage: unit
-tests 188 (the R37 deck beside the other files, 680 and 2 tests); the Magic extractions 2; the
-sample with two cells at a time (hd buf_8 at tt: probe 280, check 625 missing at the added places,
-resume 34, check with seed 2 398; hdll nand2_2: probe 195, check 177; hdll buf_8: probe 216, check
-114 missing at the added places, resume 17, check with seed 2 87; hd inv_4: probe 101, check 244),
-each fresh fit and verdict equal to its committed model, and the comparisons 7; the libraries of
-three corners from the committed models 79; the timed paths 162 (chain in both libraries and
-select in hd at tt and ff not timed and listed); the wire sample and the fault commands 181;
-signoff 13 (hdll) and 18 (hd), both SIGNOFF OPEN with the left-out cells as their open items; the
-pending check 0.
+`.ci/run` on a clean clone of commit 9ccb244, pinned to two cores (`taskset -c 0,1 bash .ci/run`)
+with an empty HOME, was green in 5569 s (92.8 minutes), which misses the limit of 60 minutes on that
+machine. The landing's own CI run of 98ae6a3 ended in 3553 s. The stages of the run of 9ccb244, in
+seconds of each stage: unit tests 454 (695 and 2 tests); the Magic extractions 6; the sample with
+two cells at a time (hd buf_8 at tt: probe 775, check 1862 missing at the added places, resume 58,
+check with seed 2 1003; hdll nand2_2: probe 427, check 321; hdll buf_8: probe 427, check 221 missing
+at the added places, resume 69, check with seed 2 200; hd inv_4: probe 220, check 739), each fresh
+fit and verdict equal to its committed model, and the comparisons 11; the libraries of three corners
+from the committed models 29; the timed paths of small_design and chain 290 (chain in hdll at tt not
+timed and listed) and of the 72 one-cell runs 1254, two at a time; the wire sample and the fault
+commands 321; signoff 24 (hdll) and 31 (hd), both SIGNOFF OPEN with the left-out cells as their open
+items; the pending check 1. The unit tests of scripts/unit.sh as it now stands, which runs cap.test
+and handcheck.test beside stimulus.test, took 274 s on two cores of the same machine.
