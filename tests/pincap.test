@@ -106,6 +106,19 @@ test pincap-1.3 {deck: the run holds the falling edge as long as the rising one,
         [regexp -line {^f1 0 q1 v1 1$} $text] [regexp -line {^cq1 q1 0 1f$} $text]
 } -result {1 1 1 1}
 
+test pincap-1.4 {crossings: thresholds just inside 0 and 100 percent are taken, the limits, past them and garbled are refused} -body {
+    list [elrig::deck::crossings 20.0 120.0 500.0 600.0 0.1 99.9] \
+        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 0.0 50.0}] \
+        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 50.0 100.0}] \
+        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 -0.1 50.0}] \
+        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 50.0 100.1}] \
+        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 half 50.0}]
+} -result {{20.1000 500.1000} {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '0.0'}\
+    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '100.0'}\
+    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '-0.1'}\
+    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '100.1'}\
+    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got 'half'}}
+
 test pincap-1.5 {points: the middle slew of each pin's grid, the upper middle of an even count, and its lightest load, once per pin} -body {
     set arcs [list \
         [dict create related A output Y states [list [dict create side {B 1} follows 0]]] \
@@ -125,19 +138,6 @@ test pincap-1.6 {points: a pin with no grid, one slew or no load is refused with
         [failure {elrig::fit::capacitance_points inv $arcs {A {{10.0 20.0} {}}}}] \
         [llength [elrig::fit::capacitance_points inv $arcs {A {{10.0 20.0} {0.5}}}]]
 } -result {{ELRIG FIT: inv: pin A has no grid for its capacitance} {ELRIG FIT: inv: the grid of pin A has too few slews or loads for its capacitance} {ELRIG FIT: inv: the grid of pin A has too few slews or loads for its capacitance} 1}
-
-test pincap-1.4 {crossings: thresholds just inside 0 and 100 percent are taken, the limits, past them and garbled are refused} -body {
-    list [elrig::deck::crossings 20.0 120.0 500.0 600.0 0.1 99.9] \
-        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 0.0 50.0}] \
-        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 50.0 100.0}] \
-        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 -0.1 50.0}] \
-        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 50.0 100.1}] \
-        [failure {elrig::deck::crossings 20.0 120.0 500.0 600.0 half 50.0}]
-} -result {{20.1000 500.1000} {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '0.0'}\
-    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '100.0'}\
-    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '-0.1'}\
-    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got '100.1'}\
-    {ELRIG DECK: input threshold must lie between 0 and 100 percent, got 'half'}}
 
 # ==============================================================================
 # Values from the measures
@@ -350,8 +350,10 @@ proc hand_value {values edge half vdd threshold ramp} {
 test pincap-4.1 {hand check: hdll inv_4 A at tt agrees within 2 percent on each edge with a second ngspice deck} -body {
     set arcs [elrig::kit::arcs $cell]
     lassign [elrig::fit::trained_grid $cell $corner A Y] index1 index2
-    set measured [elrig::fit::pin_capacitance $cell $corner $arcs [dict create A [list $index1 $index2]] 1]
-    lassign [hand_deck $cell $corner [lindex $index1 [expr {[llength $index1] / 2}]] [lindex $index2 0]] text half vdd threshold ramp
+    set grids [dict create A [list $index1 $index2]]
+    set measured [elrig::fit::pin_capacitance $cell $corner $arcs $grids 1]
+    set point [lindex [elrig::fit::capacitance_points $cell $arcs $grids] 0 2]
+    lassign [hand_deck $cell $corner [dict get $point slew] [dict get $point load]] text half vdd threshold ramp
     set values [lindex [elrig::ngspice::run [list [dict create label "hand check" text $text]] 1] 0]
     set rise [hand_value $values up $half $vdd $threshold $ramp]
     set fall [hand_value $values down $half $vdd $threshold $ramp]
